@@ -1,0 +1,33 @@
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml
+JOBS ?= 2
+
+.PHONY: all check test signoff clean
+
+all: build/.built
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+build/.built: $(VENV)/.installed $(shell find tiles -name '*.py')
+	$(PY) -m tiles.build --out build
+	touch $@
+
+check: test signoff
+
+test: build/.built
+	$(PY) -m pytest -q
+
+# every configuration runs whole; the target fails when any run fails
+signoff: build/.built
+	@printf '%s\n' $(CONFIGS) | xargs -P $(JOBS) -I{} sh -c \
+		'signoff run {} > build/$$(basename {} .toml).signoff.txt 2>&1; status=$$?; \
+		 cat build/$$(basename {} .toml).signoff.txt; exit $$status'
+
+clean:
+	rm -rf build

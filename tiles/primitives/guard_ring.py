@@ -1,0 +1,148 @@
+"""Substrate and n-well ties: a closed guard ring, or one tap row."""
+
+from tiles.primitives.draw import Box, cut_positions, snap_down
+from tiles.primitives.via_stack import cut_between
+from tiles.tech import RuleError
+
+TAP_KINDS = ("p", "n")
+
+
+def tap_width(tech):
+    rule = tech.RULES
+    return rule["contact_size"].nm + 2 * rule["diff_contact_enclosure"].nm
+
+
+def clearance(tech, layout, kind):
+    """Inner edge of a tap that keeps every rule against the device drawn in layout."""
+    if kind not in TAP_KINDS:
+        raise RuleError(f"tap type '{kind}' is neither p nor n")
+    rule = {key: value.nm for key, value in tech.RULES.items()}
+    drawing = layout.drawing
+    contact_metal = tech.CONTACT_METAL["layer"]
+    spaces = {
+        "diff": rule["diff_space"],
+        "poly": rule["poly_tap_space"],
+        "contact": rule["poly_contact_pdiff_space"] if kind == "p" else rule["poly_contact_ndiff_space"],
+        contact_metal: tech.METALS[contact_metal]["space"].nm,
+        "metal1": tech.METALS["metal1"]["space"].nm,
+    }
+    if "npc" in tech.LAYERS:
+        spaces["npc"] = rule["npc_diff_contact_space"]
+    if kind == "p":
+        spaces["n_implant"] = rule["p_implant_tap_enclosure"]
+        spaces["diff"] = max(spaces["diff"], rule["p_implant_ndiff_space"] + rule["p_implant_tap_enclosure"])
+    else:
+        spaces["p_implant"] = rule.get("n_implant_enclosure", 0) if tech.N_IMPLANT else rule["p_implant_ntap_space"]
+
+    inner = None
+    for layer, boxes in drawing.shapes.items():
+        if layer not in spaces:
+            continue
+        for box in boxes:
+            grown = box.grow(spaces[layer])
+            inner = grown.union(inner) if inner else grown
+    if kind == "p" and layout.channel is not None:
+        inner = inner.union(layout.channel.grow(rule["p_implant_ngate_space"] + rule["p_implant_tap_enclosure"]))
+    return inner
+
+
+def _tap(drawing, kind, box, along_x, span):
+    """One straight run of tap with its contacts inside span, the contact metal and metal1."""
+    tech = drawing.tech
+    rule = {key: value.nm for key, value in tech.RULES.items()}
+    grid = tech.GRID.nm
+    contact = rule["contact_size"]
+    drawing.rect(tech.TAP_LAYER, box)
+
+    # the end contacts of an open row also need the contact metal's end cover
+    enclosure = max(rule["tap_contact_enclosure"],
+                    rule["diff_contact_enclosure"] + tech.CONTACT_METAL["enclosure_end"].nm)
+    starts = cut_positions(span[0], span[1], contact, rule["contact_space"], enclosure, grid)
+    if along_x:
+        y = box.y0 + snap_down((box.height - contact) // 2, grid)
+        cuts = [Box(x, y, x + contact, y + contact) for x in starts]
+    else:
+        x = box.x0 + snap_down((box.width - contact) // 2, grid)
+        cuts = [Box(x, y, x + contact, y + contact) for y in starts]
+    if not cuts:
+        raise RuleError(f"tap run {box} too short for one contact")
+    for cut in cuts:
+        drawing.rect("contact", cut)
+
+    # contact metal along the whole run, so the ring closes on every layer
+    side = tech.CONTACT_METAL["enclosure"].nm
+    if along_x:
+        strip = Box(box.x0 + rule["diff_contact_enclosure"], cuts[0].y0 - side,
+                    box.x1 - rule["diff_contact_enclosure"], cuts[0].y1 + side)
+    else:
+        strip = Box(cuts[0].x0 - side, box.y0 + rule["diff_contact_enclosure"],
+                    cuts[0].x1 + side, box.y1 - rule["diff_contact_enclosure"])
+    contact_metal = tech.CONTACT_METAL["layer"]
+    drawing.rect(contact_metal, strip)
+    metal = strip
+    if contact_metal != "metal1":
+        cut = cut_between(tech, contact_metal, "metal1")
+        size = cut["size"].nm
+        cover = cut["above_enclosure"].nm
+        end = cut["above_enclosure_end"].nm
+        if along_x:
+            starts = cut_positions(span[0], span[1], size, cut["space"].nm, end, grid)
+            y = strip.y0 + snap_down((strip.height - size) // 2, grid)
+            for x in starts:
+                drawing.rect(cut["name"], Box(x, y, x + size, y + size))
+            metal = Box(strip.x0, y - cover, strip.x1, y + size + cover)
+        else:
+            starts = cut_positions(span[0], span[1], size, cut["space"].nm, end, grid)
+            x = strip.x0 + snap_down((strip.width - size) // 2, grid)
+            for y in starts:
+                drawing.rect(cut["name"], Box(x, y, x + size, y + size))
+            metal = Box(x - cover, strip.y0, x + size + cover, strip.y1)
+        drawing.rect("metal1", metal)
+
+    # implant
+    if kind == "p":
+        drawing.rect("p_implant", box.grow(rule["p_implant_tap_enclosure"]))
+    elif tech.N_IMPLANT:
+        drawing.rect("n_implant", box.grow(rule["n_implant_enclosure"]))
+    return strip, metal
+
+
+def tap_row(drawing, kind, inner, port="b"):
+    """One tap row under the box inner, as long as inner is wide."""
+    tech = drawing.tech
+    width = tap_width(tech)
+    box = Box(inner.x0, inner.y0 - width, inner.x1, inner.y0)
+    strip, metal = _tap(drawing, kind, box, True, (box.x0, box.x1))
+    if kind == "n":
+        well = box.grow(tech.RULES["nwell_ntap_enclosure"].nm).union(drawing.bbox(["nwell"]))
+        drawing.rect("nwell", well)
+    if port:
+        drawing.port(port, "metal1", metal)
+    return strip, metal
+
+
+def guard_ring(drawing, kind, inner, port="b"):
+    """A closed tap ring whose inner tap edge is the box inner."""
+    if kind not in TAP_KINDS:
+        raise RuleError(f"tap type '{kind}' is neither p nor n")
+    tech = drawing.tech
+    width = tap_width(tech)
+    space = tech.RULES["contact_space"].nm
+    outer = inner.grow(width)
+    runs = [
+        (Box(outer.x0, outer.y0, outer.x1, inner.y0), True, (inner.x0 + space, inner.x1 - space)),
+        (Box(outer.x0, inner.y1, outer.x1, outer.y1), True, (inner.x0 + space, inner.x1 - space)),
+        (Box(outer.x0, outer.y0, inner.x0, outer.y1), False, (inner.y0 + space, inner.y1 - space)),
+        (Box(inner.x1, outer.y0, outer.x1, outer.y1), False, (inner.y0 + space, inner.y1 - space)),
+    ]
+    strips = []
+    metals = []
+    for box, along_x, span in runs:
+        strip, metal = _tap(drawing, kind, box, along_x, span)
+        strips.append(strip)
+        metals.append(metal)
+    if kind == "n":
+        drawing.rect("nwell", outer.grow(tech.RULES["nwell_ntap_enclosure"].nm))
+    if port:
+        drawing.port(port, "metal1", metals[0])
+    return outer, strips
