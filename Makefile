@@ -22,6 +22,7 @@ check: test signoff
 
 test: build/.built
 	$(PY) -m pytest -q
+	$(PY) -m tiles.checks.run --build build
 
 # every configuration runs whole; the target fails when any run fails
 signoff: build/.built

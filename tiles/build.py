@@ -10,14 +10,18 @@ from tiles.primitives.draw import new_library
 
 def build(kit, out):
     tech = technology.load(kit)
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "spice").mkdir(parents=True, exist_ok=True)
+    # every cell is drawn before anything is written, so bad input leaves no files
+    cells = []
     for specimen in specimens.SPECIMENS:
-        name = specimens.cell_name(tech, specimen)
         library = new_library()
         specimens.layout(tech, specimen).to_cell(library)
+        cells.append((specimens.cell_name(tech, specimen), library, specimens.schematic(tech, specimen)))
+
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    for name, library, schematic in cells:
         library.write_gds(str(out / "gds" / f"{name}.gds"))
-        (out / "spice" / f"{name}.spice").write_text(specimens.schematic(tech, specimen))
+        (out / "spice" / f"{name}.spice").write_text(schematic)
         print(f"built {name}")
 
 
@@ -26,8 +30,15 @@ def main(argv=None):
     parser.add_argument("--kit", action="append", help="sky130 or ihp-sg13g2 (default both)")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
-    for kit in args.kit or sorted(technology.KITS):
-        build(kit, args.out)
+    try:
+        kits = args.kit or sorted(technology.KITS)
+        for kit in kits:
+            technology.load(kit)
+        for kit in kits:
+            build(kit, args.out)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

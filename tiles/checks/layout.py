@@ -99,12 +99,19 @@ def missing_ports(layout, tech, ports):
 
 def tap_region(layout, tech, kind):
     """Tap diffusion of one type: p-taps outside the n-well, n-taps inside it."""
+    if kind not in ("p", "n"):
+        raise CheckError(f"tap type '{kind}' is neither p nor n")
     taps = region(layout, tech.LAYERS[tech.TAP_LAYER])
     well = region(layout, tech.LAYERS["nwell"])
     p_implant = region(layout, tech.LAYERS["p_implant"])
     if kind == "p":
         return (taps & p_implant) - well
     return (taps & well) - p_implant
+
+
+def tap_count(layout, tech, kind):
+    """Separate pieces of tap of one type."""
+    return tap_region(layout, tech, kind).merged().count()
 
 
 def gates(layout, tech):
@@ -140,10 +147,18 @@ def devices(layout, tech):
         box = gate.bbox()
         if not gate.is_box():
             raise CheckError(f"gate at {box} is not a rectangle")
-        strap = poly.interacting(kdb.Region(box))
-        span = strap.bbox()
-        # the poly runs on past the gate in the direction of its width
-        vertical = span.height() > box.height()
+
+        # the poly runs on past both gate edges that bound its width
+        def covered(probe):
+            probe = kdb.Region(probe)
+            return (poly & probe).area() == probe.area()
+
+        vertical = (covered(kdb.Box(box.left, box.top, box.right, box.top + 1))
+                    and covered(kdb.Box(box.left, box.bottom - 1, box.right, box.bottom)))
+        horizontal = (covered(kdb.Box(box.left - 1, box.bottom, box.left, box.top))
+                      and covered(kdb.Box(box.right, box.bottom, box.right + 1, box.top)))
+        if vertical == horizontal:
+            raise CheckError(f"gate at {box} has no clear poly direction")
         width, length = (box.height(), box.width()) if vertical else (box.width(), box.height())
         kind = "pmos" if not well.interacting(kdb.Region(box)).is_empty() else "nmos"
         found.append(Device(kind, width, length))
@@ -157,7 +172,10 @@ def _value_nm(text, default_unit):
     found = re.fullmatch(r"([0-9.eE+-]+)([unmp]?)", text.strip())
     if not found:
         raise CheckError(f"size '{text}' is not a number")
-    number = float(found.group(1))
+    try:
+        number = float(found.group(1))
+    except ValueError:
+        raise CheckError(f"size '{text}' is not a number") from None
     if found.group(2):
         return int(round(number * _SCALE[found.group(2)] * 1e9))
     return int(round(number * default_unit * 1e9))

@@ -30,11 +30,14 @@ def check_cell(tech, specimen, build):
     if missing:
         failures.append(f"ports not labelled on metal in the top cell: {' '.join(missing)}")
 
-    if specimen["tie"] == "ring":
-        kind = "p" if specimen["kind"] == "nmos" else "n"
-        rings = checks.closed_rings(layout, tech, kind)
-        if rings != 1:
-            failures.append(f"{rings} closed {kind}-tap rings around the device, expected 1")
+    kind = "p" if specimen["kind"] == "nmos" else "n"
+    taps = checks.tap_count(layout, tech, kind)
+    if taps != 1:
+        failures.append(f"{taps} pieces of {kind}-tap, expected 1")
+    rings = checks.closed_rings(layout, tech, kind)
+    expected = 1 if specimen["tie"] == "ring" else 0
+    if rings != expected:
+        failures.append(f"{rings} closed {kind}-tap rings around the device, expected {expected}")
 
     drawn = checks.devices(layout, tech)
     wanted = checks.schematic_devices(text, tech)

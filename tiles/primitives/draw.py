@@ -112,6 +112,10 @@ class Drawing:
             for port in other.ports:
                 self.port(port.name, port.layer, port.box.shift(dx, dy))
 
+    def mirror_y(self):
+        self.shapes = {layer: [box.mirror_y() for box in boxes] for layer, boxes in self.shapes.items()}
+        self.ports = [Port(port.name, port.layer, port.box.mirror_y()) for port in self.ports]
+
     def to_cell(self, library):
         cell = library.new_cell(self.name)
         for layer, boxes in self.shapes.items():
@@ -119,10 +123,11 @@ class Drawing:
             for box in boxes:
                 cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
                                          layer=number, datatype=datatype))
+        grid = self.tech.GRID.nm
         for port in self.ports:
             number, texttype = self.tech.LABELS[port.layer]
             box = port.box
-            centre = ((box.x0 + box.x1) / 2000, (box.y0 + box.y1) / 2000)
+            centre = (snap_down((box.x0 + box.x1) // 2, grid) / 1000, snap_down((box.y0 + box.y1) // 2, grid) / 1000)
             cell.add(gdstk.Label(port.name, centre, layer=number, texttype=texttype))
             if port.layer in self.tech.PINS:
                 pin_layer, pin_type = self.tech.PINS[port.layer]

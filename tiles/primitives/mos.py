@@ -7,6 +7,7 @@ from tiles.primitives.via_stack import cut_between
 from tiles.tech import RuleError
 
 KINDS = ("nmos", "pmos")
+GATE_SIDES = ("top", "bottom")
 
 
 @dataclass
@@ -18,7 +19,9 @@ class MosLayout:
     strips: dict = field(default_factory=dict)      # net -> metal1 strips
 
 
-def check_parameters(tech, kind, width, length, fingers, dummies):
+def check_parameters(tech, kind, width, length, fingers, dummies, gate_side="top"):
+    if gate_side not in GATE_SIDES:
+        raise RuleError(f"gate contact side '{gate_side}' is neither top nor bottom")
     if kind not in KINDS:
         raise RuleError(f"device type '{kind}' is neither nmos nor pmos")
     if not isinstance(fingers, int) or fingers < 1:
@@ -77,8 +80,8 @@ def _lift_to_metal1(drawing, strip, along_x):
     return _grow_to_area(metal, tech.METALS["metal1"]["area"].nm, grid, along_x)
 
 
-def mos(tech, name, kind, width, length, fingers=1, dummies=0):
-    check_parameters(tech, kind, width, length, fingers, dummies)
+def mos(tech, name, kind, width, length, fingers=1, dummies=0, gate_side="top"):
+    check_parameters(tech, kind, width, length, fingers, dummies, gate_side)
     rule = {key: value.nm for key, value in tech.RULES.items()}
     grid = tech.GRID.nm
     drawing = Drawing(tech, name)
@@ -268,6 +271,14 @@ def mos(tech, name, kind, width, length, fingers=1, dummies=0):
         drawing.rect("p_implant", _widen(implant, rule["implant_width"], grid))
         well = diffusion.grow(rule["nwell_pdiff_enclosure"])
         drawing.rect("nwell", _widen(well, rule["nwell_width"], grid))
+
+    # drawn with the gate row on top, then flipped when asked
+    if gate_side == "bottom":
+        drawing.mirror_y()
+        layout.body_rows = [box.mirror_y() for box in layout.body_rows]
+        layout.gate_row = layout.gate_row.mirror_y()
+        layout.channel = layout.channel.mirror_y()
+        layout.strips = {net: [box.mirror_y() for box in boxes] for net, boxes in layout.strips.items()}
     return layout
 
 

@@ -59,18 +59,25 @@ MIM_BOTTOM_METAL = "metal3"
 # RULES
 GRID = Rule("x.1b", 5)
 RULES = {
+    # KLAYOUT DECK
     "gate_length": Rule("poly.1a", 150),
-    "gate_width": Rule("difftap.2", 420),
     "diff_width": Rule("difftap.1", 150),
     "diff_space": Rule("difftap.3", 270),
     "poly_width": Rule("poly.1a", 150),
     "poly_space": Rule("poly.2", 210),
+    "contact_size": Rule("licon.1", 170),
+    "contact_space": Rule("licon.2", 170),
+    "npc_diff_contact_space": Rule("licon.4", 90),
+    "implant_width": Rule("nsdm.2", 380),
+    "implant_space": Rule("nsdm.1", 380),
+    "nwell_width": Rule("nwell.1", 840),
+
+    # MAGIC FULL RULES, NOT IN THE KLAYOUT DECK
+    "gate_width": Rule("difftap.2", 420),   # Magic: transistor width, diff/tap.2
     "poly_endcap": Rule("poly.8", 130),
     "diff_extension": Rule("poly.7", 250),
     "poly_diff_space": Rule("poly.4", 75),
     "poly_tap_space": Rule("poly.5", 55),
-    "contact_size": Rule("licon.1", 170),
-    "contact_space": Rule("licon.2", 170),
     "diff_contact_enclosure": Rule("licon.5a", 40),
     "diff_contact_enclosure_end": Rule("licon.5c", 60),
     "tap_contact_enclosure": Rule("licon.7", 120),
@@ -79,8 +86,7 @@ RULES = {
     "poly_contact_enclosure_end": Rule("licon.8a", 80),
     "poly_contact_ndiff_space": Rule("licon.14", 190),
     "poly_contact_pdiff_space": Rule("licon.9", 235),   # Magic: licon.9 + psdm.5a
-    "npc_enclosure": Rule("licon.9", 100),               # NPC grown from poly contacts
-    "npc_diff_contact_space": Rule("licon.4", 90),
+    "npc_enclosure": Rule("NPC", 100),   # Magic grows NPC this far around poly contacts
     "n_implant_enclosure": Rule("nsd.5a", 125),
     "p_implant_enclosure": Rule("psd.5a", 125),
     "p_implant_tap_enclosure": Rule("psd.5b", 125),
@@ -88,9 +94,6 @@ RULES = {
     "p_implant_ndiff_space": Rule("psd.5a", 125),
     "p_implant_ngate_space": Rule("psd.5a", 125),
     "p_implant_ntap_space": Rule("nsd.5b", 125),
-    "implant_width": Rule("nsdm.2", 380),
-    "implant_space": Rule("nsdm.1", 380),
-    "nwell_width": Rule("nwell.1", 840),
     "nwell_pdiff_enclosure": Rule("difftap.8", 180),
     "nwell_ntap_enclosure": Rule("difftap.10", 180),
     "nwell_ndiff_space": Rule("difftap.9", 340),

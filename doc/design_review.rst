@@ -1,0 +1,236 @@
+Design review
+=============
+
+The OTA is a two-stage amplifier with hybrid cascode compensation, and it is
+built with the switched-capacitor integrator from the primitives of this
+library on sky130 and SG13G2. The design review of the architecture works
+concrete cases through the architecture note and reports nine faults (R1 to
+R9). The note was fixed for each of them before any layout was drawn, and no
+limit of the specification was eased.
+
+This landing holds the first part of the primitives: ``mos``, ``via_stack``
+and ``guard_ring`` on both kits, with five specimen cells a kit. The diff
+pair, mirror, cascode, MIM array and their faults come with the second part.
+The OTA sizing, benches and layout, the integrator and the hand-over views
+come after that.
+
+.. list-table:: Sign-off runs of this landing (read from each run's report.json)
+   :header-rows: 1
+
+   * - configuration
+     - lock
+     - drc
+     - lvs
+     - pex
+     - verdict
+   * - primitives_sky130
+     - pass
+     - pass, 5 cells
+     - pass, 5 cells
+     - pass
+     - SIGNOFF OPEN
+   * - primitives_sg13g2
+     - pass
+     - pass, 5 cells
+     - pass, 5 cells
+     - pass
+     - SIGNOFF OPEN
+
+Both runs stay open only on the ``mirror_ratio`` row, whose 1:20 mirror and
+bench come with the second part, and on the ``todo:`` rows. The own layout
+checks (``tiles/checks/run.py``) pass on all ten specimens.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With Cm = 2 pF, CL = 6 pF, gm2 = gm3 = 2 mS, gm4 = 4 mS and
+       CB = 0.15 pF, .pz puts the complex pole pair at 614.6 MHz. The plan's
+       form of equation (34) of the paper on hybrid cascode compensation gave
+       1162 MHz, a ratio of 1.89.
+     - high
+     - CL, the whole output-node capacitance, replaces Cm in (34).
+     - OTA sizing. A ``poles.py`` fixture with Cm = 2 pF and CL = 6 pF is
+       checked against the sympy roots and must reject the Cm form. With the
+       OTA layout, the pz rows run on the extracted netlist.
+   * - R2
+     - The non-dominant pair is lightly damped. The paper's Table 1 gives
+       87.6 degrees of phase margin with only 4.5 dB of gain margin, and a
+       250 MHz design keeps 86 degrees at the first unity crossing while it
+       oscillates as a follower. A design at 65 degrees at tt fell to 56
+       degrees at ff_cold with 40 fF of wiring on node B.
+     - high
+     - The ac bench reports the smallest phase margin over all unity
+       crossings, the crossing count and the gain margin. Sizing holds
+       65 degrees at ff_cold on the schematic and 6 dB of gain margin at
+       every corner with both loads.
+     - OTA sizing. A ``poles.py`` case reproduces the Table 1 margins, an ac
+       run on a behavioural netlist of the 250 MHz case must fail, and a
+       sizing test fails when the predicted ff_cold margin is under
+       65 degrees.
+   * - R3
+     - M5 fixes the driver current, so a quarter-width M4 at most halves gm4
+       while Cgs4 falls fourfold. The pole pair moves by about 10 %, and
+       worked cases moved the phase margin by 0.4 to 8 degrees, never under
+       the specification's limit.
+     - high
+     - No change to the design, which is never weakened to catch a fault.
+       The fault's margin is computed before the first layout, and a miss is
+       listed with that analysis.
+     - OTA sizing. ``poles.py`` and the schematic ac bench on the patched
+       schematic at all three corners of each kit. With the OTA layout, the
+       ``[[fault]]`` entry. Carried now by
+       ``todo:ota_*:fault_driver_quarter``.
+   * - R4
+     - Extraction renumbers devices, so a plain pz deck cannot read gm of M2,
+       M3 and M4. An AC fit standing in for a failed .pz could print a ratio
+       inside the bounds.
+     - medium
+     - pz and op are command benches that find devices by the nets na, nb,
+       nc and out, sum parallel instances and exit non-zero on a missing
+       device or an unconverged .pz. A fit is printed under other names only.
+     - OTA sizing. A garbled netlist, a missing M4 and a .pz log with no
+       roots must each make the bench exit non-zero. With the OTA layout,
+       ``signoff sim`` of pz without ``--schematic`` prints all five ratios.
+   * - R5
+     - A first OTA layout with 66 dB of gain keeps ``ota_sky130:*``, and a
+       later fall to 57 dB still reads SIGNOFF OPEN with CI green.
+     - medium
+     - A ``NAME:*`` row is narrowed in the landing that brings the layout,
+       and the locked list is narrowed to the rows then pending at each
+       review.
+     - This landing. A pytest case (``tests/test_pending.py``, rule in
+       ``tiles/checks/pending.py``) fails when a configuration with layouts
+       keeps a ``NAME:*`` row. ``primitives_sky130:*`` and
+       ``primitives_sg13g2:*`` were narrowed to the ``mirror_ratio`` row.
+   * - R6
+     - A dummy at the source end of an ABBA row, with its gate on the source
+       rail, has every terminal on s. LVS drops it as a shorted device, so
+       the planted dummy fault would pass.
+     - medium
+     - The gate and outer diffusion of every dummy go to the body tie.
+     - This landing. The dummies of ``mos`` are drawn to the body tie, and
+       nmos_dummy passes LVS on both kits with six devices (four fingers and
+       two dummies). The dummy fault itself comes with the diff pair in
+       primitives part 2 (``todo:primitives_*:fault_dummy``).
+   * - R7
+     - ``make`` built the datasheet, which reads figures that only the
+       sign-off runs of ``make check`` produce, so a clean clone stops or
+       skips it.
+     - medium
+     - The datasheet is written after the sign-off runs from their
+       report.json and values.csv, and fails on a missing or stale input.
+     - Views. ``make check`` on a fresh clone, and a pytest case with no
+       values.csv that must fail (``todo:views_*:datasheet``).
+   * - R8
+     - An uncontacted cascode middle leaves nodes A and C, which carry the
+       input drains and both compensation capacitors, with nothing to wire
+       to or label.
+     - medium
+     - A contacted-middle form of ``cascode``, used on both halves of the
+       OTA.
+     - Primitives part 2, with LVS of the new specimens
+       (``todo:primitives_*:cascode``), then LVS of the OTA layout.
+   * - R9
+     - At ss, -40 C and 1.62 V an 80/0.5 input pfet needs 1.2 V of
+       source-gate voltage at 100 uA. That leaves vcm at 0.2 to 0.29 V and
+       puts M4 near the edge of saturation with the output at vcm.
+     - noted
+     - vcm near 0.25 V on sky130, the ac bench holds the output at
+       vcm + 0.125 V, and the sizing code checks M4 at vcm.
+     - OTA sizing and layout, with the op bench at ss_hot and the slow and
+       cold crossing run outside CI (``todo:crossings_sky130:*``).
+
+Note that the locked pending list holds no ``NAME:faults:*`` row at this
+landing. Until the lock gains one, a planted fault that turns out not to be
+caught can be listed only under its ``todo:`` row.
+
+Second review of the plan
+-------------------------
+
+Three further cases were worked through the architecture note. All three hold
+for the plan. None of the parts they concern is built yet, so each gives a
+rule that the part must follow and names the pending row that carries it.
+
+Pole and zero identification
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pz bench divides each estimate by the nearest .pz root of the same kind,
+and that can hide a factor of 2 on the rows ``pz_p2``, ``pz_p34``, ``pz_z1``
+and ``pz_z23``. A doubled p2 estimate of 240 MHz against a true 120 MHz is
+matched to an unmodelled load-mirror pole instead. With gm7 = 1 mS and
+0.6 pF on the mirror gate, that pole sits at 1e-3 / (2 pi 0.6e-12) =
+265.3 MHz, and the row reads 240 / 265.3 = 0.90, inside the specification's
+bounds. The case holds for the plan.
+
+Only the arithmetic above was checked. Nothing was simulated, because the pz
+bench does not exist yet.
+
+The pz bench must identify each root without using its estimate. For
+example, it can track the roots while C_A, C_C, CB and CL are perturbed in
+turn and pick the root that moves as the model in ``poles.py`` predicts. An
+ambiguous match must fail the bench. Its tests include a doubled estimate
+and a decoy root near it. The rule is carried by ``ota_sky130:*`` and
+``ota_sg13g2:*`` (the pz rows).
+
+Removed dummies and rings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three kinds of removal can pass LVS:
+
+* MIM dummies have both plates tied, so they are shorted devices that LVS
+  drops.
+* In the OTA, a MOS dummy beside a source diffusion of M4 to M7 has its
+  source and body on one rail, so all its terminals short. The same holds
+  for M8 and for any bias device whose source is on the rail of its body.
+* One NMOS guard ring removed from the OTA leaves the substrate tied through
+  the other rings.
+
+The case holds for the plan. We ran two LVS probes with ``signoff run
+--only lvs`` on copies of nmos_ring_sky130:
+
+* The schematic was given two more dummies with all four terminals on b,
+  and the layout was left without them. LVS passed (4 devices and 4 ports
+  match), so a fully shorted dummy can be removed unseen. The own device
+  check reported 2 drawn devices against 4 in the schematic.
+* The tap of the ring was deleted. LVS failed on the untied substrate, so a
+  lone ring cell does show its ring. The OTA with several rings was not
+  probed, because it is not built.
+
+It is partly handled in this landing. The own layout checks count the tap
+pieces and closed tap rings of every specimen and compare the drawn devices,
+dummies included, with the schematic. The pytest cases remove one dummy gate
+from nmos_dummy and cut a 5 nm gap in the ring of each ring specimen, and
+both must fail, on both kits.
+
+For the later parts, a klayout.db structure check must compare the drawn
+guard rings, MOS dummies and MIM dummies with the count and position
+expected for each block. It is tested by removing one of each kind. The MIM
+dummies are carried by ``todo:primitives_*:mim_array``, and the OTA by
+``ota_*:*``. The dummy ring of the integrator's capacitor array falls under
+``integrator_*:*``.
+
+Signed model errors
+~~~~~~~~~~~~~~~~~~~
+
+The rows ``va_gain`` (at most 1.0 dB) and ``va_ugbw`` (at most 10 %) have an
+upper limit only. If the va bench prints signed errors (model minus
+netlist), a model with far too little gain or bandwidth passes, for example
+at -20 dB or -50 %. The case holds for the plan, as read from the locked
+limits files.
+
+Nothing was simulated, because the Verilog-A model and the va bench do not
+exist yet.
+
+The va bench must print absolute errors. It is tested with a model just past
+each limit on the low side and on the high side. The rule is carried by
+``todo:views_*:veriloga`` and ``ota_*:*``.

@@ -1,0 +1,4 @@
+[library]
+cells = ["amp_a"]
+layout = ""
+schematic = "build/spice/{cell}.spice"

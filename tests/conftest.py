@@ -1,0 +1,41 @@
+from pathlib import Path
+
+import pytest
+
+from tiles import specimens, tech as technology
+from tiles.primitives.draw import new_library
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+KITS = ("sky130", "ihp-sg13g2")
+
+
+def pytest_configure(config):
+    config.addinivalue_line(
+        "markers", "slow: builds every specimen of both kits; part of the normal run, skip with -m 'not slow'")
+
+
+@pytest.fixture(params=KITS)
+def tech(request):
+    return technology.load(request.param)
+
+
+@pytest.fixture
+def specimen_named():
+    by_name = {specimen["name"]: specimen for specimen in specimens.SPECIMENS}
+    return by_name.__getitem__
+
+
+@pytest.fixture
+def write_gds(tmp_path):
+    """Returns a writer: a gdstk library or a Drawing into a GDS file in tmp_path."""
+    def write(source, name):
+        if hasattr(source, "to_cell"):
+            library = new_library()
+            source.to_cell(library)
+        else:
+            library = source
+        path = tmp_path / f"{name}.gds"
+        library.write_gds(str(path))
+        return path
+    return write

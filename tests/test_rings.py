@@ -1,0 +1,116 @@
+import random
+
+import gdstk
+import pytest
+
+from tiles import specimens
+from tiles.checks import layout as checks
+from tiles.checks.layout import CheckError
+from tiles.primitives.draw import Box, new_library, snap_down
+
+RINGS = [specimen for specimen in specimens.SPECIMENS if specimen["tie"] == "ring"]
+ROWS = [specimen for specimen in specimens.SPECIMENS if specimen["tie"] == "row"]
+
+
+def tie(specimen):
+    return "p" if specimen["kind"] == "nmos" else "n"
+
+
+def cut_bottom_run(drawing, gap):
+    """Splits the lowest tap run at its middle, gap nm apart."""
+    taps = drawing.shapes[drawing.tech.TAP_LAYER]
+    bottom = min(taps, key=lambda box: (box.y0, -box.width))
+    middle = snap_down((bottom.x0 + bottom.x1) // 2, drawing.tech.GRID.nm)
+    taps.remove(bottom)
+    taps.append(Box(bottom.x0, bottom.y0, middle, bottom.y1))
+    taps.append(Box(middle + gap, bottom.y0, bottom.x1, bottom.y1))
+    return drawing
+
+
+# CLOSURE
+
+@pytest.mark.parametrize("specimen", RINGS, ids=lambda specimen: specimen["name"])
+def test_ring_closed(tech, specimen, write_gds):
+    layout = checks.read(write_gds(specimens.layout(tech, specimen), "ring"))
+    assert checks.closed_rings(layout, tech, tie(specimen)) == 1
+
+
+@pytest.mark.parametrize("specimen", RINGS, ids=lambda specimen: specimen["name"])
+def test_ring_split_without_gap_still_closed(tech, specimen, write_gds):
+    drawing = cut_bottom_run(specimens.layout(tech, specimen), 0)
+    layout = checks.read(write_gds(drawing, "abutting"))
+    assert checks.closed_rings(layout, tech, tie(specimen)) == 1
+
+
+@pytest.mark.parametrize("specimen", RINGS, ids=lambda specimen: specimen["name"])
+def test_ring_with_one_step_gap_open(tech, specimen, write_gds):
+    drawing = cut_bottom_run(specimens.layout(tech, specimen), tech.GRID.nm)
+    layout = checks.read(write_gds(drawing, "gap"))
+    assert checks.closed_rings(layout, tech, tie(specimen)) == 0
+
+
+@pytest.mark.parametrize("specimen", ROWS, ids=lambda specimen: specimen["name"])
+def test_tap_row_is_no_ring(tech, specimen, write_gds):
+    layout = checks.read(write_gds(specimens.layout(tech, specimen), "row"))
+    assert checks.closed_rings(layout, tech, tie(specimen)) == 0
+
+
+@pytest.mark.parametrize("specimen", RINGS, ids=lambda specimen: specimen["name"])
+def test_ring_of_other_tap_type_not_counted(tech, specimen, write_gds):
+    layout = checks.read(write_gds(specimens.layout(tech, specimen), "ring"))
+    other = "n" if tie(specimen) == "p" else "p"
+    assert checks.closed_rings(layout, tech, other) == 0
+
+
+def test_unknown_tap_type_fails(tech, write_gds):
+    ring = next(specimen for specimen in RINGS if specimen["kind"] == "pmos")
+    layout = checks.read(write_gds(specimens.layout(tech, ring), "ring"))
+    with pytest.raises((CheckError, ValueError)):
+        checks.closed_rings(layout, tech, "N")
+
+
+# TAP PIECES
+
+@pytest.mark.parametrize("specimen", specimens.SPECIMENS, ids=lambda specimen: specimen["name"])
+def test_one_piece_of_tap(tech, specimen, write_gds):
+    layout = checks.read(write_gds(specimens.layout(tech, specimen), "cell"))
+    assert checks.tap_count(layout, tech, tie(specimen)) == 1
+
+
+@pytest.mark.parametrize("specimen", ROWS[:1], ids=lambda specimen: specimen["name"])
+@pytest.mark.parametrize("steps, pieces", [(0, 1), (1, 2)])
+def test_tap_row_split(tech, specimen, write_gds, steps, pieces):
+    drawing = cut_bottom_run(specimens.layout(tech, specimen), steps * tech.GRID.nm)
+    layout = checks.read(write_gds(drawing, "split_row"))
+    assert checks.tap_count(layout, tech, tie(specimen)) == pieces
+
+
+# UNREADABLE INPUT
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(CheckError, match="no such GDS"):
+        checks.read(tmp_path / "absent.gds")
+
+
+@pytest.mark.parametrize("content", [random.Random(7).randbytes(4096), b""], ids=["random_bytes", "empty"])
+def test_garbled_gds(tmp_path, content):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(content)
+    with pytest.raises(CheckError, match="not a readable GDS"):
+        checks.read(path)
+
+
+def test_truncated_gds(tech, write_gds):
+    path = write_gds(specimens.layout(tech, RINGS[0]), "ring")
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+    with pytest.raises(CheckError):
+        checks.read(path)
+
+
+def test_two_top_cells(write_gds):
+    library = new_library()
+    for name in ("first", "second"):
+        library.new_cell(name).add(gdstk.rectangle((0, 0), (1, 1), layer=1))
+    with pytest.raises(CheckError, match="2 top cells"):
+        checks.read(write_gds(library, "two_tops"))

@@ -1,0 +1,94 @@
+"""SG13_dev transistor PCells placed in KLayout, their bounding boxes written as JSON."""
+
+import json
+import sys
+
+import pya
+
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+NEEDED = ("w", "l", "ng")
+CONTACT = (6, 0)
+ACTIVE = (1, 0)
+POLY = (5, 0)
+
+
+def fail(message):
+    sys.stderr.write(f"pcell_place: {message}\n")
+    sys.exit(2)
+
+
+def region(layout, cell, pair):
+    index = layout.find_layer(pya.LayerInfo(*pair))
+    if index is None:
+        return pya.Region()
+    return pya.Region(cell.begin_shapes_rec(index))
+
+
+def um(nm):
+    return f"{nm / 1000:g}u"
+
+
+def place(layout, library, device):
+    declaration = library.layout().pcell_declaration(device["kind"])
+    if declaration is None:
+        fail(f"{LIBRARY} has no PCell '{device['kind']}'")
+    names = [parameter.name for parameter in declaration.get_parameters()]
+    missing = [name for name in NEEDED if name not in names]
+    if missing:
+        fail(f"{LIBRARY} {device['kind']} lacks parameters {', '.join(missing)} (has {', '.join(names)})")
+
+    wanted = {"w": um(device["w"]), "l": um(device["l"]), "ng": str(device["ng"])}
+    cell = layout.create_cell(device["kind"], LIBRARY, wanted)
+    if cell is None:
+        fail(f"{LIBRARY} {device['kind']} would not place with {wanted}")
+
+    # The library may coerce parameters on placement, so the values are read back from the cell.
+    drawn = cell.pcell_parameters_by_name()
+    for name, value in wanted.items():
+        if str(drawn.get(name)) != value:
+            fail(f"{device['name']}: asked {name}={value}, the PCell holds {drawn.get(name)!r}")
+
+    box = cell.bbox()
+    if box.empty() or box.width() == 0 or box.height() == 0:
+        fail(f"{device['name']}: {LIBRARY} {device['kind']} with {wanted} has an empty bounding box")
+
+    # contacts counted on diffusion and on poly separately
+    contacts = region(layout, cell, CONTACT)
+    active = region(layout, cell, ACTIVE)
+    poly = region(layout, cell, POLY)
+    return {
+        "name": device["name"],
+        "parameters": {name: str(drawn[name]) for name in names},
+        "width": box.width(),
+        "height": box.height(),
+        "diffusion_contacts": contacts.interacting(active).count(),
+        "poly_contacts": contacts.interacting(poly).count(),
+    }
+
+
+def main():
+    try:
+        request_path, result_path = request, result
+    except NameError:
+        fail("run with -rd request=FILE -rd result=FILE")
+
+    library = pya.Library.library_by_name(LIBRARY, TECHNOLOGY) or pya.Library.library_by_name(LIBRARY)
+    if library is None:
+        fail(f"library {LIBRARY} not found (libraries: {', '.join(pya.Library.library_names())}); "
+             f"is KLAYOUT_PATH the kit's klayout folder?")
+
+    with open(request_path) as handle:
+        devices = json.load(handle)
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = TECHNOLOGY
+    placed = [place(layout, library, device) for device in devices]
+
+    with open(result_path, "w") as handle:
+        json.dump({"klayout": pya.Application.instance().version(), "devices": placed}, handle, indent=1)
+
+
+if __name__ == "__main__":
+    main()
