@@ -35,18 +35,12 @@ def test_ring_closed(tech, specimen, write_gds):
     assert checks.closed_rings(layout, tech, tie(specimen)) == 1
 
 
+@pytest.mark.parametrize("steps, rings", [(0, 1), (1, 0)], ids=["abutting", "one_step_gap"])
 @pytest.mark.parametrize("specimen", RINGS, ids=lambda specimen: specimen["name"])
-def test_ring_split_without_gap_still_closed(tech, specimen, write_gds):
-    drawing = cut_bottom_run(specimens.layout(tech, specimen), 0)
-    layout = checks.read(write_gds(drawing, "abutting"))
-    assert checks.closed_rings(layout, tech, tie(specimen)) == 1
-
-
-@pytest.mark.parametrize("specimen", RINGS, ids=lambda specimen: specimen["name"])
-def test_ring_with_one_step_gap_open(tech, specimen, write_gds):
-    drawing = cut_bottom_run(specimens.layout(tech, specimen), tech.GRID.nm)
-    layout = checks.read(write_gds(drawing, "gap"))
-    assert checks.closed_rings(layout, tech, tie(specimen)) == 0
+def test_ring_split(tech, specimen, write_gds, steps, rings):
+    drawing = cut_bottom_run(specimens.layout(tech, specimen), steps * tech.GRID.nm)
+    layout = checks.read(write_gds(drawing, "split"))
+    assert checks.closed_rings(layout, tech, tie(specimen)) == rings
 
 
 @pytest.mark.parametrize("specimen", ROWS, ids=lambda specimen: specimen["name"])

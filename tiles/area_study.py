@@ -1,5 +1,3 @@
-"""Area of each specimen beside the SG13_dev PCell of the same device, as Markdown tables."""
-
 import argparse
 import json
 import os
@@ -165,7 +163,7 @@ def sky130_table(build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Area of each specimen beside the SG13_dev PCell of the same device")
     parser.add_argument("--build", default="build", type=Path)
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,3 @@
-"""Writes every specimen's GDS and schematic into build/."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -26,7 +24,7 @@ def build(kit, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Build every specimen's GDS and schematic")
     parser.add_argument("--kit", action="append", help="sky130 or ihp-sg13g2 (default both)")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)

@@ -1,6 +1,3 @@
-"""Schematic subcircuits typed from each cell's parameters, never from its shapes."""
-
-
 def _size(tech, value):
     um = f"{value / 1000:g}"
     return um if tech.DEVICE_UNIT == "um" else um + "u"

@@ -1,5 +1,3 @@
-"""The fixed list of specimen cells signed off for each kit."""
-
 from tiles import netlist
 from tiles.primitives import guard_ring
 from tiles.primitives.mos import mos

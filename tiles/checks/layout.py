@@ -1,5 +1,3 @@
-"""Own klayout.db checks on a written GDS: grid, port labels, rings and devices."""
-
 import re
 from dataclasses import dataclass
 from pathlib import Path

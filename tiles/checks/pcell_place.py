@@ -1,5 +1,3 @@
-"""SG13_dev transistor PCells placed in KLayout, their bounding boxes written as JSON."""
-
 import json
 import sys
 

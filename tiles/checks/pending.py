@@ -1,5 +1,3 @@
-"""Pending rows NAME:* that stand for a design which already has layouts."""
-
 import tomllib
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Own layout checks on every built specimen of both kits."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -47,7 +45,7 @@ def check_cell(tech, specimen, build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Own layout checks on every built specimen of both kits")
     parser.add_argument("--build", default="build", type=Path)
     parser.add_argument("--kit", action="append")
     args = parser.parse_args(argv)

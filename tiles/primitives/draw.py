@@ -1,5 +1,3 @@
-"""Shapes on the grid, in integer nanometres, for every generator."""
-
 from dataclasses import dataclass, field
 
 import gdstk

@@ -1,5 +1,3 @@
-"""Substrate and n-well ties: a closed guard ring, or one tap row."""
-
 from tiles.primitives.draw import Box, cut_positions, snap_down
 from tiles.primitives.via_stack import cut_between
 from tiles.tech import RuleError

@@ -1,5 +1,3 @@
-"""MOS transistor with shared diffusion, end dummies and a poly gate strap."""
-
 from dataclasses import dataclass, field
 
 from tiles.primitives.draw import Box, Drawing, GridError, check_grid, cut_positions, snap_down, snap_up

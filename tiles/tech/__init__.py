@@ -1,5 +1,3 @@
-"""Technology back ends, one module a kit, all with the same names."""
-
 import importlib
 from dataclasses import dataclass
 
