@@ -44,4 +44,4 @@ The figures come from one run of
 .venv/bin/python -m tiles.build && .venv/bin/python -m tiles.area_study
 ```
 
-on 2026-12-25 at 09:48 UTC with KLayout 0.30.8, on commit 5fb5c0e. The working tree had uncommitted changes at the time, namely this study's own script and macro and edits in progress to the build, check and primitive modules.
+on 2026-12-25 at 09:50 UTC with KLayout 0.30.8, on commit a218e28 with a clean working tree.
