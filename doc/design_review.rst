@@ -14,7 +14,7 @@ pair, mirror, cascode, MIM array and their faults come with the second part.
 The OTA sizing, benches and layout, the integrator and the hand-over views
 come after that.
 
-.. list-table:: Sign-off runs of this landing (read from each run's report.json)
+.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit efc1d09
    :header-rows: 1
 
    * - configuration
@@ -38,7 +38,7 @@ come after that.
 
 Both runs stay open only on the ``mirror_ratio`` row, whose 1:20 mirror and
 bench come with the second part, and on the ``todo:`` rows. The own layout
-checks (``tiles/checks/run.py``) pass on all ten specimens.
+checks (``tiles/checks/run.py``) pass on all ten specimens in the same run.
 
 Findings
 --------
