@@ -1,8 +1,11 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := signoff/primitives_sky130.toml signoff/primitives_sg13g2.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
+
+# the SG13G2 back end reads the kit's rule files when it is imported
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all check test signoff clean
 

@@ -4,6 +4,8 @@ import sys
 import pytest
 
 from tiles import build, tech as technology
+from tiles.checks import layout as checks
+from tiles.checks.layout import Device
 from tiles.primitives.draw import GridError
 from tiles.primitives.mos import mos
 from tiles.tech import KitError, RuleError
@@ -18,10 +20,10 @@ def minimum(tech):
 # SIZE LIMITS
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_minimum_size_draws(tech, kind):
+def test_minimum_size_draws(tech, kind, write_gds):
     width, length = minimum(tech)
-    layout = mos(tech, "m", kind, width, length)
-    assert layout.drawing.shapes["poly"]
+    layout = checks.read(write_gds(mos(tech, "m", kind, width, length).drawing, "m"))
+    assert checks.devices(layout, tech) == [Device(kind, width, length)]
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -36,6 +38,37 @@ def test_length_one_step_under_minimum(tech, kind):
     width, length = minimum(tech)
     with pytest.raises(RuleError, match=tech.RULES["gate_length"].name):
         mos(tech, "m", kind, width, length - tech.GRID.nm)
+
+
+# NARROW FINGERS
+
+@pytest.mark.parametrize("fingers", [2, 4, 8])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_minimum_width_fingers_strapped(tech, kind, fingers, write_gds):
+    width, length = minimum(tech)
+    layout = mos(tech, "m", kind, width, length, fingers)
+    straps = {port.name: port.box for port in layout.drawing.ports if port.layer == "metal2"}
+    assert straps["s"].y1 + tech.METALS["metal2"]["space"].nm <= straps["d"].y0
+
+    # one via1 on every source and drain column
+    via = next(cut["name"] for cut in tech.CUTS if cut["below"] == "metal1")
+    for column in layout.strips["d"] + layout.strips["s"]:
+        inside = [cut for cut in layout.drawing.shapes[via] if column.x0 <= cut.x0 and cut.x1 <= column.x1
+                  and column.y0 <= cut.y0 and cut.y1 <= column.y1]
+        assert len(inside) == 1
+    assert len(layout.strips["d"]) + len(layout.strips["s"]) == fingers + 1
+
+    drawn = checks.devices(checks.read(write_gds(layout.drawing, "m")), tech)
+    assert drawn == [Device(kind, width, length)] * fingers
+
+
+def test_wide_fingers_keep_straps_over_the_channel(tech):
+    # 1 um fingers hold both straps, so the columns are not lengthened
+    layout = mos(tech, "m", "nmos", 1000, minimum(tech)[1], 4)
+    straps = [port.box for port in layout.drawing.ports if port.layer == "metal2"]
+    columns = layout.strips["d"] + layout.strips["s"]
+    assert len({(column.y0, column.y1) for column in columns}) == 1
+    assert all(columns[0].y0 <= strap.y0 and strap.y1 <= columns[0].y1 for strap in straps)
 
 
 # GRID AND COUNTS

@@ -3,10 +3,12 @@ import random
 import gdstk
 import pytest
 
-from tiles import specimens
+from tiles import specimens, tech as technology
 from tiles.checks import layout as checks
 from tiles.checks.layout import CheckError
-from tiles.primitives.draw import Box, new_library, snap_down
+from tiles.primitives import guard_ring
+from tiles.primitives.draw import Box, Drawing, new_library, snap_down
+from tiles.tech import RuleError
 
 RINGS = [specimen for specimen in specimens.SPECIMENS if specimen["tie"] == "ring"]
 ROWS = [specimen for specimen in specimens.SPECIMENS if specimen["tie"] == "row"]
@@ -108,3 +110,46 @@ def test_two_top_cells(write_gds):
         library.new_cell(name).add(gdstk.rectangle((0, 0), (1, 1), layer=1))
     with pytest.raises(CheckError, match="2 top cells"):
         checks.read(write_gds(library, "two_tops"))
+
+
+# RING WITHOUT A DEVICE
+
+def test_ring_around_no_gate_not_counted(tech, specimen_named, write_gds):
+    # a closed p-tap ring beside the device, with nothing inside it
+    drawing = specimens.layout(tech, specimen_named("nmos_min"))
+    right = drawing.bbox().x1 + 5000
+    guard_ring.guard_ring(drawing, "p", Box(right, 0, right + 3000, 3000), port=None)
+    layout = checks.read(write_gds(drawing, "empty_ring"))
+    assert checks.tap_count(layout, tech, "p") == 2
+    assert checks.closed_rings(layout, tech, "p") == 0
+
+
+# TAP ROW
+
+def test_tap_row_cuts_keep_metal1_end_cover(write_gds):
+    # Rows of every length over one contact pitch, because the centred cuts of
+    # some lengths used to sit closer to the strip ends than m1.5 allows.
+    tech = technology.load("sky130")
+    cut = tech.CUTS[0]
+    end = cut["above_enclosure_end"].nm
+    side = cut["above_enclosure"].nm
+    for length in range(2000, 2400, tech.GRID.nm):
+        drawing = Drawing(tech, "row")
+        metal = guard_ring.tap_row(drawing, "p", Box(0, 0, length, 1000))[1]
+        cuts = drawing.shapes[cut["name"]]
+        assert cuts, length
+        assert metal.x0 <= cuts[0].x0 - end and cuts[-1].x1 + end <= metal.x1, length
+        assert metal.y0 <= cuts[0].y0 - side and cuts[0].y1 + side <= metal.y1, length
+
+
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_tap_row_side(tech, side):
+    drawing = Drawing(tech, "row")
+    inner = Box(0, 0, 3000, 1000)
+    tap = guard_ring.tap_row(drawing, "p", inner, side=side)[0]
+    assert tap.y1 <= inner.y0 if side == "bottom" else tap.y0 >= inner.y1
+
+
+def test_tap_row_unknown_side(tech):
+    with pytest.raises(RuleError, match="left"):
+        guard_ring.tap_row(Drawing(tech, "row"), "p", Box(0, 0, 3000, 1000), side="left")

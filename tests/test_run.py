@@ -2,11 +2,13 @@ import random
 
 import pytest
 
-from tiles import build
+from tiles import build, specimens
 from tiles.checks import run
 from tiles.tech import KitError
 
 from conftest import KITS
+
+CELLS = len(KITS) * len(specimens.ALL)
 
 
 @pytest.mark.slow
@@ -14,7 +16,7 @@ def test_both_kits_build_and_pass(tmp_path, capsys):
     for kit in KITS:
         build.build(kit, tmp_path)
     assert run.main(["--build", str(tmp_path)]) == 0
-    assert "10 passed, 0 failed" in capsys.readouterr().out
+    assert f"{CELLS} passed, 0 failed" in capsys.readouterr().out
 
 
 # BROKEN BUILDS
@@ -31,7 +33,7 @@ def check_sky130(build_dir):
 
 def test_missing_build_fails(tmp_path, capsys):
     assert run.main(["--build", str(tmp_path / "absent")]) == 1
-    assert "0 passed, 10 failed" in capsys.readouterr().out
+    assert f"0 passed, {CELLS} failed" in capsys.readouterr().out
 
 
 def test_garbled_gds_fails(sky130_build, capsys):

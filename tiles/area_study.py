@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -17,6 +18,16 @@ KIT_KLAYOUT = Path("ihp-sg13g2") / "libs.tech" / "klayout"
 # known placement: SG13_dev nmos w=4u l=0.5u ng=4 measures 3.82 x 1.36 um
 CHECK = {"name": "placement check", "kind": "nmos", "w": 4000, "l": 500, "ng": 4}
 CHECK_SIZE = (3820, 1360)
+
+GENCELL = Path(__file__).parent / "checks" / "magic_gencell.tcl"
+KIT_MAGIC_RC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
+MAGIC_VARIANTS = ("bare", "ring")
+MAGIC_KEPT = ("w", "l", "nf", "guard", "topc", "botc")
+
+# known placement: Magic nfet_01v8 w=1 l=0.5 nf=2 without ring is 1.87 x 1.57 um
+# in Magic and 2.12 x 1.59 um in the GDS it writes
+MAGIC_CHECK = {"name": "placement_check", "device": "sky130_fd_pr__nfet_01v8", "w": 1000, "l": 500, "nf": 2}
+MAGIC_CHECK_SIZE = {"magic": (1870, 1570), "mask": (2120, 1590)}
 
 
 class StudyError(Exception):
@@ -61,16 +72,21 @@ def bare_box(tech, specimen):
 
 # SG13_DEV PCELLS
 
-def kit_folder():
-    if shutil.which("klayout") is None:
-        raise StudyError("klayout binary not on PATH; the SG13_dev PCells need it")
+def kit_path(tool, relative, purpose):
+    """A path under PDK_ROOT that a kit tool reads, after checking the tool is on PATH."""
+    if shutil.which(tool) is None:
+        raise StudyError(f"{tool} binary not on PATH; {purpose}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise StudyError("PDK_ROOT is not set")
-    folder = Path(root) / KIT_KLAYOUT
-    if not folder.is_dir():
-        raise StudyError(f"{folder}: no such folder; the SG13_dev PCell library lives there")
-    return folder
+    path = Path(root) / relative
+    if not path.exists():
+        raise StudyError(f"{path}: not found; {purpose}")
+    return path
+
+
+def kit_folder():
+    return kit_path("klayout", KIT_KLAYOUT, "the SG13_dev PCells are placed by klayout from that folder")
 
 
 def place_pcells(folder, devices):
@@ -105,6 +121,124 @@ def pcell_request(tech, specimen):
     width, length = specimens.sizes(tech, specimen)
     return {"name": specimens.cell_name(tech, specimen), "kind": specimen["kind"],
             "w": width * specimen["fingers"], "l": length, "ng": specimen["fingers"]}
+
+
+# MAGIC DEVICE GENERATOR
+
+def magic_rc():
+    return kit_path("magic", KIT_MAGIC_RC, "Magic loads the sky130A device generator with that file")
+
+
+def magic_version():
+    try:
+        run = subprocess.run(["magic", "--version"], stdin=subprocess.DEVNULL, capture_output=True,
+                             text=True, timeout=60)
+    except subprocess.TimeoutExpired:
+        raise StudyError("magic --version did not answer in 60 s") from None
+    found = re.search(r"\b\d+\.\d+\.\d+\b", run.stdout)
+    if run.returncode != 0 or not found:
+        raise StudyError(f"magic --version gave no version (exit {run.returncode}): {run.stdout.strip()!r}")
+    return found.group()
+
+
+def parse_magic_result(text):
+    kit = None
+    end = None
+    cells = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if end is not None:
+            raise StudyError(f"Magic result line {number}: text after the end line: {line!r}")
+        try:
+            if fields[0] == "tech" and len(fields) == 3:
+                kit = f"{fields[1]} {fields[2]}"
+            elif fields[0] == "end" and len(fields) == 2:
+                end = int(fields[1])
+            elif fields[0] == "cell" and len(fields) == 8 + 2 * len(MAGIC_KEPT):
+                name, variant, cell = fields[1:4]
+                x0, y0, x1, y1 = (technology.to_nm(float(value)) for value in fields[4:8])
+                keys = tuple(fields[8::2])
+                if variant not in MAGIC_VARIANTS or keys != MAGIC_KEPT:
+                    raise ValueError(line)
+                kept = dict(zip(keys, (float(value) for value in fields[9::2])))
+                if (name, variant) in cells:
+                    raise StudyError(f"Magic result line {number}: {name} {variant} given twice")
+                if x1 <= x0 or y1 <= y0:
+                    raise StudyError(f"Magic result line {number}: {name} {variant} has an empty bounding box")
+                cells[name, variant] = {"cell": cell, "width": x1 - x0, "height": y1 - y0, "kept": kept}
+            else:
+                raise ValueError(line)
+        except (ValueError, OverflowError):
+            raise StudyError(f"Magic result line {number} not understood: {line!r}") from None
+
+    if kit is None:
+        raise StudyError("Magic result names no technology")
+    if end is None:
+        raise StudyError("Magic result has no end line; the run stopped before it finished")
+    if end != len(cells):
+        raise StudyError(f"Magic result ends at {end} cells but holds {len(cells)}")
+    return kit, cells
+
+
+def read_magic_result(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: Magic wrote no result")
+    return parse_magic_result(path.read_text())
+
+
+def place_magic(rc, devices):
+    with tempfile.TemporaryDirectory() as scratch:
+        request = Path(scratch) / "request.txt"
+        result = Path(scratch) / "result.txt"
+        request.write_text("".join(f"{device['name']} {device['device']} {device['w'] / 1000:g} "
+                                   f"{device['l'] / 1000:g} {device['nf']}\n" for device in devices))
+        environment = dict(os.environ, MAGIC_GENCELL_REQUEST=str(request), MAGIC_GENCELL_RESULT=str(result))
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(GENCELL)]
+        try:
+            run = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
+                                 text=True, timeout=600, cwd=scratch)
+        except subprocess.TimeoutExpired:
+            raise StudyError("magic did not finish placing the devices in 600 s") from None
+        complaint = run.stderr.strip().splitlines()
+        if run.returncode != 0:
+            message = complaint or run.stdout.strip().splitlines() or ["no message"]
+            raise StudyError(f"magic exited with {run.returncode}: {' / '.join(message[-5:])}")
+
+        # The generator reports a device it changed or could not draw on stderr
+        # and carries on, so any stderr output stops the study.
+        if complaint:
+            raise StudyError(f"magic's device generator complained: {' / '.join(complaint[-5:])}")
+        kit, cells = read_magic_result(result)
+
+        for device in devices:
+            for variant, guard in zip(MAGIC_VARIANTS, (0, 1)):
+                entry = cells.get((device["name"], variant))
+                if entry is None:
+                    raise StudyError(f"{device['name']}: no {variant} device in the Magic result")
+                asked = {"w": device["w"] / 1000, "l": device["l"] / 1000, "nf": device["nf"], "guard": guard}
+                for key, value in asked.items():
+                    if abs(entry["kept"][key] - value) > 1e-6:
+                        raise StudyError(f"{device['name']} {variant}: asked {key}={value:g}, "
+                                         f"Magic kept {entry['kept'][key]:g}")
+                try:
+                    layout = checks.read(Path(scratch) / f"{device['name']}_{variant}.gds")
+                except checks.CheckError as error:
+                    raise StudyError(f"{device['name']} {variant}: {error}") from None
+                box = layout.top_cell().bbox()
+                if box.empty() or box.width() == 0 or box.height() == 0:
+                    raise StudyError(f"{device['name']} {variant}: Magic's GDS has an empty bounding box")
+                entry["mask"] = (box.width(), box.height())
+    return kit, cells
+
+
+def magic_request(tech, specimen):
+    width, length = specimens.sizes(tech, specimen)
+    device = tech.NMOS if specimen["kind"] == "nmos" else tech.PMOS
+    return {"name": specimens.cell_name(tech, specimen), "device": device, "w": width, "l": length,
+            "nf": specimen["fingers"]}
 
 
 # TABLES
@@ -149,31 +283,62 @@ def sg13g2_table(build):
 
 
 def sky130_table(build):
+    rc = magic_rc()
+    version = magic_version()
     tech = technology.load("sky130")
+    requests = [MAGIC_CHECK] + [magic_request(tech, specimen) for specimen in specimens.SPECIMENS]
+    kit, cells = place_magic(rc, requests)
+
+    check = cells[MAGIC_CHECK["name"], "bare"]
+    measured = {"magic": (check["width"], check["height"]), "mask": check["mask"]}
+    if measured != MAGIC_CHECK_SIZE:
+        raise StudyError(f"placement check: Magic nfet_01v8 w=1 l=0.5 nf=2 came out "
+                         f"{um(measured['magic'][0])} × {um(measured['magic'][1])} um in Magic and "
+                         f"{um(measured['mask'][0])} × {um(measured['mask'][1])} um in its GDS, expected "
+                         f"{um(MAGIC_CHECK_SIZE['magic'][0])} × {um(MAGIC_CHECK_SIZE['magic'][1])} um and "
+                         f"{um(MAGIC_CHECK_SIZE['mask'][0])} × {um(MAGIC_CHECK_SIZE['mask'][1])} um")
+
     lines = ["| Specimen | W per finger × fingers / L (um) | Dummies | Tie | Specimen cell, um2 (W × H um) "
-             "| Bare device, um2 (W × H um) |",
-             "|---|---|---|---|---|---|"]
+             "| Bare device, um2 (W × H um) | Magic device, um2 (W × H um) "
+             "| Magic device with ring, um2 (W × H um) | Bare / Magic |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    notes = []
     for specimen in specimens.SPECIMENS:
         name = specimens.cell_name(tech, specimen)
         cell = specimen_box(tech, specimen, build)
         bare = bare_box(tech, specimen)
+        plain = cells[name, "bare"]
+        ring = cells[name, "ring"]
+        ratio = (bare[0] * bare[1]) / (plain["mask"][0] * plain["mask"][1])
         lines.append(f"| {name} | {device_text(tech, specimen)} | {specimen['dummies']} | {specimen['tie']} "
-                     f"| {size(*cell)} | {size(*bare)} |")
-    return lines
+                     f"| {size(*cell)} | {size(*bare)} | {size(*plain['mask'])} | {size(*ring['mask'])} "
+                     f"| {ratio:.2f} |")
+        kept = plain["kept"]
+        notes.append(f"{name}: Magic {magic_request(tech, specimen)['device']} w={kept['w']:g} l={kept['l']:g} "
+                     f"nf={kept['nf']:g} topc={kept['topc']:g} botc={kept['botc']:g}, Magic box "
+                     f"{um(plain['width'])} × {um(plain['height'])} um without ring, "
+                     f"{um(ring['width'])} × {um(ring['height'])} um with it")
+
+    header = [f"Magic {version}, {kit}, check: nfet_01v8 w=1 l=0.5 nf=2 is "
+              f"{um(measured['magic'][0])} × {um(measured['magic'][1])} um in Magic and "
+              f"{um(measured['mask'][0])} × {um(measured['mask'][1])} um in its GDS, as expected"]
+    return header, lines, notes
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Area of each specimen beside the SG13_dev PCell of the same device")
+    parser = argparse.ArgumentParser(description="Area of each specimen beside the kit generator's cell of the same device")
     parser.add_argument("--build", default="build", type=Path)
     args = parser.parse_args(argv)
     try:
         header, sg13g2, notes = sg13g2_table(args.build)
-        sky130 = sky130_table(args.build)
+        sky130_header, sky130, sky130_notes = sky130_table(args.build)
     except (StudyError, technology.KitError) as error:
         print(f"area study failed: {error}", file=sys.stderr)
         return 1
 
     print("\n".join(header + notes))
+    print()
+    print("\n".join(sky130_header + sky130_notes))
     print()
     print("## SG13G2")
     print()

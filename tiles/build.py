@@ -10,7 +10,7 @@ def build(kit, out):
     tech = technology.load(kit)
     # every cell is drawn before anything is written, so bad input leaves no files
     cells = []
-    for specimen in specimens.SPECIMENS:
+    for specimen in specimens.ALL:
         library = new_library()
         specimens.layout(tech, specimen).to_cell(library)
         cells.append((specimens.cell_name(tech, specimen), library, specimens.schematic(tech, specimen)))

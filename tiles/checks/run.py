@@ -53,7 +53,7 @@ def main(argv=None):
     total = 0
     for kit in args.kit or sorted(technology.KITS):
         tech = technology.load(kit)
-        for specimen in specimens.SPECIMENS:
+        for specimen in specimens.ALL:
             total += 1
             try:
                 name, failures = check_cell(tech, specimen, args.build)

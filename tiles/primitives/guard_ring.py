@@ -78,6 +78,10 @@ def _tap(drawing, kind, box, along_x, span):
     contact_metal = tech.CONTACT_METAL["layer"]
     drawing.rect(contact_metal, strip)
     metal = strip
+
+    # The cuts up to metal1 are centred in the span, so the end cuts of a short
+    # row can sit closer to the strip ends than their metal1 end cover. Metal1 then
+    # runs past the strip, still inside the tap.
     if contact_metal != "metal1":
         cut = cut_between(tech, contact_metal, "metal1")
         size = cut["size"].nm
@@ -88,13 +92,15 @@ def _tap(drawing, kind, box, along_x, span):
             y = strip.y0 + snap_down((strip.height - size) // 2, grid)
             for x in starts:
                 drawing.rect(cut["name"], Box(x, y, x + size, y + size))
-            metal = Box(strip.x0, y - cover, strip.x1, y + size + cover)
+            metal = Box(min(strip.x0, starts[0] - end), y - cover, max(strip.x1, starts[-1] + size + end),
+                        y + size + cover)
         else:
             starts = cut_positions(span[0], span[1], size, cut["space"].nm, end, grid)
             x = strip.x0 + snap_down((strip.width - size) // 2, grid)
             for y in starts:
                 drawing.rect(cut["name"], Box(x, y, x + size, y + size))
-            metal = Box(x - cover, strip.y0, x + size + cover, strip.y1)
+            metal = Box(x - cover, min(strip.y0, starts[0] - end), x + size + cover,
+                        max(strip.y1, starts[-1] + size + end))
         drawing.rect("metal1", metal)
 
     # implant
@@ -105,11 +111,19 @@ def _tap(drawing, kind, box, along_x, span):
     return strip, metal
 
 
-def tap_row(drawing, kind, inner, port="b"):
-    """One tap row under the box inner, as long as inner is wide."""
+TAP_SIDES = ("bottom", "top")
+
+
+def tap_row(drawing, kind, inner, port="b", side="bottom"):
+    """One tap row under or over the box inner, as long as inner is wide."""
+    if side not in TAP_SIDES:
+        raise RuleError(f"tap row side '{side}' is neither bottom nor top")
     tech = drawing.tech
     width = tap_width(tech)
-    box = Box(inner.x0, inner.y0 - width, inner.x1, inner.y0)
+    if side == "bottom":
+        box = Box(inner.x0, inner.y0 - width, inner.x1, inner.y0)
+    else:
+        box = Box(inner.x0, inner.y1, inner.x1, inner.y1 + width)
     strip, metal = _tap(drawing, kind, box, True, (box.x0, box.x1))
     if kind == "n":
         well = box.grow(tech.RULES["nwell_ntap_enclosure"].nm).union(drawing.bbox(["nwell"]))
