@@ -8,13 +8,13 @@ concrete cases through the architecture note and reports nine faults (R1 to
 R9). The note was fixed for each of them before any layout was drawn, and no
 limit of the specification was eased.
 
-This landing holds the first part of the primitives: ``mos``, ``via_stack``
-and ``guard_ring`` on both kits, with five specimen cells a kit. The diff
-pair, mirror, cascode, MIM array and their faults come with the second part.
-The OTA sizing, benches and layout, the integrator and the hand-over views
-come after that.
+The first part of the primitives is built: ``mos``, ``via_stack`` and
+``guard_ring`` on both kits, with five specimen cells and a sweep of 23 more
+cells for each kit. The diff pair, mirror, cascode, MIM array and their
+faults come with the second part. The OTA sizing, benches and layout, the
+integrator and the hand-over views come after that.
 
-.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit efc1d09
+.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit eaa1ac1
    :header-rows: 1
 
    * - configuration
@@ -25,20 +25,20 @@ come after that.
      - verdict
    * - primitives_sky130
      - pass
-     - pass, 5 cells
-     - pass, 5 cells
+     - pass, 28 cells
+     - pass, 28 cells
      - pass
      - SIGNOFF OPEN
    * - primitives_sg13g2
      - pass
-     - pass, 5 cells
-     - pass, 5 cells
+     - pass, 28 cells
+     - pass, 28 cells
      - pass
      - SIGNOFF OPEN
 
 Both runs stay open only on the ``mirror_ratio`` row, whose 1:20 mirror and
-bench come with the second part, and on the ``todo:`` rows. The own layout
-checks (``tiles/checks/run.py``) pass on all ten specimens in the same run.
+bench come with the second part, and on the ``todo:`` rows. Our layout
+checks (``tiles/checks/run.py``) pass on all 56 cells in the same run.
 
 Findings
 --------
@@ -108,7 +108,7 @@ Findings
      - A ``NAME:*`` row is narrowed in the landing that brings the layout,
        and the locked list is narrowed to the rows then pending at each
        review.
-     - This landing. A pytest case (``tests/test_pending.py``, rule in
+     - Primitives part 1. A pytest case (``tests/test_pending.py``, rule in
        ``tiles/checks/pending.py``) fails when a configuration with layouts
        keeps a ``NAME:*`` row. ``primitives_sky130:*`` and
        ``primitives_sg13g2:*`` were narrowed to the ``mirror_ratio`` row.
@@ -118,7 +118,7 @@ Findings
        the planted dummy fault would pass.
      - medium
      - The gate and outer diffusion of every dummy go to the body tie.
-     - This landing. The dummies of ``mos`` are drawn to the body tie, and
+     - Primitives part 1. The dummies of ``mos`` are drawn to the body tie, and
        nmos_dummy passes LVS on both kits with six devices (four fingers and
        two dummies). The dummy fault itself comes with the diff pair in
        primitives part 2 (``todo:primitives_*:fault_dummy``).
@@ -150,16 +150,17 @@ Findings
      - OTA sizing and layout, with the op bench at ss_hot and the slow and
        cold crossing run outside CI (``todo:crossings_sky130:*``).
 
-Note that the locked pending list holds no ``NAME:faults:*`` row at this
-landing. Until the lock gains one, a planted fault that turns out not to be
-caught can be listed only under its ``todo:`` row.
+The locked pending list now holds a ``NAME:faults:*`` and a ``miss:NAME:*``
+row for every configuration, so a planted fault that is not caught, or a
+failing case of our own, can be listed by name with its reason.
 
 Second review of the plan
 -------------------------
 
-Three further cases were worked through the architecture note. All three hold
-for the plan. None of the parts they concern is built yet, so each gives a
-rule that the part must follow and names the pending row that carries it.
+Three further cases were worked through the architecture note. All three are
+real: the plan as first written would miss each of them. None of the parts
+they concern is built yet, so each gives a rule that the part must follow and
+names the pending row that carries it.
 
 Pole and zero identification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -170,7 +171,7 @@ and ``pz_z23``. A doubled p2 estimate of 240 MHz against a true 120 MHz is
 matched to an unmodelled load-mirror pole instead. With gm7 = 1 mS and
 0.6 pF on the mirror gate, that pole sits at 1e-3 / (2 pi 0.6e-12) =
 265.3 MHz, and the row reads 240 / 265.3 = 0.90, inside the specification's
-bounds. The case holds for the plan.
+bounds. The case is real, and the plan as first written would pass it.
 
 Only the arithmetic above was checked. Nothing was simulated, because the pz
 bench does not exist yet.
@@ -195,18 +196,18 @@ Three kinds of removal can pass LVS:
 * One NMOS guard ring removed from the OTA leaves the substrate tied through
   the other rings.
 
-The case holds for the plan. We ran two LVS probes with ``signoff run
+The case is real for LVS alone. We ran two LVS probes with ``signoff run
 --only lvs`` on copies of nmos_ring_sky130:
 
 * The schematic was given two more dummies with all four terminals on b,
   and the layout was left without them. LVS passed (4 devices and 4 ports
-  match), so a fully shorted dummy can be removed unseen. The own device
+  match), so a fully shorted dummy can be removed unseen. Our device
   check reported 2 drawn devices against 4 in the schematic.
 * The tap of the ring was deleted. LVS failed on the untied substrate, so a
   lone ring cell does show its ring. The OTA with several rings was not
   probed, because it is not built.
 
-It is partly handled in this landing. The own layout checks count the tap
+It is partly handled by the primitives of part 1. Our layout checks count the tap
 pieces and closed tap rings of every specimen and compare the drawn devices,
 dummies included, with the schematic. The pytest cases remove one dummy gate
 from nmos_dummy and cut a 5 nm gap in the ring of each ring specimen, and
@@ -225,7 +226,7 @@ Signed model errors
 The rows ``va_gain`` (at most 1.0 dB) and ``va_ugbw`` (at most 10 %) have an
 upper limit only. If the va bench prints signed errors (model minus
 netlist), a model with far too little gain or bandwidth passes, for example
-at -20 dB or -50 %. The case holds for the plan, as read from the locked
+at -20 dB or -50 %. The case is real for the plan, as read from the locked
 limits files.
 
 Nothing was simulated, because the Verilog-A model and the va bench do not
@@ -234,3 +235,107 @@ exist yet.
 The va bench must print absolute errors. It is tested with a model just past
 each limit on the low side and on the high side. The rule is carried by
 ``todo:views_*:veriloga`` and ``ota_*:*``.
+
+Random draw of the MOS generator (R13)
+--------------------------------------
+
+A random draw of MOS specimens found that the generator held only at its five
+specimens. The draw and its figures are those of the review. The causes were
+found by drawing the listed cases and reading the generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - Seed 1225, 25 draws for each kit: 9 of 25 sky130 and 11 of 25 SG13G2
+       devices were drawn and DRC clean. Multi-finger devices under about
+       1 um a finger were refused. Tap rows of some lengths gave met1.5, a
+       narrow stacked device met3.2, and a stacked 8-finger PMOS M1.b. A
+       second draw found a d to s short on a wide stacked sky130 NMOS of
+       8 fingers.
+     - high
+     - A finger too short for both metal2 straps gets its drain columns
+       lengthened upwards and its source columns downwards. The metal1 of a
+       tap row reaches the end cover of its end cuts. The drain via stack
+       stands to the right of every shape from metal2 up and is fed on
+       metal2, where it used to overlap the next source column. With the
+       gate row at the bottom, the tap goes above the device beside the
+       dummy ties, which used to cross the source columns to reach it.
+     - A sweep of 23 cells for each kit in both primitives configurations,
+       run on every landing, and pytest cases for each cause
+       (``tests/test_generators.py``, ``tests/test_rings.py``,
+       ``tests/test_sweep.py``).
+
+We ran the sweep through ``signoff run --only drc,lvs`` twice, on the
+generator before the change (commit 4c74629, with the sweep's parameters
+added to its specimen list) and after it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - generator
+     - kit
+     - refused
+     - drawn, failing
+     - failures
+   * - before
+     - sky130
+     - 9 of 23
+     - 8 of 14
+     - m1.5 on four tap rows, m1.2 to m3.2 on two stacked single fingers,
+       d to s shorts on both stacked 8-finger devices, an s to b short and
+       li.3 on the bottom-gate device
+   * - before
+     - SG13G2
+     - 9 of 23
+     - 3 of 14
+     - M1.b at (5.365, 1.665) and (4.06, 3) on the stacked 8-finger
+       devices, an s to b short on the bottom-gate device
+   * - after
+     - sky130
+     - 0 of 23
+     - 0 of 23
+     -
+   * - after
+     - SG13G2
+     - 0 of 23
+     - 0 of 23
+     -
+
+The refusals before the change were all "finger too narrow for separate
+source and drain straps". Before the mending, the generator was split into
+its drawing steps with no other change. Of 810 parameter sets (the five
+specimens and 400 drawn at random for each kit), the old generator drew 728,
+and each of these gave the same shapes and ports before and after the split.
+
+After the change we also ran draws of our own through ``signoff run --only
+drc,lvs``, with a scratch script that is not part of the project. Nothing was
+refused and every cell was DRC and LVS clean. The cells of seed 4242 also
+passed our layout checks, which were not run on the other draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - cells for each kit
+     - parameters
+   * - 1225 and 77
+     - 30 each
+     - widths from the kit minimum to 6 um, lengths to 3 um, 1 to 8
+       fingers, 0 to 2 dummies, row or ring, half with via stacks
+   * - 31
+     - 60
+     - as above, with widths and lengths at and near the kit minimum drawn
+       more often, and the gate row at the top or bottom
+   * - 4242
+     - 200 (199 distinct)
+     - as for seed 31
+
+These draws are a score, not a gate. The draw kept for the next review has
+not been run here.
