@@ -243,6 +243,19 @@ def magic_request(tech, specimen):
 
 # TABLES
 
+COLUMNS = ("| Specimen | W per finger × fingers / L (um) | Dummies | Tie | Specimen cell, um2 (W × H um) "
+           "| Bare device, um2 (W × H um) |")
+
+
+def specimen_row(tech, specimen, build):
+    """The specimen's name, its bare-device box and the columns that both kits' tables share."""
+    name = specimens.cell_name(tech, specimen)
+    cell = specimen_box(tech, specimen, build)
+    bare = bare_box(tech, specimen)
+    row = (f"| {name} | {device_text(tech, specimen)} | {specimen['dummies']} | {specimen['tie']} "
+           f"| {size(*cell)} | {size(*bare)} |")
+    return name, bare, row
+
 def device_text(tech, specimen):
     width, length = specimens.sizes(tech, specimen)
     return f"{width / 1000:g} × {specimen['fingers']} / {length / 1000:g}"
@@ -260,18 +273,13 @@ def sg13g2_table(build):
                          f"{um(check['width'])} × {um(check['height'])} um, expected "
                          f"{um(CHECK_SIZE[0])} × {um(CHECK_SIZE[1])} um")
 
-    lines = ["| Specimen | W per finger × fingers / L (um) | Dummies | Tie | Specimen cell, um2 (W × H um) "
-             "| Bare device, um2 (W × H um) | SG13_dev PCell, um2 (W × H um) | Bare / PCell |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = [COLUMNS + " SG13_dev PCell, um2 (W × H um) | Bare / PCell |", "|---" * 8 + "|"]
     notes = []
     for specimen in specimens.SPECIMENS:
-        name = specimens.cell_name(tech, specimen)
-        cell = specimen_box(tech, specimen, build)
-        bare = bare_box(tech, specimen)
+        name, bare, row = specimen_row(tech, specimen, build)
         pcell = pcells[name]
         ratio = (bare[0] * bare[1]) / (pcell["width"] * pcell["height"])
-        lines.append(f"| {name} | {device_text(tech, specimen)} | {specimen['dummies']} | {specimen['tie']} "
-                     f"| {size(*cell)} | {size(*bare)} | {size(pcell['width'], pcell['height'])} | {ratio:.2f} |")
+        lines.append(f"{row} {size(pcell['width'], pcell['height'])} | {ratio:.2f} |")
         parameters = pcell["parameters"]
         notes.append(f"{name}: SG13_dev {specimen['kind']} w={parameters['w']} l={parameters['l']} "
                      f"ng={parameters['ng']}, {pcell['diffusion_contacts']} diffusion contacts, "
@@ -298,21 +306,15 @@ def sky130_table(build):
                          f"{um(MAGIC_CHECK_SIZE['magic'][0])} × {um(MAGIC_CHECK_SIZE['magic'][1])} um and "
                          f"{um(MAGIC_CHECK_SIZE['mask'][0])} × {um(MAGIC_CHECK_SIZE['mask'][1])} um")
 
-    lines = ["| Specimen | W per finger × fingers / L (um) | Dummies | Tie | Specimen cell, um2 (W × H um) "
-             "| Bare device, um2 (W × H um) | Magic device, um2 (W × H um) "
-             "| Magic device with ring, um2 (W × H um) | Bare / Magic |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = [COLUMNS + " Magic device, um2 (W × H um) | Magic device with ring, um2 (W × H um) | Bare / Magic |",
+             "|---" * 9 + "|"]
     notes = []
     for specimen in specimens.SPECIMENS:
-        name = specimens.cell_name(tech, specimen)
-        cell = specimen_box(tech, specimen, build)
-        bare = bare_box(tech, specimen)
+        name, bare, row = specimen_row(tech, specimen, build)
         plain = cells[name, "bare"]
         ring = cells[name, "ring"]
         ratio = (bare[0] * bare[1]) / (plain["mask"][0] * plain["mask"][1])
-        lines.append(f"| {name} | {device_text(tech, specimen)} | {specimen['dummies']} | {specimen['tie']} "
-                     f"| {size(*cell)} | {size(*bare)} | {size(*plain['mask'])} | {size(*ring['mask'])} "
-                     f"| {ratio:.2f} |")
+        lines.append(f"{row} {size(*plain['mask'])} | {size(*ring['mask'])} | {ratio:.2f} |")
         kept = plain["kept"]
         notes.append(f"{name}: Magic {magic_request(tech, specimen)['device']} w={kept['w']:g} l={kept['l']:g} "
                      f"nf={kept['nf']:g} topc={kept['topc']:g} botc={kept['botc']:g}, Magic box "
