@@ -35,6 +35,38 @@ def test_garbled_line_fails():
         area_study.read_magic_result(CASES / "magic_result_garbled.txt")
 
 
+def test_end_count_differs_fails():
+    text = (CASES / "magic_result.txt").read_text().replace("end 4\n", "end 3\n")
+    with pytest.raises(StudyError, match="ends at 3 cells but holds 4"):
+        area_study.parse_magic_result(text)
+
+
+# PLACEMENT CHECK
+
+def check_cells(magic, mask):
+    width, height = magic
+    return {(area_study.MAGIC_CHECK["name"], "bare"): {"width": width, "height": height, "mask": mask}}
+
+
+def test_placement_check_exact_size_passes():
+    size = area_study.MAGIC_CHECK_SIZE
+    assert area_study.check_magic_placement(check_cells(size["magic"], size["mask"])) == size
+
+
+@pytest.mark.parametrize("view, axis", [("magic", 0), ("magic", 1), ("mask", 0), ("mask", 1)])
+@pytest.mark.parametrize("step", [5, -5])
+def test_placement_check_one_step_off_fails(view, axis, step):
+    size = {key: list(value) for key, value in area_study.MAGIC_CHECK_SIZE.items()}
+    size[view][axis] += step
+    with pytest.raises(StudyError, match="placement check"):
+        area_study.check_magic_placement(check_cells(tuple(size["magic"]), tuple(size["mask"])))
+
+
+def test_placement_check_missing_device_fails():
+    with pytest.raises(StudyError, match="no check device"):
+        area_study.check_magic_placement({})
+
+
 def test_result_without_end_line_fails():
     text = (CASES / "magic_result.txt").read_text().replace("end 4\n", "")
     with pytest.raises(StudyError, match="no end line"):

@@ -234,6 +234,21 @@ def place_magic(rc, devices):
     return kit, cells
 
 
+def check_magic_placement(cells):
+    """The known nfet must come out at exactly the size held for it, in Magic and in its GDS."""
+    check = cells.get((MAGIC_CHECK["name"], "bare"))
+    if check is None:
+        raise StudyError("placement check: no check device in the Magic result")
+    measured = {"magic": (check["width"], check["height"]), "mask": check["mask"]}
+    if measured != MAGIC_CHECK_SIZE:
+        raise StudyError(f"placement check: Magic nfet_01v8 w=1 l=0.5 nf=2 came out "
+                         f"{um(measured['magic'][0])} × {um(measured['magic'][1])} um in Magic and "
+                         f"{um(measured['mask'][0])} × {um(measured['mask'][1])} um in its GDS, expected "
+                         f"{um(MAGIC_CHECK_SIZE['magic'][0])} × {um(MAGIC_CHECK_SIZE['magic'][1])} um and "
+                         f"{um(MAGIC_CHECK_SIZE['mask'][0])} × {um(MAGIC_CHECK_SIZE['mask'][1])} um")
+    return measured
+
+
 def magic_request(tech, specimen):
     width, length = specimens.sizes(tech, specimen)
     device = tech.NMOS if specimen["kind"] == "nmos" else tech.PMOS
@@ -297,14 +312,7 @@ def sky130_table(build):
     requests = [MAGIC_CHECK] + [magic_request(tech, specimen) for specimen in specimens.SPECIMENS]
     kit, cells = place_magic(rc, requests)
 
-    check = cells[MAGIC_CHECK["name"], "bare"]
-    measured = {"magic": (check["width"], check["height"]), "mask": check["mask"]}
-    if measured != MAGIC_CHECK_SIZE:
-        raise StudyError(f"placement check: Magic nfet_01v8 w=1 l=0.5 nf=2 came out "
-                         f"{um(measured['magic'][0])} × {um(measured['magic'][1])} um in Magic and "
-                         f"{um(measured['mask'][0])} × {um(measured['mask'][1])} um in its GDS, expected "
-                         f"{um(MAGIC_CHECK_SIZE['magic'][0])} × {um(MAGIC_CHECK_SIZE['magic'][1])} um and "
-                         f"{um(MAGIC_CHECK_SIZE['mask'][0])} × {um(MAGIC_CHECK_SIZE['mask'][1])} um")
+    measured = check_magic_placement(cells)
 
     lines = [COLUMNS + " Magic device, um2 (W × H um) | Magic device with ring, um2 (W × H um) | Bare / Magic |",
              "|---" * 9 + "|"]
