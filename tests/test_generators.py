@@ -47,8 +47,7 @@ def test_length_one_step_under_minimum(tech, kind):
 def test_minimum_width_fingers_strapped(tech, kind, fingers, write_gds):
     width, length = minimum(tech)
     layout = mos(tech, "m", kind, width, length, fingers)
-    straps = {port.name: port.box for port in layout.drawing.ports if port.layer == "metal2"}
-    assert straps["s"].y1 + tech.METALS["metal2"]["space"].nm <= straps["d"].y0
+    assert layout.straps["s"][0].y1 + tech.METALS["metal2"]["space"].nm <= layout.straps["d"][0].y0
 
     # one via1 on every source and drain column
     via = next(cut["name"] for cut in tech.CUTS if cut["below"] == "metal1")
@@ -65,7 +64,7 @@ def test_minimum_width_fingers_strapped(tech, kind, fingers, write_gds):
 def test_wide_fingers_keep_straps_over_the_channel(tech):
     # 1 um fingers hold both straps, so the columns are not lengthened
     layout = mos(tech, "m", "nmos", 1000, minimum(tech)[1], 4)
-    straps = [port.box for port in layout.drawing.ports if port.layer == "metal2"]
+    straps = layout.straps["d"] + layout.straps["s"]
     columns = layout.strips["d"] + layout.strips["s"]
     assert len({(column.y0, column.y1) for column in columns}) == 1
     assert all(columns[0].y0 <= strap.y0 and strap.y1 <= columns[0].y1 for strap in straps)

@@ -85,3 +85,55 @@ def test_bad_label_reported(tech, specimen, change, write_gds):
     for port in ports:
         layout = checks.read(write_gds(change(drawing, port), f"{port}_{change.__name__}"))
         assert checks.missing_ports(layout, tech, ports) == [port]
+
+
+# PORT LAYERS AND EDGES
+
+ALL_NAMES = [specimen["name"] for specimen in specimens.ALL]
+RINGED = [specimen for specimen in specimens.ALL if specimen["tie"] == "ring"]
+
+
+@pytest.mark.parametrize("specimen", specimens.ALL, ids=ALL_NAMES)
+def test_each_port_on_the_layer_of_its_role(tech, specimen):
+    drawing = specimens.layout(tech, specimen)
+    layers = {}
+    for port in drawing.ports:
+        layers.setdefault(port.name, set()).add(port.layer)
+    assert set(layers) == set(specimens.ports(specimen))
+    for name, found in layers.items():
+        if name == "b":
+            wanted = "metal1"
+        elif specimen.get("stack") and name in ("g", "d"):
+            wanted = tech.MIM_BOTTOM_METAL
+        else:
+            wanted = "metal2"
+        assert found == {wanted}, name
+
+
+@pytest.mark.parametrize("specimen", specimens.ALL, ids=ALL_NAMES)
+def test_signal_pins_reach_the_cell_edges(tech, specimen):
+    # the via stacks of a stacked cell stand beyond the edges of its device and tie
+    drawing = specimens.layout(tech, specimen)
+    upper = {"metal2"} | {cut["name"] for cut in tech.CUTS if cut["below"] != tech.CUTS[0]["below"]}
+    upper |= {cut["above"] for cut in tech.CUTS}
+    edges = drawing.bbox([layer for layer in drawing.shapes if layer not in upper])
+    whole = drawing.bbox()
+    for port in drawing.ports:
+        if port.layer == "metal2":
+            assert (port.box.x0, port.box.x1) == (edges.x0, edges.x1), port.name
+        elif port.layer == tech.MIM_BOTTOM_METAL:
+            assert port.box.x0 == whole.x0 or port.box.x1 == whole.x1, port.name
+
+
+@pytest.mark.parametrize("specimen", RINGED, ids=[specimen["name"] for specimen in RINGED])
+def test_ring_body_pin_on_every_side(tech, specimen):
+    drawing = specimens.layout(tech, specimen)
+    ring = None
+    for box in drawing.shapes[tech.TAP_LAYER]:
+        ring = box.union(ring)
+    pins = [port.box for port in drawing.ports if port.name == "b"]
+    assert len(pins) == 4
+    assert any(box.y0 <= ring.y0 + 500 for box in pins)
+    assert any(box.y1 >= ring.y1 - 500 for box in pins)
+    assert any(box.x0 <= ring.x0 + 500 and box.height > box.width for box in pins)
+    assert any(box.x1 >= ring.x1 - 500 and box.height > box.width for box in pins)

@@ -153,3 +153,44 @@ def test_tap_row_side(tech, side):
 def test_tap_row_unknown_side(tech):
     with pytest.raises(RuleError, match="left"):
         guard_ring.tap_row(Drawing(tech, "row"), "p", Box(0, 0, 3000, 1000), side="left")
+
+
+# LATCH-UP REACH
+
+@pytest.mark.parametrize("kind, rule", [("p", "ndiff_tie_distance"), ("n", "pdiff_tie_distance")])
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_tie_reach_just_inside_and_just_past(tech, kind, rule, side):
+    # a tap row below (or above) a device box whose far edge is at the limit, less half the tap
+    limit = tech.RULES[rule].nm - guard_ring.tap_width(tech) // 2
+    inner = Box(0, 0, 5000, 30000)
+    for reach, passes in ((limit, True), (limit + tech.GRID.nm, False)):
+        if side == "bottom":
+            device = Box(500, reach - 2000, 4500, reach)
+        else:
+            device = Box(500, inner.y1 - reach, 4500, inner.y1 - reach + 2000)
+        if passes:
+            guard_ring.check_tie_reach(tech, kind, device, inner, "row", side)
+        else:
+            with pytest.raises(RuleError, match=tech.RULES[rule].name):
+                guard_ring.check_tie_reach(tech, kind, device, inner, "row", side)
+
+
+def test_ring_reach_against_hand_calculation():
+    # a 30 x 50 um inner box around a 40 um wide device: the middle of the device is
+    # 15 um from the long sides, so the ring keeps 15 um plus half the tap
+    inner = Box(0, 0, 50000, 30000)
+    device = Box(5000, 1000, 45000, 29000)
+    assert guard_ring.farthest_from_tie(device, inner, "ring") == 15000
+    # moved off centre, the device's nearest point to the centre is what counts
+    device = Box(30000, 1000, 45000, 29000)
+    assert guard_ring.farthest_from_tie(device, inner, "ring") == 15000
+    device = Box(40000, 1000, 45000, 5000)
+    assert guard_ring.farthest_from_tie(device, inner, "ring") == 5000
+
+
+def test_wide_row_tied_on_one_side_refused(specimen_named):
+    tech = technology.load("ihp-sg13g2")
+    specimen = dict(specimen_named("nmos_min"), kind="pmos", width=19965, length=1945, fingers=10, dummies=1)
+    with pytest.raises(RuleError, match="LU.a"):
+        specimens.layout(tech, specimen)
+    specimens.layout(tech, dict(specimen, tie="ring"))

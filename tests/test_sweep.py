@@ -52,7 +52,7 @@ def test_stacks_apart_on_every_level(tech, specimen):
 @pytest.mark.parametrize("specimen", STACKED, ids=lambda specimen: specimen["name"])
 def test_stacks_labelled(tech, specimen, write_gds):
     layout = checks.read(write_gds(specimens.layout(tech, specimen), "stacked"))
-    assert checks.missing_ports(layout, tech, specimens.PORTS) == []
+    assert checks.missing_ports(layout, tech, specimens.ports(specimen)) == []
 
 
 # GATE ROW BELOW

@@ -273,7 +273,43 @@ def specimen_row(tech, specimen, build):
 
 def device_text(tech, specimen):
     width, length = specimens.sizes(tech, specimen)
+    if "pattern" in specimen:
+        return f"{width / 1000:g} / {length / 1000:g}, {specimen['pattern']}"
     return f"{width / 1000:g} × {specimen['fingers']} / {length / 1000:g}"
+
+
+# COST OF CURRENT AND BOTH-END CONTACTS
+
+COST_COLUMNS = ("| Specimen | Device (um) | Current (mA) | Gate contacts | Bare device, um2 (W × H um) "
+                "| Minimum straps, one end, um2 (W × H um) | Ratio | Drain strap width (um) | Drain strap (ohm) |")
+
+
+def cost_rows(tech):
+    """Bare-device area of each specimen drawn for a current or with both-end gate contacts, beside the same
+    device with minimum straps and one gate contact row."""
+    lines = [COST_COLUMNS, "|---" * 9 + "|"]
+    for specimen in specimens.ALL:
+        if not specimen.get("current") and not specimen.get("both_ends"):
+            continue
+        sized = specimens.device(tech, specimen)
+        plain = specimens.device(tech, dict(specimen, current=None, both_ends=False))
+        boxes = [sized.drawing.bbox(), plain.drawing.bbox()]
+        if any(box is None or box.width == 0 or box.height == 0 for box in boxes):
+            raise StudyError(f"{specimens.cell_name(tech, specimen)}: bare device has an empty bounding box")
+        drain = sorted(net for net in sized.straps if net.startswith("d"))[0]
+        strap = sized.straps[drain][0]
+        resistance = max(value for (net, _), value in sized.strap_resistance.items() if net == drain)
+        current = specimen.get("current")
+        if isinstance(current, dict):
+            current = " + ".join(f"{value:g}" for value in current.values())
+        elif current is None:
+            current = "0"
+        ends = "both" if specimen.get("both_ends") else "one"
+        ratio = (boxes[0].width * boxes[0].height) / (boxes[1].width * boxes[1].height)
+        lines.append(f"| {specimens.cell_name(tech, specimen)} | {device_text(tech, specimen)} | {current} "
+                     f"| {ends} | {size(boxes[0].width, boxes[0].height)} | {size(boxes[1].width, boxes[1].height)} "
+                     f"| {ratio:.2f} | {um(strap.height)} | {resistance:.2f} |")
+    return lines
 
 
 def sg13g2_table(build):
@@ -357,6 +393,11 @@ def main(argv=None):
     print("## sky130")
     print()
     print("\n".join(sky130))
+    for kit in ("ihp-sg13g2", "sky130"):
+        print()
+        print(f"## Straps and gate contacts, {kit}")
+        print()
+        print("\n".join(cost_rows(technology.load(kit))))
     return 0
 
 

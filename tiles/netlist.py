@@ -1,3 +1,6 @@
+from tiles.primitives.mos import parse_pattern, region_nets
+
+
 def _size(tech, value):
     um = f"{value / 1000:g}"
     return um if tech.DEVICE_UNIT == "um" else um + "u"
@@ -12,24 +15,30 @@ def device(tech, name, kind, drain, gate, source, body, width, length):
     return f"X{name} {drain} {gate} {source} {body} {model} {sizes}"
 
 
-def mos(tech, kind, width, length, fingers=1, dummies=0, nets=("d", "g", "s", "b"), prefix="M"):
-    """One line a finger, no multiplier, and one line a dummy."""
-    drain, gate, source, body = nets
+def row(tech, kind, width, length, pattern, dummies=0, gates=None, prefix="M"):
+    """One line a finger of a finger pattern, then one line a dummy, with the row's region nets."""
+    parsed = parse_pattern(pattern, gates)
+    nets, _ = region_nets(parsed, dummies)
     lines = []
-    for finger in range(fingers):
-        # fingers alternate, so every other one has its drain on the left
-        if finger % 2 == 0:
-            lines.append(device(tech, f"{prefix}{finger + 1}", kind, drain, gate, source, body, width, length))
+    dummy_lines = []
+    for index in range(len(pattern) + 2 * dummies):
+        left, right = nets[index], nets[index + 1]
+        finger = index - dummies
+        if 0 <= finger < len(pattern):
+            drain, source = (left, right) if right == "s" else (right, left)
+            lines.append(device(tech, f"{prefix}{finger + 1}", kind, drain, parsed.gates[pattern[finger]], source,
+                                "b", width, length))
         else:
-            lines.append(device(tech, f"{prefix}{finger + 1}", kind, source, gate, drain, body, width, length))
-    # a dummy sits between an end diffusion and the body, with its gate on the body
-    ends = [source, source if fingers % 2 == 0 else drain]
-    for side, end in enumerate(ends):
-        for index in range(dummies):
-            name = f"{prefix}D{side * dummies + index + 1}"
-            inner = end if index == 0 else body
-            lines.append(device(tech, name, kind, inner, body, body, body, width, length))
-    return lines
+            # a dummy sits between an end diffusion and the body, with its gate on the body
+            dummy_lines.append(device(tech, f"{prefix}D{len(dummy_lines) + 1}", kind, right, "b", left, "b",
+                                      width, length))
+    return lines + dummy_lines
+
+
+def row_ports(pattern, gates=None):
+    parsed = parse_pattern(pattern, gates)
+    drains = [parsed.drains[letter] for letter in parsed.devices]
+    return drains + sorted(parsed.gate_nets) + ["s", "b"]
 
 
 def subckt(name, ports, lines):

@@ -1,9 +1,8 @@
 from tiles import netlist
 from tiles.primitives import guard_ring
-from tiles.primitives.mos import mos
-from tiles.primitives.via_stack import cut_between, metal_levels, stack_minimum, via_stack
+from tiles.primitives.mos import mos, row
+from tiles.primitives.via_stack import metal_levels, stack_minimum, via_stack
 from tiles.primitives.draw import Box, snap_down
-from tiles.tech import RuleError
 
 # width and length 0 stand for the kit minimum
 SPECIMENS = [
@@ -16,12 +15,29 @@ SPECIMENS = [
 ]
 
 
-def _swept(kind, width, length, fingers, dummies, tie, stack=False, gate_side="top"):
+def _swept(kind, width, length, fingers, dummies, tie, stack=False, gate_side="top", both_ends=False,
+           current=None):
     name = f"{kind}_w{width or 'min'}_l{length or 'min'}_f{fingers}_d{dummies}_{tie}"
     name += "_stack" if stack else ""
     name += "_bottom" if gate_side == "bottom" else ""
+    name += "_both" if both_ends else ""
+    name += f"_i{round(current * 1000)}" if current else ""
     return {"name": name, "kind": kind, "width": width, "length": length, "fingers": fingers,
-            "dummies": dummies, "tie": tie, "stack": stack, "gate_side": gate_side}
+            "dummies": dummies, "tie": tie, "stack": stack, "gate_side": gate_side, "both_ends": both_ends,
+            "current": current}
+
+
+def _pattern(name, kind, width, length, pattern, dummies, tie, gates=None, gate_ends=None, current=None):
+    return {"name": f"{kind}_{name}_w{width}_l{length}_d{dummies}_{tie}", "kind": kind, "width": width,
+            "length": length, "pattern": pattern, "dummies": dummies, "tie": tie, "gates": gates,
+            "gate_ends": gate_ends, "current": current}
+
+
+def _mirror(ratio, unit_current):
+    """A mirror of two-finger units with the reference in the middle, as a plain row."""
+    side = "A" * ratio
+    return _pattern(f"mirror{ratio}", "nmos", 1000, 1000, side + "BB" + side, 1, "ring",
+                    gates={"A": "g", "B": "g"}, current={"A": ratio * unit_current, "B": unit_current})
 
 
 # The sweep holds each generator over its legal range on both kits. Sizes in nm.
@@ -62,9 +78,28 @@ SWEEP = [
     # gate contacts below the device
     _swept("nmos", 1000, 0, 4, 1, "row", gate_side="bottom"),
     _swept("pmos", 0, 0, 3, 1, "ring", stack=True, gate_side="bottom"),
+
+    # the OTA's sizes, with their currents in mA
+    _swept("pmos", 5000, 500, 16, 2, "ring", current=0.5),
+    _swept("nmos", 2000, 1000, 20, 1, "row", current=1.0),
+    _swept("nmos", 1000, 0, 3, 1, "row", current=0.2),
+    _swept("pmos", 2000, 500, 4, 1, "row", gate_side="bottom", current=0.25),
+    _swept("nmos", 5000, 0, 1, 0, "row", both_ends=True),
+    _swept("pmos", 5000, 0, 2, 1, "ring", both_ends=True),
+
+    # rows of two devices, with both assignments of the gate ends
+    _pattern("abba", "nmos", 1000, 500, "ABBA", 1, "ring", current=0.1),
+    _pattern("abba_swapped", "nmos", 1000, 500, "ABBA", 1, "ring", gate_ends={"ga": "bottom", "gb": "top"},
+             current=0.1),
+    _pattern("aabb", "pmos", 2000, 500, "AABB", 0, "row", current=0.1),
+
+    # mirrors of ratio 1, 2, 19 and 20
+    _mirror(1, 0.05),
+    _mirror(2, 0.05),
+    _mirror(19, 0.05),
+    _mirror(20, 0.05),
 ]
 ALL = SPECIMENS + SWEEP
-PORTS = ("d", "g", "s", "b")
 
 
 def cell_name(tech, specimen):
@@ -77,21 +112,36 @@ def sizes(tech, specimen):
     return width, length
 
 
-def layout(tech, specimen):
+def pattern_of(specimen):
+    return specimen.get("pattern") or "A" * specimen["fingers"]
+
+
+def ports(specimen):
+    return netlist.row_ports(pattern_of(specimen), specimen.get("gates"))
+
+
+def device(tech, specimen):
     width, length = sizes(tech, specimen)
-    gate_side = specimen.get("gate_side", "top")
-    device = mos(tech, cell_name(tech, specimen), specimen["kind"], width, length,
-                 specimen["fingers"], specimen["dummies"], gate_side)
-    drawing = device.drawing
+    name = cell_name(tech, specimen)
+    if "pattern" in specimen:
+        return row(tech, name, specimen["kind"], width, length, specimen["pattern"], specimen["dummies"],
+                   gates=specimen.get("gates"), gate_ends=specimen.get("gate_ends"),
+                   current=specimen.get("current"))
+    return mos(tech, name, specimen["kind"], width, length, specimen["fingers"], specimen["dummies"],
+               gate_side=specimen.get("gate_side", "top"), both_ends=specimen.get("both_ends", False),
+               current=specimen.get("current"))
+
+
+def layout(tech, specimen):
+    device_layout = device(tech, specimen)
+    drawing = device_layout.drawing
     tie = "p" if specimen["kind"] == "nmos" else "n"
 
-    if specimen.get("stack"):
-        _stacks(drawing, device, gate_side)
-
-    # The dummy tie rows sit on the side away from the gate row, so the tap that
-    # they reach down to is on that side too.
-    inner = guard_ring.clearance(tech, device, tie)
-    tap_side = "bottom" if gate_side == "top" else "top"
+    # The dummy tie rows sit on the side away from the first gate net's bar, so
+    # the tap that they reach to is on that side too.
+    inner = guard_ring.clearance(tech, device_layout, tie)
+    tap_side = "top" if device_layout.flipped else "bottom"
+    guard_ring.check_tie_reach(tech, tie, drawing.bbox(["diff"]), inner, specimen["tie"], tap_side)
     if specimen["tie"] == "ring":
         strips = guard_ring.guard_ring(drawing, tie, inner)[1]
         reach = strips[0] if tap_side == "bottom" else strips[1]
@@ -100,87 +150,55 @@ def layout(tech, specimen):
 
     # dummy ties to the tap on the contact metal
     contact_metal = tech.CONTACT_METAL["layer"]
-    for row in device.body_rows:
+    for body in device_layout.body_rows:
         if tap_side == "bottom":
-            drawing.rect(contact_metal, Box(row.x0, reach.y0, row.x1, row.y1))
+            drawing.rect(contact_metal, Box(body.x0, reach.y0, body.x1, body.y1))
         else:
-            drawing.rect(contact_metal, Box(row.x0, row.y0, row.x1, reach.y1))
+            drawing.rect(contact_metal, Box(body.x0, body.y0, body.x1, reach.y1))
+
+    to_edges(drawing)
+    if specimen.get("stack"):
+        _stacks(drawing, device_layout)
     return drawing
 
 
-def _stacks(drawing, device, gate_side):
-    """Gate and drain brought up to the MIM bottom-plate metal."""
+def to_edges(drawing):
+    """Every metal2 port strap runs to both side edges of the cell, where a parent can meet it."""
+    edges = drawing.bbox()
+    metal2 = drawing.shapes["metal2"]
+    for index, port in enumerate(drawing.ports):
+        if port.layer != "metal2":
+            continue
+        long = Box(edges.x0, port.box.y0, edges.x1, port.box.y1)
+        metal2[metal2.index(port.box)] = long
+        drawing.ports[index] = type(port)(port.name, port.layer, long)
+
+
+def _stacks(drawing, device_layout):
+    """Gate and drain brought up to the MIM bottom-plate metal beside the cell, the gate on the left."""
     tech = drawing.tech
     grid = tech.GRID.nm
     top = tech.MIM_BOTTOM_METAL
-    side = stack_minimum(tech, "metal1", top)
-
-    # gate stack on the gate row, growing away from the device
-    gate = device.gate_row
-    x = gate.x0 + snap_down((gate.width - side) // 2, grid)
-    if gate_side == "top":
-        box = Box(x, gate.y0, x + side, gate.y0 + side)
-    else:
-        box = Box(x, gate.y1 - side, x + side, gate.y1)
-    via_stack(drawing, "metal1", top, box, port="g")
-
-    # The drain stack stands to the right of every shape from metal2 up and is
-    # fed on metal2, which crosses the columns of the other nets without touching them.
-    feed = _drain_on_metal2(drawing, device, gate_side)
     levels = metal_levels(tech)
     upper = levels[levels.index("metal2"):levels.index(top) + 1]
-    right = max([feed.x1] + [box.x1 for level in upper for box in drawing.shapes.get(level, [])])
     space = max(tech.METALS[level]["space"].nm for level in upper)
     side = stack_minimum(tech, "metal2", top)
-    x = right + space
-    y = feed.y0 + snap_down((feed.height - side) // 2, grid)
-    drawing.rect("metal2", Box(feed.x0, feed.y0, x + side, feed.y1))
-    via_stack(drawing, "metal2", top, Box(x, y, x + side, y + side), port="d")
+    edges = drawing.bbox()
+    metal2 = drawing.shapes["metal2"]
+    for net, at_right in (("g", False), ("d", True)):
+        port = next(port for port in drawing.ports if port.name == net and port.layer == "metal2")
+        strap = port.box
+        y = strap.y0 + snap_down((strap.height - side) // 2, grid)
+        x = edges.x1 + space if at_right else edges.x0 - space - side
+        box = Box(x, y, x + side, y + side)
+        longer = strap.union(Box(box.x0, strap.y0, box.x1, strap.y1))
+        metal2[metal2.index(strap)] = longer
+        via_stack(drawing, "metal2", top, box, port=net)
     drawing.ports = [port for port in drawing.ports if port.name not in ("g", "d") or port.layer == top]
-
-
-def _drain_on_metal2(drawing, device, gate_side):
-    """The drain's metal2: the strap of a multi-finger device, or a via1 landing on a lone drain column."""
-    strap = next((port.box for port in drawing.ports if port.name == "d" and port.layer == "metal2"), None)
-    if strap:
-        return strap
-
-    tech = drawing.tech
-    grid = tech.GRID.nm
-    via = cut_between(tech, "metal1", "metal2")
-    size = via["size"].nm
-    below = via["below_enclosure"].nm
-    below_end = via["below_enclosure_end"].nm
-    above = via["above_enclosure"].nm
-    above_end = via["above_enclosure_end"].nm
-    column = device.strips["d"][0]
-    if column.height < size + 2 * below_end:
-        raise RuleError(f"drain column {column.height} nm long, too short for one via1 "
-                        f"with {via['below_enclosure_end'].name}")
-
-    # the landing sits at the column's end away from the gate row
-    x = column.x0 + snap_down((column.width - size) // 2, grid)
-    y = column.y0 + below_end if gate_side == "top" else column.y1 - below_end - size
-    landing = Box(min(column.x0, x - below), y - below_end, max(column.x1, x + size + below), y + size + below_end)
-
-    # the widened landing must keep the metal1 space to the columns beside it
-    space = tech.METALS["metal1"]["space"]
-    beside = [box for net, boxes in device.strips.items() if net != "d" for box in boxes]
-    if tech.CONTACT_METAL["layer"] == "metal1":
-        beside += drawing.shapes.get("metal1", [])
-    for box in beside:
-        if box is column or box.y1 <= landing.y0 - space.nm or box.y0 >= landing.y1 + space.nm:
-            continue
-        left = box.x1 <= column.x0 and landing.x0 - box.x1 < space.nm
-        right = box.x0 >= column.x1 and box.x0 - landing.x1 < space.nm
-        if left or right:
-            raise RuleError(f"via1 landing on the drain column comes within {space.name} of its neighbour")
-    drawing.rect("metal1", landing)
-    drawing.rect(via["name"], Box(x, y, x + size, y + size))
-    return Box(x - above_end, y - above, x + size + above_end, y + size + above)
 
 
 def schematic(tech, specimen):
     width, length = sizes(tech, specimen)
-    lines = netlist.mos(tech, specimen["kind"], width, length, specimen["fingers"], specimen["dummies"])
-    return netlist.subckt(cell_name(tech, specimen), PORTS, lines)
+    lines = netlist.row(tech, specimen["kind"], width, length, pattern_of(specimen), specimen["dummies"],
+                        specimen.get("gates"))
+    return netlist.subckt(cell_name(tech, specimen), ports(specimen), lines)

@@ -38,6 +38,9 @@ class Box:
     def mirror_y(self):
         return Box(self.x0, -self.y1, self.x1, -self.y0)
 
+    def mirror_x(self):
+        return Box(-self.x1, self.y0, -self.x0, self.y1)
+
 
 def snap_down(value, grid):
     return (value // grid) * grid
@@ -113,6 +116,10 @@ class Drawing:
     def mirror_y(self):
         self.shapes = {layer: [box.mirror_y() for box in boxes] for layer, boxes in self.shapes.items()}
         self.ports = [Port(port.name, port.layer, port.box.mirror_y()) for port in self.ports]
+
+    def mirror_x(self):
+        self.shapes = {layer: [box.mirror_x() for box in boxes] for layer, boxes in self.shapes.items()}
+        self.ports = [Port(port.name, port.layer, port.box.mirror_x()) for port in self.ports]
 
     def to_cell(self, library):
         cell = library.new_cell(self.name)

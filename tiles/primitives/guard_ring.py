@@ -44,6 +44,28 @@ def clearance(tech, layout, kind):
     return inner
 
 
+def farthest_from_tie(device, inner, tie, side="bottom"):
+    """Largest distance from any point of the device box to the tap whose inner edge is the box inner."""
+    if tie == "ring":
+        # inside a ring the farthest point is the one nearest the ring's centre
+        x = min(max((inner.x0 + inner.x1) // 2, device.x0), device.x1)
+        y = min(max((inner.y0 + inner.y1) // 2, device.y0), device.y1)
+        return min(x - inner.x0, inner.x1 - x, y - inner.y0, inner.y1 - y)
+    if side == "bottom":
+        return device.y1 - inner.y0
+    return inner.y1 - device.y0
+
+
+def check_tie_reach(tech, kind, device, inner, tie, side="bottom"):
+    """The latch-up rule: no diffusion farther from its tie than the kit allows, measured to the tap's middle."""
+    rule = tech.RULES["pdiff_tie_distance" if kind == "n" else "ndiff_tie_distance"]
+    reach = farthest_from_tie(device, inner, tie, side) + tap_width(tech) // 2
+    if reach > rule.nm:
+        raise RuleError(f"diffusion {reach / 1000:g} um from the middle of its {tie} tie, over {rule.name} "
+                        f"({rule.nm / 1000:g} um); use a ring or narrower fingers")
+    return reach
+
+
 def _tap(drawing, kind, box, along_x, span):
     """One straight run of tap with its contacts inside span, the contact metal and metal1."""
     tech = drawing.tech
@@ -156,5 +178,6 @@ def guard_ring(drawing, kind, inner, port="b"):
     if kind == "n":
         drawing.rect("nwell", outer.grow(tech.RULES["nwell_ntap_enclosure"].nm))
     if port:
-        drawing.port(port, "metal1", metals[0])
+        for metal in metals:
+            drawing.port(port, "metal1", metal)
     return outer, strips

@@ -1,29 +1,46 @@
+import itertools
+import re
 from dataclasses import dataclass, field
 
+from tiles.primitives import current as rating
 from tiles.primitives.draw import Box, Drawing, GridError, check_grid, cut_positions, snap_down, snap_up
 from tiles.primitives.via_stack import cut_between
 from tiles.tech import RuleError
 
 KINDS = ("nmos", "pmos")
 GATE_SIDES = ("top", "bottom")
+# Largest finger whose distributed gate resistance, contacted at one end at the
+# kit's minimum length, stays under this value (Rsheet x W / (3 L)).
+FINGER_GATE_RESISTANCE = 1000.0
 
 
 @dataclass
 class MosLayout:
     drawing: Drawing
-    body_rows: list = field(default_factory=list)   # dummy ties on the contact metal
-    gate_row: Box = None                            # metal1 over the gate contacts
-    channel: Box = None                             # gate area, for implant spacing
-    strips: dict = field(default_factory=dict)      # net -> metal1 strips
+    body_rows: list = field(default_factory=list)        # dummy ties on the contact metal
+    gate_rows: dict = field(default_factory=dict)        # gate net -> metal1 over its contacts
+    channel: Box = None                                  # gate area, for implant spacing
+    strips: dict = field(default_factory=dict)           # net -> metal1 columns
+    straps: dict = field(default_factory=dict)           # net -> metal2 straps
+    strap_resistance: dict = field(default_factory=dict)  # (net, device) -> ohm, end to end
+    ports: dict = field(default_factory=dict)            # port -> the device it belongs to
+    flipped: bool = False                                # first gate net's bar at the bottom
+
+    @property
+    def gate_row(self):
+        return next(iter(self.gate_rows.values()))[0]
 
 
-def check_parameters(tech, kind, width, length, fingers, dummies, gate_side="top"):
-    if gate_side not in GATE_SIDES:
-        raise RuleError(f"gate contact side '{gate_side}' is neither top nor bottom")
+def max_finger_width(tech):
+    length = tech.RULES["gate_length"].nm
+    return snap_down(int(FINGER_GATE_RESISTANCE * 3 * length / tech.SHEET["poly"]), 100)
+
+
+def check_parameters(tech, kind, width, length, count, dummies):
     if kind not in KINDS:
         raise RuleError(f"device type '{kind}' is neither nmos nor pmos")
-    if not isinstance(fingers, int) or fingers < 1:
-        raise RuleError(f"finger count {fingers!r} is under 1")
+    if not isinstance(count, int) or count < 1:
+        raise RuleError(f"finger count {count!r} is under 1")
     if not isinstance(dummies, int) or dummies < 0:
         raise RuleError(f"dummy count {dummies!r} is negative")
     for value, what in ((width, "finger width"), (length, "gate length")):
@@ -34,11 +51,91 @@ def check_parameters(tech, kind, width, length, fingers, dummies, gate_side="top
     if width < minimum.nm:
         raise RuleError(f"finger width {width / 1000:g} um is under {minimum.name} "
                         f"({minimum.nm / 1000:g} um)")
+    widest = max_finger_width(tech)
+    if width > widest:
+        raise RuleError(f"finger width {width / 1000:g} um is over the {widest / 1000:g} um that one "
+                        f"finger may have in {tech.KIT}; draw more fingers")
     minimum = tech.RULES["gate_length"]
     if length < minimum.nm:
         raise RuleError(f"gate length {length / 1000:g} um is under {minimum.name} "
                         f"({minimum.nm / 1000:g} um)")
 
+
+# FINGER PATTERN
+
+@dataclass
+class Pattern:
+    letters: str
+    devices: list     # letters in order of first use
+    runs: list        # (letter, first finger, finger count)
+    drains: dict      # letter -> drain port
+    gates: dict       # letter -> gate port
+    gate_nets: list   # gate ports in order of first use
+
+
+def parse_pattern(pattern, gates=None):
+    """Runs of a finger pattern, with the rules that keep neighbouring devices apart."""
+    if not isinstance(pattern, str) or not re.fullmatch(r"[A-Z]+", pattern):
+        raise RuleError(f"finger pattern {pattern!r} is not a string of capital letters")
+    devices = sorted(set(pattern), key=pattern.index)
+    runs = []
+    first = 0
+    for letter, group in itertools.groupby(pattern):
+        count = len(list(group))
+        runs.append((letter, first, count))
+        first += count
+
+    # an odd run between two others ends on its drain against a neighbour (R15)
+    for index, (letter, first, count) in enumerate(runs):
+        if 0 < index < len(runs) - 1 and count % 2:
+            raise RuleError(f"run of {count} '{letter}' fingers at finger {first} has other devices on both "
+                            f"sides and an odd count, so its drain would meet a neighbour's diffusion (R15)")
+
+    single = len(devices) == 1
+    drains = {letter: "d" if single else "d" + letter.lower() for letter in devices}
+    if gates is None:
+        gates = {letter: "g" if single else "g" + letter.lower() for letter in devices}
+    if set(gates) != set(devices):
+        raise RuleError(f"gate nets given for {sorted(gates)}, pattern has devices {devices}")
+    gate_nets = sorted(set(gates.values()), key=lambda net: min(pattern.index(letter) for letter in devices
+                                                                if gates[letter] == net))
+    if len(gate_nets) > 2:
+        raise RuleError(f"pattern {pattern} has {len(gate_nets)} gate nets, and a row holds at most two, "
+                        f"one poly bar at each end (R14)")
+    return Pattern(pattern, devices, runs, drains, dict(gates), gate_nets)
+
+
+def region_nets(pattern, dummies):
+    """Net of every diffusion region between fingers, dummies included, with drains inside."""
+    count = len(pattern.letters) + 2 * dummies
+    nets = ["b"] * (count + 1)
+    owners = [set() for _ in range(count + 1)]
+    for index, (letter, first, run) in enumerate(pattern.runs):
+        # the first run of a longer row turns its drain outwards when odd
+        flip = index == 0 and len(pattern.runs) > 1 and run % 2
+        for step in range(run + 1):
+            region = dummies + first + step
+            source = (run - step) % 2 == 0 if flip else step % 2 == 0
+            nets[region] = "s" if source else pattern.drains[letter]
+            owners[region].add(letter)
+    return nets, owners
+
+
+# POLY CLEARANCE
+
+def check_poly_clearance(tech, lines, pad, joined):
+    """A bar or pad must keep the poly space to every gate line that it does not join."""
+    space = tech.RULES["poly_space"]
+    for index, line in enumerate(lines):
+        if index in joined or line is None:
+            continue
+        gap_x = max(pad.x0 - line.x1, line.x0 - pad.x1, 0)
+        gap_y = max(pad.y0 - line.y1, line.y0 - pad.y1, 0)
+        if gap_x < space.nm and gap_y < space.nm and (gap_x ** 2 + gap_y ** 2) < space.nm ** 2:
+            raise RuleError(f"poly bar {gap_x} nm from a gate it does not join, under {space.name}")
+
+
+# HELPERS
 
 def grow_to_area(box, area, grid, along_x):
     """Lengthen a strip symmetrically until it meets a minimum area."""
@@ -90,30 +187,29 @@ def widen(box, minimum, grid):
     return box
 
 
-def check_poly_clearance(tech, gates, length, pad, span, inside):
-    """A strap or pad must keep the poly space to the gates it does not join."""
-    space = tech.RULES["poly_space"]
-    for index, gate in enumerate(gates):
-        if inside(index):
-            continue
-        gap_x = max(pad.x0 - (gate + length), gate - pad.x1, 0)
-        gap_y = max(pad.y0 - span[1], span[0] - pad.y1, 0)
-        if gap_x < space.nm and gap_y < space.nm and (gap_x ** 2 + gap_y ** 2) < space.nm ** 2:
-            raise RuleError(f"poly strap {gap_x} nm from a gate it does not join, under {space.name}")
+def metal_space(tech, layer, *widths):
+    """Space to keep beside lines of these widths, the wide-line space where one is wide."""
+    metal = tech.METALS[layer]
+    if "wide_width" in metal and max(widths) > metal["wide_width"].nm:
+        return metal["wide_space"].nm
+    return metal["space"].nm
 
 
 class _Row:
-    """One row of fingers, drawn step by step with the gate contact row on top."""
+    """One row of fingers with shared diffusion, drawn with the first gate net's bar on top."""
 
-    def __init__(self, tech, name, kind, width, length, fingers, dummies):
+    def __init__(self, tech, name, kind, width, length, pattern, dummies, both_ends, currents):
         self.tech = tech
         self.rule = {key: value.nm for key, value in tech.RULES.items()}
         self.grid = tech.GRID.nm
         self.kind = kind
         self.width = width
         self.length = length
-        self.fingers = fingers
+        self.pattern = pattern
+        self.fingers = len(pattern.letters)
         self.dummies = dummies
+        self.both_ends = both_ends
+        self.currents = currents
         self.drawing = Drawing(tech, name)
         self.layout = MosLayout(self.drawing)
 
@@ -129,6 +225,15 @@ class _Row:
 
     def real(self, index):
         return self.dummies <= index < self.dummies + self.fingers
+
+    def letter(self, index):
+        return self.pattern.letters[index - self.dummies] if self.real(index) else None
+
+    def finger_current(self, index):
+        letter = self.letter(index)
+        if letter is None:
+            return 0.0
+        return self.currents[letter] / self.pattern.letters.count(letter)
 
     # FINGER PITCH
 
@@ -176,12 +281,17 @@ class _Row:
         contact = self.contact
         self.columns = [self.gates[0] - self.offset - contact]
         self.columns += [gate + self.length + self.offset for gate in self.gates]
-        self.nets = []
+        self.nets, self.owners = region_nets(self.pattern, self.dummies)
+
+        # current of each region into each device's strap
+        self.region_current = []
         for region in range(self.count + 1):
-            if not self.real(region - 1) and not self.real(region):
-                self.nets.append("b")
-            else:
-                self.nets.append("s" if (region - self.dummies) % 2 == 0 else "d")
+            flows = {}
+            for index in (region - 1, region):
+                letter = self.letter(index) if 0 <= index < self.count else None
+                if letter is not None and self.nets[region] != "b":
+                    flows[letter] = flows.get(letter, 0.0) + self.finger_current(index)
+            self.region_current.append(flows)
 
         self.strips = []
         for x in self.columns:
@@ -199,142 +309,360 @@ class _Row:
                 continue
             self.metal1[index] = lift_to_metal1(self.drawing, strip, along_x=False) if lifted else strip
 
+        # every cut on the way from diffusion to metal1 shares the column's current
+        for index, flows in enumerate(self.region_current):
+            amps = sum(flows.values())
+            if not amps:
+                continue
+            levels = [("contact", len(self.rows))]
+            if lifted:
+                cut = cut_between(self.tech, self.contact_metal, "metal1")
+                levels.append((cut["name"], len([box for box in self.drawing.shapes[cut["name"]]
+                                                  if self.metal1[index].x0 <= box.x0 < self.metal1[index].x1])))
+            for name, cuts in levels:
+                needed = rating.cuts_needed(self.tech, name, amps)
+                if needed > cuts:
+                    raise RuleError(f"{amps:.3g} mA in one column needs {needed} {name} cuts and the finger "
+                                    f"holds {cuts}; draw wider or more fingers")
+
     # STRAP LANDINGS
 
     def strap_landings(self):
-        """Metal1 widened where the via1 of a strap lands, and lengthened where the finger is short."""
-        if self.fingers == 1:
-            return
-        tech = self.tech
+        """Metal1 columns widened for a via1 and checked for the current they carry."""
         grid = self.grid
         via = self.via
         landing = via["size"].nm + 2 * via["below_enclosure"].nm
-        strapped = [index for index in self.metal1 if self.nets[index] != "b"]
-        for index in strapped:
+        self.strapped = [index for index in self.metal1 if self.nets[index] != "b"]
+        for index in self.strapped:
             box = self.metal1[index]
             if box.width < landing:
                 grow = snap_up((landing - box.width) // 2, grid)
                 self.metal1[index] = Box(box.x0 - grow, box.y0, box.x1 + grow, box.y1)
-        wide = [self.metal1[index] for index in strapped]
-        space = tech.METALS["metal1"]["space"]
-        for left, right in zip(wide, wide[1:]):
-            if right.x0 - left.x1 < space.nm:
-                raise RuleError(f"metal1 strips {right.x0 - left.x1} nm apart, under {space.name}")
 
-        # A finger too short for both strap rows gets its drain columns lengthened
-        # upwards and its source columns downwards, so the two metal2 straps keep
-        # their space beside the channel instead of over it.
-        size = via["size"].nm
-        below_end = via["below_enclosure_end"].nm
-        above = via["above_enclosure"].nm
-        height = min(self.metal1[index].y1 for index in strapped) - max(self.metal1[index].y0 for index in strapped)
-        one_via = size + 2 * below_end
-        both = 2 * size + 2 * below_end + 2 * above + tech.METALS["metal2"]["space"].nm
-        up = snap_up(max(0, one_via - height, (both - height + 1) // 2), grid)
-        down = snap_up(max(0, one_via - height, both - height - up), grid)
-        for index in strapped:
+        # a column carrying more than its metal1 may is widened where the pitch leaves room
+        for index in self.strapped:
+            amps = sum(self.region_current[index].values())
             box = self.metal1[index]
-            if self.nets[index] == "d":
-                self.metal1[index] = Box(box.x0, box.y0, box.x1, box.y1 + up)
+            need = rating.width_needed(self.tech, "metal1", amps, box.width)
+            if need > box.width:
+                grow = snap_up((need - box.width + 1) // 2, grid)
+                self.metal1[index] = Box(box.x0 - grow, box.y0, box.x1 + grow, box.y1)
+        wide = [self.metal1[index] for index in self.strapped]
+        for left, right in zip(wide, wide[1:]):
+            space = metal_space(self.tech, "metal1", left.width, right.width)
+            if right.x0 - left.x1 < space:
+                raise RuleError(f"metal1 columns {right.x0 - left.x1} nm apart, under the {space} nm "
+                                f"metal1 space, for the current they carry; draw more fingers")
+
+    # STRAPS
+
+    def plan_straps(self):
+        """Drain straps above the source straps, one for each device, sized for its current."""
+        tech = self.tech
+        grid = self.grid
+        via = self.via
+        size = via["size"].nm
+        self.via_cover = max(via["above_enclosure"].nm, via["below_enclosure_end"].nm)
+        metal2 = tech.METALS["metal2"]
+        lowest = max(metal2["width"].nm, size + 2 * self.via_cover)
+
+        # the drain straps, then the source straps, nearest the channel first
+        self.tracks = {"d": [], "s": []}
+        for side, net_of in (("d", lambda letter: self.pattern.drains[letter]), ("s", lambda letter: "s")):
+            for letter in self.pattern.devices:
+                net = net_of(letter)
+                regions = [index for index in self.strapped if self.nets[index] == net and letter in self.owners[index]]
+                height = rating.width_needed(tech, "metal2", self.currents[letter], lowest)
+
+                # a full array on each column, with enough rows for its current
+                rows = max(rating.cuts_needed(tech, via["name"], self.region_current[index].get(letter, 0.0))
+                           for index in regions)
+                per_row = min(len(cut_positions(self.metal1[index].x0, self.metal1[index].x1, size,
+                                                via["space"].nm, via["below_enclosure"].nm, grid))
+                              for index in regions)
+                while len(cut_positions(0, height, size, via["space"].nm, self.via_cover, grid)) * per_row \
+                        < rows:
+                    height += grid
+                self.tracks[side].append({"net": net, "letter": letter, "regions": regions, "height": height})
+
+        def span(tracks):
+            total = sum(track["height"] for track in tracks)
+            for inner, outer in zip(tracks, tracks[1:]):
+                total += metal_space(tech, "metal2", inner["height"], outer["height"])
+            return total
+
+        # Columns too short for all straps are lengthened, the drains upwards and
+        # the sources downwards, so the straps lie beside the channel.
+        top = min(self.metal1[index].y1 for index in self.strapped)
+        bottom = max(self.metal1[index].y0 for index in self.strapped)
+        middle = metal_space(tech, "metal2", self.tracks["d"][0]["height"], self.tracks["s"][0]["height"])
+        needed = span(self.tracks["d"]) + span(self.tracks["s"]) + middle
+        short = max(0, needed - (top - bottom))
+        up = snap_up((short + 1) // 2, grid)
+        down = snap_up(short - up, grid) if short > up else 0
+        top += up
+        bottom -= down
+        for index in self.strapped:
+            box = self.metal1[index]
+            if self.nets[index] == "s":
+                self.metal1[index] = Box(box.x0, bottom, box.x1, box.y1)
             else:
-                self.metal1[index] = Box(box.x0, box.y0 - down, box.x1, box.y1)
+                self.metal1[index] = Box(box.x0, box.y0, box.x1, top)
         if self.contact_metal == "metal1":
-            for index in strapped:
+            for index in self.strapped:
                 self.strips[index] = self.metal1[index]
 
-    # GATE CONTACT ROW
+        # drain straps down from the top, source straps up from the bottom
+        for side, start, sense in (("d", top, -1), ("s", bottom, 1)):
+            tracks = self.tracks[side]
+            y = start
+            for index, track in enumerate(tracks):
+                far = y + sense * track["height"]
+                track["y"] = (min(y, far), max(y, far))
+                if index + 1 < len(tracks):
+                    y = far + sense * metal_space(tech, "metal2", track["height"], tracks[index + 1]["height"])
+        self.top = top
+        self.bottom = bottom
+        self.straps_top = top
+        self.straps_bottom = bottom
 
-    def gate_row(self):
+    def draw_straps(self):
+        tech = self.tech
+        grid = self.grid
+        via = self.via
+        size = via["size"].nm
+        above_end = via["above_enclosure_end"].nm
+        metal2 = tech.METALS["metal2"]
+        for side in ("d", "s"):
+            for track in self.tracks[side]:
+                y0, y1 = track["y"]
+                rows = cut_positions(y0, y1, size, via["space"].nm, self.via_cover, grid)
+                cuts = []
+                for index in track["regions"]:
+                    column = self.metal1[index]
+                    for x in cut_positions(column.x0, column.x1, size, via["space"].nm,
+                                           via["below_enclosure"].nm, grid):
+                        for y in rows:
+                            cuts.append(self.drawing.rect(via["name"], Box(x, y, x + size, y + size)))
+                strap = Box(min(box.x0 for box in cuts) - above_end, y0, max(box.x1 for box in cuts) + above_end, y1)
+                strap = self.drawing.rect("metal2", grow_to_area(strap, metal2["area"].nm, grid, True))
+                self.drawing.port(track["net"], "metal2", strap)
+                self.layout.straps.setdefault(track["net"], []).append(strap)
+                self.layout.ports[track["net"]] = track["letter"] if side == "d" else None
+
+                # resistance from the strap's one end to its far via
+                first = min(box.x0 for box in cuts)
+                last = max(box.x1 for box in cuts)
+                self.layout.strap_resistance[(track["net"], track["letter"])] = rating.resistance(
+                    tech, "metal2", last - first, strap.height)
+
+    # GATE BARS
+
+    def gate_stack(self, drawing, indices, row_y):
+        """Contacts on the given gates at row_y, with the poly bar, metal and a metal2 strap over them."""
         tech = self.tech
         rule = self.rule
         grid = self.grid
         contact = self.contact
-        top = max(box.y1 for box in self.strips)
-        lowest = [self.outline.y1 + self.contact_to_diff, top + self.metal_space + self.metal_side]
-        if self.contact_metal != "metal1":
-            cut = cut_between(tech, self.contact_metal, "metal1")
-            margin = snap_down((contact - cut["size"].nm) // 2, grid) - cut["above_enclosure"].nm
-            metal1_top = max((box.y1 for box in self.metal1.values()), default=top)
-            lowest.append(metal1_top + tech.METALS["metal1"]["space"].nm - margin)
-        if "npc" in tech.LAYERS:
-            lowest.append(self.rows[-1] + contact + rule["npc_diff_contact_space"] + rule["npc_enclosure"])
-        row_y = snap_up(max(lowest), grid)
-
-        real_gates = [gate for index, gate in enumerate(self.gates) if self.real(index)]
-        self.shift = snap_down((self.length - contact) // 2, grid)
-        contacts = [Box(gate + self.shift, row_y, gate + self.shift + contact, row_y + contact)
-                    for gate in real_gates]
+        along = rule["poly_contact_enclosure"]
+        across = rule["poly_contact_enclosure_end"]
+        contacts = []
+        for index in indices:
+            gate = self.gates[index]
+            starts = cut_positions(gate, gate + self.length, contact, rule["contact_space"], along, grid)
+            if not starts:
+                starts = [gate + snap_down((self.length - contact) // 2, grid)]
+            contacts += [Box(x, row_y, x + contact, row_y + contact) for x in starts]
         for box in contacts:
-            self.drawing.rect("contact", box)
-
-        # poly strap: the larger enclosure goes across the strap
-        self.across = rule["poly_contact_enclosure_end"]
-        self.along = rule["poly_contact_enclosure"]
-        self.strap = Box(min(real_gates[0], contacts[0].x0 - self.along), row_y - self.across,
-                         max(real_gates[-1] + self.length, contacts[-1].x1 + self.along),
-                         row_y + contact + self.across)
-        self.drawing.rect("poly", self.strap)
-        self.bottom_end = -rule["poly_endcap"]
-        self.top_end = self.width + rule["poly_endcap"]
-        check_poly_clearance(tech, self.gates, self.length, self.strap, (self.bottom_end, self.top_end), self.real)
-
+            drawing.rect("contact", box)
+        first = min(self.gates[index] for index in indices)
+        last = max(self.gates[index] for index in indices) + self.length
+        bar = drawing.rect("poly", Box(min(first, contacts[0].x0 - along), row_y - across,
+                                       max(last, contacts[-1].x1 + along), row_y + contact + across))
         row = Box(contacts[0].x0 - self.metal_end, row_y - self.metal_side,
                   contacts[-1].x1 + self.metal_end, row_y + contact + self.metal_side)
-        row = self.drawing.rect(self.contact_metal, grow_to_area(row, self.metal_area, grid, along_x=True))
+        row = drawing.rect(self.contact_metal, grow_to_area(row, self.metal_area, grid, along_x=True))
+        metal1 = lift_to_metal1(drawing, row, along_x=True) if self.contact_metal != "metal1" else row
+
+        # metal1 tall enough for a row of via1, and the metal2 strap over it
+        via = self.via
+        size = via["size"].nm
+        centre = metal1.y0 + metal1.height // 2
+        need = size + 2 * via["below_enclosure"].nm
+        if metal1.height < need:
+            low = snap_down(centre - need // 2, grid)
+            metal1 = Box(metal1.x0, low, metal1.x1, max(metal1.y1, low + snap_up(need, grid)))
         if self.contact_metal != "metal1":
-            self.layout.gate_row = self.drawing.rect("metal1", lift_to_metal1(self.drawing, row, along_x=True))
+            drawing.rect("metal1", metal1)
         else:
-            self.layout.gate_row = row
+            drawing.shapes[self.contact_metal].remove(row)
+            drawing.rect("metal1", metal1)
+        y = metal1.y0 + snap_down((metal1.height - size) // 2, grid)
+        starts = cut_positions(metal1.x0, metal1.x1, size, via["space"].nm, via["below_enclosure_end"].nm, grid)
+        for x in starts:
+            drawing.rect(via["name"], Box(x, y, x + size, y + size))
+        height = max(tech.METALS["metal2"]["width"].nm, size + 2 * via["above_enclosure"].nm)
+        low = y + size // 2 - height // 2
+        low = snap_down(low, grid)
+        strap = Box(min(metal1.x0, starts[0] - via["above_enclosure_end"].nm), low,
+                    max(metal1.x1, starts[-1] + size + via["above_enclosure_end"].nm), low + snap_up(height, grid))
+        strap = drawing.rect("metal2", grow_to_area(strap, tech.METALS["metal2"]["area"].nm, grid, True))
+        npc = None
         if "npc" in tech.LAYERS:
-            self.drawing.rect("npc", contacts[0].union(contacts[-1]).grow(rule["npc_enclosure"]))
+            npc = drawing.rect("npc", contacts[0].union(contacts[-1]).grow(rule["npc_enclosure"]))
+        return {"contacts": contacts, "bar": bar, "row": row, "metal1": metal1, "strap": strap, "npc": npc}
 
-    # GATES
+    def place_gate(self, indices, above):
+        """Row height of a gate stack that keeps every space to the device, above or below it."""
+        trial = self.gate_stack(Drawing(self.tech, "trial"), indices, 0)
+        tech = self.tech
+        rule = self.rule
+        top_strips = max(box.y1 for box in self.strips)
+        bottom_strips = min(box.y0 for box in self.strips)
+        metal1_space = tech.METALS["metal1"]["space"].nm
+        strap_space = metal_space(tech, "metal2", trial["strap"].height,
+                                  *[track["height"] for side in self.tracks.values() for track in side])
+        contact = self.contact
+        # a second gate net's fingers pass this bar, so it keeps their endcap and a poly space
+        shared = len(self.pattern.gate_nets) > 1
+        clear = rule["poly_endcap"] + rule["poly_space"]
+        if above:
+            lowest = [self.outline.y1 + self.contact_to_diff,
+                      top_strips + self.metal_space - trial["row"].y0,
+                      self.top + metal1_space - trial["metal1"].y0,
+                      self.straps_top + strap_space - trial["strap"].y0]
+            if "npc" in tech.LAYERS:
+                lowest.append(self.rows[-1] + contact + rule["npc_diff_contact_space"] + rule["npc_enclosure"])
+            if shared:
+                lowest.append(self.width + clear - trial["bar"].y0)
+            return snap_up(max(lowest), self.grid)
+        highest = [self.outline.y0 - self.contact_to_diff - contact,
+                   bottom_strips - self.metal_space - trial["row"].y1,
+                   self.bottom - metal1_space - trial["metal1"].y1,
+                   self.straps_bottom - strap_space - trial["strap"].y1]
+        if "npc" in tech.LAYERS:
+            highest.append(self.rows[0] - rule["npc_diff_contact_space"] - rule["npc_enclosure"] - contact)
+        if shared:
+            highest.append(-clear - trial["bar"].y1)
+        return snap_down(min(highest), self.grid)
 
-    def gate_lines(self):
-        for index, gate in enumerate(self.gates):
-            if self.real(index):
-                self.drawing.rect("poly", Box(gate, self.bottom_end, gate + self.length, self.strap.y1))
+    def gate_bars(self):
+        nets = self.pattern.gate_nets
+        self.bars = {}
+        self.stacks = []
+        for position, net in enumerate(nets):
+            indices = [index for index in range(self.count)
+                       if self.real(index) and self.pattern.gates[self.letter(index)] == net]
+            ends = ["top", "bottom"] if self.both_ends else ["top" if position == 0 else "bottom"]
+            for end in ends:
+                row_y = self.place_gate(indices, end == "top")
+                stack = self.gate_stack(self.drawing, indices, row_y)
+                stack.update(net=net, end=end, indices=indices)
+                self.stacks.append(stack)
+                self.layout.gate_rows.setdefault(net, []).append(stack["metal1"])
+                if end == "top" or net not in [s["net"] for s in self.stacks[:-1]]:
+                    self.drawing.port(net, "metal2", stack["strap"])
+                    self.layout.straps.setdefault(net, []).append(stack["strap"])
+                    self.layout.ports[net] = None
 
     # DUMMY TIES
 
     def dummy_ties(self):
         # A dummy's gate and outer diffusion go to the body through a contact row
-        # below the device, never to the source, so LVS keeps the dummy.
+        # below everything else, never to the source, so LVS keeps the dummy.
+        self.pads = []
         if not self.dummies:
             return
         tech = self.tech
         grid = self.grid
+        rule = self.rule
         contact = self.contact
-        bottom = min(box.y0 for box in self.strips)
-        row_top = min(self.outline.y0 - self.contact_to_diff, bottom - self.metal_space - self.metal_side)
-        row_y = snap_down(row_top - contact, grid)
+        along = rule["poly_contact_enclosure"]
+        across = rule["poly_contact_enclosure_end"]
+        shift = snap_down((self.length - contact) // 2, grid)
+        inner_strips = [box for index, box in enumerate(self.strips) if self.nets[index] != "b"]
+        highest = [self.outline.y0 - self.contact_to_diff - contact,
+                   min(box.y0 for box in inner_strips) - self.metal_space - self.metal_side - contact]
+        if self.contact_metal == "metal1":
+            highest.append(self.bottom - self.metal_space - self.metal_side - contact)
+        if "npc" in tech.LAYERS:
+            highest.append(self.rows[0] - rule["npc_diff_contact_space"] - rule["npc_enclosure"] - contact)
+        for stack in self.stacks:
+            if stack["end"] != "bottom":
+                continue
+            highest.append(stack["bar"].y0 - rule["poly_space"] - across - contact)
+            highest.append(stack["row"].y0 - self.metal_space - self.metal_side - contact)
+            highest.append(stack["metal1"].y0 - tech.METALS["metal1"]["space"].nm - self.metal_side - contact)
+            if stack["npc"] is not None:
+                highest.append(stack["npc"].y0 - rule["npc_space"] - rule["npc_enclosure"] - contact)
+        row_y = snap_down(min(highest), grid)
+
         sides = [range(0, self.dummies), range(self.dummies + self.fingers, self.count)]
         for side in sides:
-            contacts = [Box(self.gates[i] + self.shift, row_y, self.gates[i] + self.shift + contact, row_y + contact)
+            contacts = [Box(self.gates[i] + shift, row_y, self.gates[i] + shift + contact, row_y + contact)
                         for i in side]
             for box in contacts:
                 self.drawing.rect("contact", box)
-            pad = Box(min(self.gates[side[0]], contacts[0].x0 - self.along), row_y - self.across,
-                      max(self.gates[side[-1]] + self.length, contacts[-1].x1 + self.along),
-                      row_y + contact + self.across)
+            pad = Box(min(self.gates[side[0]], contacts[0].x0 - along), row_y - across,
+                      max(self.gates[side[-1]] + self.length, contacts[-1].x1 + along),
+                      row_y + contact + across)
             self.drawing.rect("poly", pad)
-            check_poly_clearance(tech, self.gates, self.length, pad, (self.bottom_end, self.strap.y1),
-                                 lambda i, side=side: i in side)
+            self.pads.append((pad, set(side)))
             if "npc" in tech.LAYERS:
-                self.drawing.rect("npc", contacts[0].union(contacts[-1]).grow(self.rule["npc_enclosure"]))
-            for i in side:
-                self.drawing.rect("poly", Box(self.gates[i], pad.y0, self.gates[i] + self.length, self.top_end))
+                self.drawing.rect("npc", contacts[0].union(contacts[-1]).grow(rule["npc_enclosure"]))
 
             left_side = side[0] == 0
-            outer = [self.strips[region] for region in range(self.count + 1) if self.nets[region] == "b"
+            outer = [region for region in range(self.count + 1) if self.nets[region] == "b"
                      and (region <= side[-1] if left_side else region > side[0])]
-            left = min([box.x0 for box in outer] + [contacts[0].x0 - self.metal_end])
-            right = max([box.x1 for box in outer] + [contacts[-1].x1 + self.metal_end])
+            left = min([self.strips[region].x0 for region in outer] + [contacts[0].x0 - self.metal_end])
+            right = max([self.strips[region].x1 for region in outer] + [contacts[-1].x1 + self.metal_end])
             tie = Box(left, row_y - self.metal_side, right, row_y + contact + self.metal_side)
             tie = grow_to_area(tie, self.metal_area, grid, True)
             self.layout.body_rows.append(self.drawing.rect(self.contact_metal, tie))
-            for box in outer:
-                self.strips[self.strips.index(box)] = Box(box.x0, tie.y0, box.x1, box.y1)
+            for region in outer:
+                box = self.strips[region]
+                self.strips[region] = Box(box.x0, tie.y0, box.x1, box.y1)
+
+    # GATE LINES
+
+    def gate_lines(self):
+        """Every gate line, dummies too, reaches from the lowest bar it may touch to the highest."""
+        rule = self.rule
+        space = rule["poly_space"]
+        top_stacks = {stack["net"]: stack for stack in self.stacks if stack["end"] == "top"}
+        bottom_stacks = {stack["net"]: stack for stack in self.stacks if stack["end"] == "bottom"}
+        highest = max(stack["bar"].y1 for stack in top_stacks.values())
+        lowest_pad = min((pad.y0 for pad, _ in self.pads), default=None)
+        lines = []
+        for index, gate in enumerate(self.gates):
+            if self.real(index):
+                net = self.pattern.gates[self.letter(index)]
+                if net in top_stacks:
+                    top = top_stacks[net]["bar"].y1
+                else:
+                    top = min(stack["bar"].y0 for stack in top_stacks.values()) - space
+                others = [stack for name, stack in bottom_stacks.items() if name != net]
+                if others:
+                    bottom = max(stack["bar"].y1 for stack in others) + space
+                elif net in bottom_stacks:
+                    bottom = bottom_stacks[net]["bar"].y0
+                else:
+                    bottom = -rule["poly_endcap"]
+                if lowest_pad is not None and not others:
+                    bottom = min(bottom, lowest_pad)
+            else:
+                top = highest
+                bottom = lowest_pad
+            if bottom > -rule["poly_endcap"] or top < self.width + rule["poly_endcap"]:
+                raise RuleError(f"gate line {index} stops short of its endcap ({rule['poly_endcap']} nm)")
+            lines.append(Box(gate, bottom, gate + self.length, top))
+        for box in lines:
+            self.drawing.rect("poly", box)
+
+        for stack in self.stacks:
+            check_poly_clearance(self.tech, lines, stack["bar"], set(stack["indices"]))
+        for pad, joined in self.pads:
+            check_poly_clearance(self.tech, lines, pad, joined)
 
     # SOURCE AND DRAIN METAL
 
@@ -347,37 +675,6 @@ class _Row:
         for index, net in enumerate(self.nets):
             if net != "b":
                 self.layout.strips.setdefault(net, []).append(self.metal1[index])
-
-    # SOURCE AND DRAIN STRAPS
-
-    def straps(self):
-        """Source and drain joined on metal2 across the fingers, drain above source."""
-        if self.fingers == 1:
-            for net in ("d", "s"):
-                self.drawing.port(net, "metal1", self.layout.strips[net][0])
-            return
-        tech = self.tech
-        grid = self.grid
-        via = self.via
-        size = via["size"].nm
-        below_end = via["below_enclosure_end"].nm
-        above = via["above_enclosure"].nm
-        above_end = via["above_enclosure_end"].nm
-        metal2 = tech.METALS["metal2"]
-        strips = self.layout.strips
-        rows = {"d": min(box.y1 for box in strips["d"]) - below_end - size,
-                "s": max(box.y0 for box in strips["s"]) + below_end}
-        gap = (rows["d"] - above) - (rows["s"] + size + above)
-        if gap < metal2["space"].nm:
-            raise RuleError(f"source and drain straps {gap} nm apart, under {metal2['space'].name}")
-        for net, y in rows.items():
-            cuts = []
-            for strip in strips[net]:
-                x = strip.x0 + snap_down((strip.width - size) // 2, grid)
-                cuts.append(self.drawing.rect(via["name"], Box(x, y, x + size, y + size)))
-            strap = Box(cuts[0].x0 - above_end, y - above, cuts[-1].x1 + above_end, y + size + above)
-            strap = self.drawing.rect("metal2", grow_to_area(strap, metal2["area"].nm, grid, True))
-            self.drawing.port(net, "metal2", strap)
 
     # IMPLANTS AND WELL
 
@@ -395,27 +692,72 @@ class _Row:
             self.drawing.rect("nwell", widen(well, rule["nwell_width"], grid))
 
 
-def mos(tech, name, kind, width, length, fingers=1, dummies=0, gate_side="top"):
-    check_parameters(tech, kind, width, length, fingers, dummies, gate_side)
-    row = _Row(tech, name, kind, width, length, fingers, dummies)
-    row.pitch()
-    row.diffusion()
-    row.source_drain()
-    row.strap_landings()
-    row.gate_row()
-    row.gate_lines()
-    row.dummy_ties()
-    row.source_drain_metal()
-    row.straps()
-    row.drawing.port("g", "metal1", row.layout.gate_row)
-    row.implants()
+def _currents(pattern, current):
+    if current is None:
+        current = 0.0
+    if isinstance(current, dict):
+        if set(current) != set(pattern.devices):
+            raise RuleError(f"currents given for {sorted(current)}, pattern has devices {pattern.devices}")
+        values = dict(current)
+    else:
+        values = {letter: current for letter in pattern.devices}
+    for letter, value in values.items():
+        if not isinstance(value, (int, float)) or value < 0:
+            raise RuleError(f"current {value!r} of device {letter} is not a number of mA at or above 0")
+    return {letter: float(value) for letter, value in values.items()}
 
-    # drawn with the gate row on top, then flipped when asked
-    layout = row.layout
-    if gate_side == "bottom":
-        row.drawing.mirror_y()
+
+def row(tech, name, kind, width, length, pattern, dummies=0, gates=None, gate_ends=None, both_ends=False,
+        current=None):
+    """One row of fingers assigned to devices by a pattern such as 'ABBA', on one diffusion.
+
+    current is in mA, one value for every device or a dict by letter. gate_ends
+    maps each gate net to 'top' or 'bottom'."""
+    parsed = parse_pattern(pattern, gates)
+    check_parameters(tech, kind, width, length, len(pattern), dummies)
+    nets = parsed.gate_nets
+    if both_ends and len(nets) > 1:
+        raise RuleError(f"gates contacted at both ends need one gate net, pattern {pattern} has "
+                        f"{len(nets)} (R14)")
+    if gate_ends is None:
+        gate_ends = {net: side for net, side in zip(nets, GATE_SIDES)}
+    if set(gate_ends) != set(nets) or any(side not in GATE_SIDES for side in gate_ends.values()):
+        raise RuleError(f"gate ends {gate_ends} do not give top or bottom for each of {nets}")
+    if len(set(gate_ends.values())) != len(nets):
+        raise RuleError(f"gate nets {nets} both have their bar at the {gate_ends[nets[0]]} (R14)")
+
+    # drawn with the first gate net's bar on top, then flipped when it goes below
+    flip = gate_ends[nets[0]] == "bottom"
+    drawn = _Row(tech, name, kind, width, length, parsed, dummies, both_ends, _currents(parsed, current))
+    drawn.pitch()
+    drawn.diffusion()
+    drawn.source_drain()
+    drawn.strap_landings()
+    drawn.plan_straps()
+    drawn.gate_bars()
+    drawn.dummy_ties()
+    drawn.gate_lines()
+    drawn.source_drain_metal()
+    drawn.draw_straps()
+    drawn.implants()
+
+    layout = drawn.layout
+    layout.flipped = flip
+    if flip:
+        drawn.drawing.mirror_y()
         layout.body_rows = [box.mirror_y() for box in layout.body_rows]
-        layout.gate_row = layout.gate_row.mirror_y()
+        layout.gate_rows = {net: [box.mirror_y() for box in boxes] for net, boxes in layout.gate_rows.items()}
         layout.channel = layout.channel.mirror_y()
         layout.strips = {net: [box.mirror_y() for box in boxes] for net, boxes in layout.strips.items()}
+        layout.straps = {net: [box.mirror_y() for box in boxes] for net, boxes in layout.straps.items()}
     return layout
+
+
+def mos(tech, name, kind, width, length, fingers=1, dummies=0, gate_side="top", both_ends=False, current=None):
+    """One device of several fingers on one diffusion, ports d g s b."""
+    if gate_side not in GATE_SIDES:
+        raise RuleError(f"gate contact side '{gate_side}' is neither top nor bottom")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise RuleError(f"finger count {fingers!r} is under 1")
+    return row(tech, name, kind, width, length, "A" * fingers, dummies, gate_ends={"g": gate_side},
+               both_ends=both_ends, current=current)

@@ -25,22 +25,29 @@ def fill_cuts(drawing, cut, box, enclosure):
         space = cut["array_space"].nm
         columns = cut_positions(box.x0, box.x1, size, space, enclosure, grid)
         rows = cut_positions(box.y0, box.y1, size, space, enclosure, grid)
-    placed = []
     for x in columns:
         for y in rows:
-            placed.append(drawing.rect(cut["name"], Box(x, y, x + size, y + size)))
-    return placed
+            drawing.rect(cut["name"], Box(x, y, x + size, y + size))
+    return len(columns), len(rows)
 
 
-def stack_minimum(tech, bottom, top):
-    """Smallest square box that holds one cut of every level and meets each metal's area."""
+# A stack holds at least this many cuts each way on every level, so one open cut
+# never parts the node it carries.
+LEAST_CUTS = 2
+
+
+def stack_minimum(tech, bottom, top, least=LEAST_CUTS):
+    """Smallest square box that holds least x least cuts of every level and meets each metal's area."""
     levels = metal_levels(tech)
     side = 0
     for below, above in zip(levels[levels.index(bottom):levels.index(top)],
                             levels[levels.index(bottom) + 1:levels.index(top) + 1]):
         cut = cut_between(tech, below, above)
         enclosure = max(cut["below_enclosure_end"].nm, cut["above_enclosure_end"].nm)
-        side = max(side, cut["size"].nm + 2 * enclosure)
+        space = cut["space"].nm
+        if cut.get("array_count") and least > cut["array_count"]:
+            space = cut["array_space"].nm
+        side = max(side, least * cut["size"].nm + (least - 1) * space + 2 * enclosure)
     for level in levels[levels.index(bottom):levels.index(top) + 1]:
         metal = tech.METALS[level]
         side = max(side, metal["width"].nm)
@@ -49,9 +56,13 @@ def stack_minimum(tech, bottom, top):
     return snap_up(side, tech.GRID.nm)
 
 
-def via_stack(drawing, bottom, top, box, port=None):
+def via_stack(drawing, bottom, top, box, port=None, least=LEAST_CUTS):
     """Metal on every level from bottom to top over box, joined by full cut arrays."""
     tech = drawing.tech
+    if top == tech.MIM_BOTTOM_METAL:
+        least = max(least, LEAST_CUTS)
+    if not isinstance(least, int) or least < 1:
+        raise RuleError(f"least cut count {least!r} is under 1")
     levels = metal_levels(tech)
     for level in (bottom, top):
         if level not in levels:
@@ -74,9 +85,10 @@ def via_stack(drawing, bottom, top, box, port=None):
     for below, above in zip(span, span[1:]):
         cut = cut_between(tech, below, above)
         enclosure = max(cut["below_enclosure_end"].nm, cut["above_enclosure_end"].nm)
-        if not fill_cuts(drawing, cut, box, enclosure):
-            raise RuleError(f"via stack box too small for one {cut['name']} "
-                            f"({cut['size'].name} plus {cut['below_enclosure_end'].name})")
+        columns, rows = fill_cuts(drawing, cut, box, enclosure)
+        if min(columns, rows) < least:
+            raise RuleError(f"via stack box holds {columns} x {rows} {cut['name']} cuts, under {least} x {least} "
+                            f"({cut['size'].name}, {cut['space'].name} plus {cut['below_enclosure_end'].name})")
 
     if port:
         drawing.port(port, top, box)

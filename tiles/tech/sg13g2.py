@@ -132,6 +132,8 @@ RULES = {
     "nwell_ntap_enclosure": _rule("NW_e"),
     "nwell_ndiff_space": _rule("NW_d"),
     "nwell_ptap_space": _rule("NW_f"),
+    "ndiff_tie_distance": _rule("LU_b"),
+    "pdiff_tie_distance": _rule("LU_a"),
 }
 
 # CONTACT AND VIA LEVELS
@@ -160,3 +162,19 @@ for _level in (2, 3, 4, 5):
 
 # the layer that contacts land on, and its enclosure of them
 CONTACT_METAL = {"layer": "metal1", "enclosure": _rule("M1_c"), "enclosure_end": _rule("M1_c1")}
+
+# CURRENT LIMITS
+# Maximum DC currents of the SG13G2 process specification (section 2.15, 11 years
+# at 105 C). Narrow Metal1 to Metal5 lines have a fixed current, wider ones a density.
+CURRENT = {
+    "celsius": 105,
+    "source": "SG13G2 process specification, Maximum Current Densities",
+    "metal": {
+        "metal1": [(0, "mA", 0.36), (361, "mA/um", 1.0)],
+        **{f"metal{level}": [(0, "mA", 0.6), (301, "mA/um", 2.0)] for level in (2, 3, 4, 5)},
+    },
+    "cut": {"contact": 0.3, "via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4},
+}
+
+# SHEET RESISTANCE, ohm per square, typical values of the process specification
+SHEET = {"poly": 7.0, "metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088, "metal5": 0.088}

@@ -68,6 +68,7 @@ RULES = {
     "contact_size": Rule("licon.1", 170),
     "contact_space": Rule("licon.2", 170),
     "npc_diff_contact_space": Rule("licon.4", 90),
+    "npc_space": Rule("npc.2", 270),
     "implant_width": Rule("nsdm.2", 380),
     "implant_space": Rule("nsdm.1", 380),
     "nwell_width": Rule("nwell.1", 840),
@@ -98,6 +99,10 @@ RULES = {
     "nwell_ntap_enclosure": Rule("difftap.10", 180),
     "nwell_ndiff_space": Rule("difftap.9", 340),
     "nwell_ptap_space": Rule("difftap.11", 130),
+
+    # MAGIC LATCH-UP RULES, from the tap contact's centre
+    "ndiff_tie_distance": Rule("LU.2", 15000),
+    "pdiff_tie_distance": Rule("LU.3", 15000),
 }
 
 # the layer that contacts land on, and its enclosure of them
@@ -133,3 +138,23 @@ METALS = {
     "metal3": {"width": Rule("m3.1", 300), "space": Rule("m3.2", 300), "area": Rule("m3.6", 240000)},
     "metal4": {"width": Rule("m4.1", 300), "space": Rule("m4.2", 300), "area": Rule("m4.4a", 240000)},
 }
+
+# CURRENT LIMITS
+# DC average limits of the kit's technology LEF (sky130_fd_sc_hd), at 90 C.
+# A metal entry is a list of (from width in nm, unit, value), read at the widest
+# bin that the line reaches. Cuts are in mA per cut.
+CURRENT = {
+    "celsius": 90,
+    "source": "sky130A technology LEF, DCCURRENTDENSITY AVERAGE",
+    "metal": {
+        "metal1": [(0, "mA/um", 2.8)],
+        "metal2": [(0, "mA/um", 2.8)],
+        "metal3": [(0, "mA/um", 6.8)],
+        "metal4": [(0, "mA/um", 6.8)],
+    },
+    "cut": {"local_contact": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48},
+}
+
+# SHEET RESISTANCE, ohm per square
+# metal from the technology LEF, poly from the Magic extraction rules
+SHEET = {"poly": 48.2, "local": 12.8, "metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047}
