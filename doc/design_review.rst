@@ -150,6 +150,47 @@ Findings
      - OTA sizing and layout, with the op bench at ss_hot and the slow and
        cold crossing run outside CI (``todo:crossings_sky130:*``).
 
+   * - R14
+     - In an ABBA row a poly bar joining fingers 0 and 3 runs over the ends
+       of fingers 1 and 2, so a second bar at the same end would be crossed
+       by the other net's fingers and short ga to gb.
+     - high
+     - A row holds at most two gate nets, each with its bar at its own end.
+       The other net's fingers stop a poly space short of the bar, and the
+       bar keeps an endcap plus a poly space from the diffusion. Gates
+       contacted at both ends need a row of one gate net.
+     - MOS rows. ``parse_pattern`` refuses a third gate net, ``row`` refuses
+       two nets at one end and both-end contacts with two nets, each naming
+       R14 (``tests/test_rows.py``). The sweep holds ABBA with both
+       assignments of the gate ends, DRC and LVS clean on both kits.
+   * - R15
+     - In AAAAABAAAAA, or a 1:20 mirror with a one-finger reference in the
+       middle, the reference drain touches an output finger's diffusion of
+       another net.
+     - high
+     - Each run starts and ends on its source, so an odd run with devices on
+       both sides is refused. A mirror unit is two half-width fingers, so
+       1:20 is 2 + 40 fingers with the reference drain in the middle.
+     - MOS rows. ``parse_pattern`` refuses AABAA naming R15, and a test
+       checks the column order s da s db s da s of AABBAA. The sweep holds
+       the mirror rows of ratio 1, 2, 19 and 20, DRC and LVS clean on both
+       kits. The mirror primitive and its bench come with the second part of
+       the primitives.
+   * - R17
+     - The sky130A technology LEF rates a via1 cut at 0.29 mA at 90 C and
+       SG13G2 at 0.4 mA at 105 C, so one table for both kits would judge a
+       2 x 2 array good for 1.6 mA where sky130's own figure gives 1.16 mA.
+     - medium
+     - Each kit's own table, carried to 125 C by Black's equation with
+       n = 2 and Ea = 0.9 eV (factors 0.2825 and 0.4997). Straps, via1
+       arrays, metal1 columns and the contacts under them are sized from it,
+       and strap current runs on metal1 and metal2.
+     - MOS rows. A current just under and just past one cut's rating gives
+       one and two via1 on the drain column on each kit, a strap is the
+       narrowest one that carries its current, and the derating factors and
+       the sky130 via1 rating are checked against a hand calculation
+       (``tests/test_rows.py``).
+
 The locked pending list now holds a ``NAME:faults:*`` and a ``miss:NAME:*``
 row for every configuration, so a planted fault that is not caught, or a
 failing case of our own, can be listed by name with its reason.

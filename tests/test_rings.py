@@ -160,8 +160,8 @@ def test_tap_row_unknown_side(tech):
 @pytest.mark.parametrize("kind, rule", [("p", "ndiff_tie_distance"), ("n", "pdiff_tie_distance")])
 @pytest.mark.parametrize("side", ["bottom", "top"])
 def test_tie_reach_just_inside_and_just_past(tech, kind, rule, side):
-    # a tap row below (or above) a device box whose far edge is at the limit, less half the tap
-    limit = tech.RULES[rule].nm - guard_ring.tap_width(tech) // 2
+    # a tap row below (or above) a device box whose far edge is at the limit
+    limit = tech.RULES[rule].nm - guard_ring.tie_reach_offset(tech)
     inner = Box(0, 0, 5000, 30000)
     for reach, passes in ((limit, True), (limit + tech.GRID.nm, False)):
         if side == "bottom":
@@ -194,3 +194,18 @@ def test_wide_row_tied_on_one_side_refused(specimen_named):
     with pytest.raises(RuleError, match="LU.a"):
         specimens.layout(tech, specimen)
     specimens.layout(tech, dict(specimen, tie="ring"))
+
+
+def test_reach_measured_where_each_kit_measures():
+    # Magic's sky130 rule runs to the tap contact's centre, half the 0.25 um tap
+    # (0.17 + 2 x 0.04), and the SG13G2 rule to the tie's edge
+    assert guard_ring.tie_reach_offset(technology.load("sky130")) == 125
+    assert guard_ring.tie_reach_offset(technology.load("ihp-sg13g2")) == 0
+
+
+def test_draw_survivor_within_lu_b_builds(specimen_named):
+    # seed 1010 of the row draw: the far diffusion edge is 19.89 um from the tie's edge
+    tech = technology.load("ihp-sg13g2")
+    specimen = {"name": "p41", "kind": "nmos", "width": 18640, "length": 2315, "pattern": "AAAAAABBAAAAAA",
+                "dummies": 1, "tie": "row", "current": 0.182}
+    specimens.layout(tech, specimen)

@@ -1,11 +1,11 @@
 import pytest
 
-from tiles import netlist, tech as technology
+from tiles import area_study, netlist, tech as technology
 from tiles.checks import layout as checks
 from tiles.checks.layout import Device
 from tiles.primitives import current as rating
 from tiles.primitives.draw import Box, Drawing
-from tiles.primitives.mos import max_finger_width, mos, row
+from tiles.primitives.mos import max_finger_width, metal_space, mos, row
 from tiles.primitives.via_stack import metal_levels, stack_minimum, via_stack
 from tiles.tech import RuleError, derating
 
@@ -90,6 +90,30 @@ def test_current_at_a_step_in_via_count(tech, past):
     layout = mos(tech, "m", "nmos", 1000, 1000, 1, current=amps)
     cuts = cuts_on(layout.drawing, via_name(tech), layout.strips["d"][0], layout.straps["d"][0])
     assert len(cuts) == (2 if past else 1)
+
+
+@pytest.mark.parametrize("pattern", ["AAABB", "BBAAA"])
+def test_via_rows_follow_the_busiest_column_in_either_order(tech, pattern):
+    # A's odd end run has a drain column of one finger and one of two fingers,
+    # on the left in one order and on the right in the other. Two fingers need a
+    # second via1, and the strap then carries two rows over both columns.
+    step = rating.cut_rating(tech, via_name(tech))
+    amps = 3 * step / 2 * 1.02
+    layout = row(tech, "m", "nmos", 2000, 1000, pattern, current={"A": amps, "B": 0.01})
+    strap = layout.straps["da"][0]
+    counts = [len(cuts_on(layout.drawing, via_name(tech), column, strap)) for column in layout.strips["da"]]
+    assert counts == [2, 2]
+
+
+def test_facing_straps_keep_the_wide_line_space(tech):
+    # seed 1010 of the row draw: B's 0.7 um drain strap faced B's source strap at the
+    # plain metal2 space, because the space was taken from the outermost straps
+    layout = row(tech, "m", "pmos", 885, 1685, "ABBA", 2, gates={"A": "g", "B": "g"}, current=0.2)
+    drains = sorted(layout.straps["da"] + layout.straps["db"], key=lambda box: box.y0)
+    sources = sorted(layout.straps["s"], key=lambda box: box.y1)
+    inner_drain, inner_source = drains[0], sources[-1]
+    space = metal_space(tech, "metal2", inner_drain.height, inner_source.height)
+    assert inner_drain.y0 - inner_source.y1 >= space
 
 
 def test_column_over_its_metal1_rating_refused():
@@ -276,3 +300,14 @@ def test_mirror_x_twice_is_the_same_drawing(tech):
     after = {layer: sorted((box.x0, box.y0, box.x1, box.y1) for box in boxes)
              for layer, boxes in drawing.shapes.items()}
     assert after == before
+
+
+# AREA STUDY
+
+def test_cost_table_strap_width_against_hand_calculation():
+    # 1 mA / (2.8 mA/um x 0.2825) = 1.264 um, 1.265 um on the grid
+    lines = area_study.cost_rows(SKY130)
+    row = next(line for line in lines if line.startswith("| nmos_w2000_l1000_f20_d1_row_i1000_sky130 "))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[2] == "1.0"
+    assert cells[7] == "1.265"

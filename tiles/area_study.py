@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import json
 import os
 import re
@@ -274,7 +275,10 @@ def specimen_row(tech, specimen, build):
 def device_text(tech, specimen):
     width, length = specimens.sizes(tech, specimen)
     if "pattern" in specimen:
-        return f"{width / 1000:g} / {length / 1000:g}, {specimen['pattern']}"
+        pattern = specimen["pattern"]
+        if len(pattern) > 8:
+            pattern = " ".join(f"{len(list(run))}{letter}" for letter, run in itertools.groupby(pattern))
+        return f"{width / 1000:g} / {length / 1000:g}, {pattern}"
     return f"{width / 1000:g} × {specimen['fingers']} / {length / 1000:g}"
 
 

@@ -93,6 +93,9 @@ SWEEP = [
              current=0.1),
     _pattern("aabb", "pmos", 2000, 500, "AABB", 0, "row", current=0.1),
 
+    # case of the second random draw, a wide drain strap facing a narrow source strap
+    _pattern("abba_one_gate", "pmos", 885, 1685, "ABBA", 2, "row", gates={"A": "g", "B": "g"}, current=0.2),
+
     # mirrors of ratio 1, 2, 19 and 20
     _mirror(1, 0.05),
     _mirror(2, 0.05),

@@ -56,12 +56,19 @@ def farthest_from_tie(device, inner, tie, side="bottom"):
     return inner.y1 - device.y0
 
 
+def tie_reach_offset(tech):
+    """How far past the tap's inner edge the kit's latch-up rule measures."""
+    if tech.TIE_REACH_TO == "contact":
+        return tap_width(tech) // 2
+    return 0
+
+
 def check_tie_reach(tech, kind, device, inner, tie, side="bottom"):
-    """The latch-up rule: no diffusion farther from its tie than the kit allows, measured to the tap's middle."""
+    """The latch-up rule: no diffusion farther from its tie than the kit allows."""
     rule = tech.RULES["pdiff_tie_distance" if kind == "n" else "ndiff_tie_distance"]
-    reach = farthest_from_tie(device, inner, tie, side) + tap_width(tech) // 2
+    reach = farthest_from_tie(device, inner, tie, side) + tie_reach_offset(tech)
     if reach > rule.nm:
-        raise RuleError(f"diffusion {reach / 1000:g} um from the middle of its {tie} tie, over {rule.name} "
+        raise RuleError(f"diffusion {reach / 1000:g} um from its {tie} tie, over {rule.name} "
                         f"({rule.nm / 1000:g} um); use a ring or narrower fingers")
     return reach
 

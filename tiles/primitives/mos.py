@@ -366,7 +366,7 @@ class _Row:
         metal2 = tech.METALS["metal2"]
         lowest = max(metal2["width"].nm, size + 2 * self.via_cover)
 
-        # the drain straps, then the source straps, nearest the channel first
+        # the drain straps, then the source straps, the first device's outermost
         self.tracks = {"d": [], "s": []}
         for side, net_of in (("d", lambda letter: self.pattern.drains[letter]), ("s", lambda letter: "s")):
             for letter in self.pattern.devices:
@@ -395,7 +395,8 @@ class _Row:
         # the sources downwards, so the straps lie beside the channel.
         top = min(self.metal1[index].y1 for index in self.strapped)
         bottom = max(self.metal1[index].y0 for index in self.strapped)
-        middle = metal_space(tech, "metal2", self.tracks["d"][0]["height"], self.tracks["s"][0]["height"])
+        # the last strap of each side is the one that faces the other side
+        middle = metal_space(tech, "metal2", self.tracks["d"][-1]["height"], self.tracks["s"][-1]["height"])
         needed = span(self.tracks["d"]) + span(self.tracks["s"]) + middle
         short = max(0, needed - (top - bottom))
         up = snap_up((short + 1) // 2, grid)

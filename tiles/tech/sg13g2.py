@@ -54,6 +54,8 @@ PINS = {
 }
 
 TAP_LAYER = "tap"
+# latch-up distances are measured to the tie's edge (LU.a, LU.b)
+TIE_REACH_TO = "edge"
 # N+ is Activ that no pSD covers, so nothing is drawn for it
 N_IMPLANT = False
 MIM_BOTTOM_METAL = "metal5"

@@ -50,6 +50,9 @@ PINS = {
     "metal4": (71, 16),
 }
 
+# latch-up distances are measured to the tap contact's centre (Magic's LU rules)
+TIE_REACH_TO = "contact"
+
 # the diffusion of a tap is its own layer here
 TAP_LAYER = "tap"
 # n-type diffusion and n-taps carry their own implant

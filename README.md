@@ -34,7 +34,7 @@ Python 3.11 with gdstk and klayout from PyPI (installed into `.venv` by `make`).
 
 Each device has its own drain strap on one side of the row and its own source strap on the other, both on metal2. Each metal1 column gets a full via1 array where it crosses its strap. Where the fingers are too short to hold all straps over the channel, the drain columns are lengthened upwards and the source columns downwards, and the straps then lie beside the channel.
 
-The generator refuses a width or length under the kit minimum (the error names the rule, `difftap.2` and `poly.1a` on sky130, `Act.a` and `Gat.a1` on SG13G2), a size off the 5 nm grid, a finger pattern that breaks the rules above, and a finger wider than the kit's maximum. That maximum keeps the distributed gate resistance of a minimum-length finger contacted at one end, Rsheet × W / (3 L), under 1 kohm, which gives 9.3 um on sky130 (48.2 ohm/sq) and 55.7 um on SG13G2 (7.0 ohm/sq). Wider devices need more fingers.
+The specimens refuse a tap row that leaves diffusion farther from it than the kit's latch-up rule allows (LU.2 and LU.3 on sky130, 15 um to the tap contact's centre, LU.a and LU.b on SG13G2, 20 um to the tie's edge), so a very wide device needs a ring. The generator refuses a width or length under the kit minimum (the error names the rule, `difftap.2` and `poly.1a` on sky130, `Act.a` and `Gat.a1` on SG13G2), a size off the 5 nm grid, a finger pattern that breaks the rules above, and a finger wider than the kit's maximum. That maximum keeps the distributed gate resistance of a minimum-length finger contacted at one end, Rsheet × W / (3 L), under 1 kohm, which gives 9.3 um on sky130 (48.2 ohm/sq) and 55.7 um on SG13G2 (7.0 ohm/sq). Wider devices need more fingers.
 
 ### Current
 
@@ -70,7 +70,7 @@ Each kit has a fixed list of specimen cells (`tiles/specimens.py`), named with t
 | `nmos_ring_<kit>` | NMOS of 2 fingers, w = 1 um, inside a closed p-tap ring |
 | `nmos_stack_<kit>` | NMOS, w = 1 um, with gate and drain brought up to the MIM bottom-plate metal (met3, Metal5) |
 
-A sweep of 36 more cells for each kit (`SWEEP` in `tiles/specimens.py`) holds the generator over its legal range: the kit minimum width with 1 to 8 fingers, widths off the contact pitch, gates up to 3 um long, dummies in rows and rings, via stacks on the narrowest and widest devices, gate contacts below the device, the cases of the first random draw, and the OTA's sizes with their currents (a 16 x 5/0.5 PMOS at 0.5 mA, a 20 x 2/1 NMOS at 1 mA, a 3-finger device, a bottom-gate device and 5 um minimum-length switches contacted at both ends). Rows of two devices follow: ABBA with both assignments of the gate ends, AABB, and mirrors of ratio 1, 2, 19 and 20 drawn as plain rows with one gate net, whose units are two fingers each and whose reference sits in the middle.
+A sweep of 37 more cells for each kit (`SWEEP` in `tiles/specimens.py`) holds the generator over its legal range: the kit minimum width with 1 to 8 fingers, widths off the contact pitch, gates up to 3 um long, dummies in rows and rings, via stacks on the narrowest and widest devices, gate contacts below the device, the cases of the first random draw, and the OTA's sizes with their currents (a 16 x 5/0.5 PMOS at 0.5 mA, a 20 x 2/1 NMOS at 1 mA, a 3-finger device, a bottom-gate device and 5 um minimum-length switches contacted at both ends). Rows of two devices follow: ABBA with both assignments of the gate ends, AABB, an ABBA row of one gate net from the second random draw, and mirrors of ratio 1, 2, 19 and 20 drawn as plain rows with one gate net, whose units are two fingers each and whose reference sits in the middle.
 
 A single-device sweep cell is named by its parameters, for example `pmos_w3330_l160_f8_d2_ring_stack_sky130` is a PMOS of w = 3.33 um and l = 0.16 um per finger, 8 fingers, 2 dummies at each end, in a ring, with via stacks (sizes in nm, `min` for the kit minimum). A suffix `_both` marks gates contacted at both ends and `_i500` a current of 0.5 mA. A row is named by its pattern, for example `nmos_mirror20_w1000_l1000_d1_ring_sky130`.
 

@@ -2,21 +2,21 @@
 
 | Specimen | W per finger × fingers / L (um) | Dummies | Tie | Specimen cell, um2 (W × H um) | Bare device, um2 (W × H um) | SG13_dev PCell, um2 (W × H um) | Bare / PCell |
 |---|---|---|---|---|---|---|---|
-| nmos_min_sg13g2 | 0.15 × 1 / 0.13 | 0 | row | 2.011 (1.350 × 1.490) | 0.853 (0.870 × 0.980) | 0.444 (0.870 × 0.510) | 1.92 |
-| nmos_dummy_sg13g2 | 1 × 4 / 0.13 | 1 | row | 8.448 (3.840 × 2.200) | 5.914 (3.360 × 1.760) | 3.182 (2.340 × 1.360) | 1.86 |
-| pmos_ring_sg13g2 | 1 × 4 / 0.13 | 0 | ring | 11.136 (3.840 × 2.900) | 5.002 (2.960 × 1.690) | 4.795 (2.960 × 1.620) | 1.04 |
-| nmos_ring_sg13g2 | 1 × 2 / 0.13 | 0 | ring | 5.952 (2.400 × 2.480) | 2.059 (1.320 × 1.560) | 1.795 (1.320 × 1.360) | 1.15 |
-| nmos_stack_sg13g2 | 1 × 1 / 0.13 | 0 | row | 3.581 (1.635 × 2.190) | 1.264 (0.810 × 1.560) | 1.102 (0.810 × 1.360) | 1.15 |
+| nmos_min_sg13g2 | 0.15 × 1 / 0.13 | 0 | row | 2.376 (1.350 × 1.760) | 1.337 (1.070 × 1.250) | 0.444 (0.870 × 0.510) | 3.01 |
+| nmos_dummy_sg13g2 | 1 × 4 / 0.13 | 1 | row | 8.640 (3.840 × 2.250) | 6.082 (3.360 × 1.810) | 3.182 (2.340 × 1.360) | 1.91 |
+| pmos_ring_sg13g2 | 1 × 4 / 0.13 | 0 | ring | 11.424 (3.840 × 2.975) | 5.150 (2.960 × 1.740) | 4.795 (2.960 × 1.620) | 1.07 |
+| nmos_ring_sg13g2 | 1 × 2 / 0.13 | 0 | ring | 6.132 (2.400 × 2.555) | 2.125 (1.320 × 1.610) | 1.795 (1.320 × 1.360) | 1.18 |
+| nmos_stack_sg13g2 | 1 × 1 / 0.13 | 0 | row | 7.122 (3.110 × 2.290) | 1.626 (1.010 × 1.610) | 1.102 (0.810 × 1.360) | 1.48 |
 
-All three areas are bounding boxes. The specimen cell is the top cell of the built GDS as klayout.db reads it, with its tie row or ring and, for nmos_stack, its via stacks. The bare device is the transistor as `mos()` draws it before the specimen adds anything, so it holds the dummies and their tie row below the device, the gate contact row with its poly strap and metal1, the metal2 straps that join the fingers, and the implant and n-well. The SG13_dev PCell is the kit's `nmos` or `pmos` with w set to the width per finger times the fingers, l to the gate length and ng to the finger count.
+All three areas are bounding boxes. The specimen cell is the top cell of the built GDS as klayout.db reads it, with its tie row or ring and, for nmos_stack, its via stacks. The bare device is the transistor as `mos()` draws it before the specimen adds anything, so it holds the dummies and their tie row below the device, the gate contact row with its poly bar, metal1 and metal2 strap, the metal2 drain and source straps, and the implant and n-well. These five specimens carry no current, so their straps have the smallest width. The SG13_dev PCell is the kit's `nmos` or `pmos` with w set to the width per finger times the fingers, l to the gate length and ng to the finger count.
 
 ## What the PCell leaves out
 
 The PCell draws the channel, the source and drain contacts with their metal1, and the implant and well for the PMOS. It has no body tie and no gate contact, and every placement above came back with no contact on poly. It has no dummies either, so nmos_dummy_sg13g2 is compared with a plain four-finger PCell, and its ratio includes our two dummies and their tie row.
 
-Where there are no dummies, our bare device is exactly as wide as the PCell and the difference is in height, mostly our gate contact row above the channel. That row costs most on the smallest device, where the bare device is 1.92 times the PCell. On pmos_ring the PCell's n-well already reaches to within 70 nm of the top of our gate row, so the ratio is 1.04. The SG13G2 specimen cells are a further 1.4 to 2.9 times their bare device, mostly for the tie.
+Where there are no dummies and the fingers are 1 um wide, our bare device is exactly as wide as the PCell and the difference is in height, mostly our gate contact row above the channel with its metal2 strap. On pmos_ring the PCell's n-well already reaches most of the way up our gate row, so the ratio is 1.07. The smallest device costs most, 3.01 times the PCell. Every signal port is on metal2, so even one finger has a drain and a source strap, and at 0.15 um the channel is too short to hold them, so the columns are lengthened beside it. The straps also need Metal2's minimum area (0.144 um2), which makes them wider than the 0.87 um device. The SG13G2 specimen cells are a further 1.4 to 2.9 times their bare device, mostly for the tie, and nmos_stack_sg13g2 4.4 times.
 
-The nmos_stack cells carry their drain via stack beside the device, where it keeps its space to every other column whatever the finger count. Against the earlier placement over the drain column, which broke spacing rules or shorted to the next column on other sizes (design review, R13), this costs 0.49 um2 on SG13G2 and 0.71 um2 on sky130.
+The nmos_stack cells carry their gate and drain via stacks beside the cell, the gate stack at the left edge and the drain stack at the right, each at the end of its metal2 strap. Each stack holds at least 2 x 2 cuts on every level, because it carries a MIM plate node and one open cut would lose the capacitor unseen. Against the single cuts over the cell of the previous run (commit eaa1ac1), this costs 3.54 um2 on SG13G2 and 3.96 um2 on sky130.
 
 For nmos_min_sg13g2 the PCell did draw its source and drain contacts. With w = 0.15 um it placed one contact on each side, on 0.30 um square Activ pads either side of the 0.15 um channel, and each contact is enclosed by its pad.
 
@@ -32,11 +32,11 @@ The sky130A KLayout PCell library does not load in our KLayout, because its macr
 
 | Specimen | W per finger × fingers / L (um) | Dummies | Tie | Specimen cell, um2 (W × H um) | Bare device, um2 (W × H um) | Magic device, um2 (W × H um) | Magic device with ring, um2 (W × H um) | Bare / Magic |
 |---|---|---|---|---|---|---|---|---|
-| nmos_min_sky130 | 0.42 × 1 / 0.15 | 0 | row | 2.242 (1.470 × 1.525) | 0.939 (0.930 × 1.010) | 0.990 (0.980 × 1.010) | 4.200 (2.000 × 2.100) | 0.95 |
+| nmos_min_sky130 | 0.42 × 1 / 0.15 | 0 | row | 2.572 (1.470 × 1.750) | 1.149 (0.930 × 1.235) | 0.990 (0.980 × 1.010) | 4.200 (2.000 × 2.100) | 1.16 |
 | nmos_dummy_sky130 | 1 × 4 / 0.15 | 1 | row | 8.797 (3.620 × 2.430) | 5.914 (3.080 × 1.920) | 4.723 (2.460 × 1.920) | 10.405 (3.480 × 2.990) | 1.25 |
 | pmos_ring_sky130 | 1 × 4 / 0.15 | 0 | ring | 9.183 (3.370 × 2.725) | 3.926 (2.330 × 1.685) | 5.166 (2.570 × 2.010) | 11.452 (3.590 × 3.190) | 0.76 |
 | nmos_ring_sky130 | 1 × 2 / 0.15 | 0 | ring | 6.276 (2.400 × 2.615) | 2.162 (1.360 × 1.590) | 2.880 (1.500 × 1.920) | 7.535 (2.520 × 2.990) | 0.75 |
-| nmos_stack_sky130 | 1 × 1 / 0.15 | 0 | row | 4.361 (1.900 × 2.295) | 1.479 (0.930 × 1.590) | 1.558 (0.980 × 1.590) | 5.360 (2.000 × 2.680) | 0.95 |
+| nmos_stack_sky130 | 1 × 1 / 0.15 | 0 | row | 8.321 (3.610 × 2.305) | 1.479 (0.930 × 1.590) | 1.558 (0.980 × 1.590) | 5.360 (2.000 × 2.680) | 0.95 |
 
 The specimen cell and bare device columns are measured as in the SG13G2 table. Both Magic columns are the bounding box of the GDS that Magic writes for the generated cell, so like our bare device they hold the implants and, for the PMOS, the n-well. Magic's own box, as `box values` gives it after `select top cell`, is not the same. It leaves out the implants, which Magic derives only when it writes GDS, and it takes in the p-substrate marker that the generator paints around an NMOS guard ring and that never reaches the GDS. The study prints that box for every device as well. For nmos_min_sky130 it is 0.730 × 0.990 um without the ring and 2.110 × 2.210 um with it.
 
@@ -50,7 +50,7 @@ Magic's device holds the channel, the source and drain contacts with local inter
 - In the same case it spaces the fingers as for a 0.185 um gate, which gives a gate pitch of 0.48 um against our 0.43 um.
 - Around each source and drain contact it keeps 60 nm of diffusion and 60 nm to the gate. We keep licon.5a (40 nm) at the diffusion ends and licon.11 (55 nm) to the gate, so our one-finger devices are 50 nm narrower and just as high.
 
-Our one-finger bare devices come out at 0.95 of Magic's. The two- and four-finger devices without dummies are 0.75 and 0.76 of Magic's, even though ours carry metal2 straps, because Magic contacts their gates on both sides and stretches their pitch. Where we draw a ring, our whole specimen cell is smaller than Magic's device with its ring, 0.80 of it for pmos_ring_sky130 and 0.83 for nmos_ring_sky130.
+Our one-finger 1 um device comes out at 0.95 of Magic's and the smallest one at 1.16, because its 0.42 um channel is too short for the drain and source straps that every port on metal2 now needs. The two- and four-finger devices without dummies are 0.75 and 0.76 of Magic's, even though ours carry metal2 straps, because Magic contacts their gates on both sides and stretches their pitch. Where we draw a ring, our whole specimen cell is smaller than Magic's device with its ring, 0.80 of it for pmos_ring_sky130 and 0.83 for nmos_ring_sky130.
 
 ### How the Magic devices were placed
 
@@ -71,6 +71,44 @@ Everything else stays at the generator's default. That is `m` 1, `diffcov` and `
 The generator's check replaces an out-of-range value with a legal one and only prints a warning. The Tcl script therefore reads back the parameters stored on each generated cell and stops when w, l, nf, guard, topc or botc differs from the request. A 0.30 um wide nfet, for example, is kept at 0.42 um and stops the run. The study also stops when Magic writes anything to stderr. That stream stays empty in a clean run, and the generator uses it when it changes a value or fails to draw. Before the specimens, each run places an nfet_01v8 with w = 1, l = 0.5 and nf = 2 without ring and stops unless it comes out 1.870 × 1.570 um in Magic and 2.120 × 1.590 um in its GDS. The run below passed that check.
 
 The script exits non-zero with a message when magic is missing, PDK_ROOT or the kit's Magic startup file is missing, Magic refuses or changes a device, or the result file is missing, has a line it cannot read, lacks its end line or lacks a device.
+
+## Straps sized for current and gates contacted at both ends
+
+The sweep holds the OTA's sizes with their currents, the switches contacted at both ends and the rows of two devices. The tables below compare each bare device with the same device drawn with the smallest straps and one gate contact row. The drain strap width and its resistance from the strap's end to its far via are what the generator reports.
+
+| Specimen | Device (um) | Current (mA) | Gate contacts | Bare device, um2 (W × H um) | Minimum straps, one end, um2 (W × H um) | Ratio | Drain strap width (um) | Drain strap (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| pmos_w5000_l500_f16_d2_ring_i500_sg13g2 | 5 × 16 / 0.5 | 0.5 | one | 106.305 (18.520 × 5.740) | 106.305 (18.520 × 5.740) | 1.00 | 0.505 | 2.18 |
+| nmos_w2000_l1000_f20_d1_row_i1000_sg13g2 | 2 × 20 / 1 | 1.0 | one | 96.579 (30.660 × 3.150) | 86.768 (30.660 × 2.830) | 1.11 | 1.005 | 2.19 |
+| nmos_w1000_lmin_f3_d1_row_i200_sg13g2 | 1 × 3 / 0.13 | 0.2 | one | 5.159 (2.850 × 1.810) | 5.159 (2.850 × 1.810) | 1.00 | 0.290 | 0.37 |
+| pmos_w2000_l500_f4_d1_row_bottom_i250_sg13g2 | 2 × 4 / 0.5 | 0.25 | one | 17.546 (6.200 × 2.830) | 17.546 (6.200 × 2.830) | 1.00 | 0.290 | 0.59 |
+| nmos_w5000_lmin_f1_d0_row_both_sg13g2 | 5 × 1 / 0.13 | 0 | both | 5.797 (1.010 × 5.740) | 5.606 (1.010 × 5.550) | 1.03 | 0.290 | 0.06 |
+| pmos_w5000_lmin_f2_d1_ring_both_sg13g2 | 5 × 2 / 0.13 | 0 | both | 18.411 (2.960 × 6.220) | 16.990 (2.960 × 5.740) | 1.08 | 0.290 | 0.06 |
+| nmos_abba_w1000_l500_d1_ring_sg13g2 | 1 / 0.5, ABBA | 0.1 | one | 17.800 (5.580 × 3.190) | 17.800 (5.580 × 3.190) | 1.00 | 0.290 | 1.13 |
+| nmos_abba_swapped_w1000_l500_d1_ring_sg13g2 | 1 / 0.5, ABBA | 0.1 | one | 17.800 (5.580 × 3.190) | 17.800 (5.580 × 3.190) | 1.00 | 0.290 | 1.13 |
+| pmos_aabb_w2000_l500_d0_row_sg13g2 | 2 / 0.5, AABB | 0.1 | one | 14.741 (4.440 × 3.320) | 14.741 (4.440 × 3.320) | 1.00 | 0.290 | 0.06 |
+| nmos_mirror1_w1000_l1000_d1_ring_sg13g2 | 1 / 1, ABBA | 0.05 + 0.05 | one | 22.823 (8.580 × 2.660) | 22.823 (8.580 × 2.660) | 1.00 | 0.290 | 1.73 |
+| nmos_mirror2_w1000_l1000_d1_ring_sg13g2 | 1 / 1, AABBAA | 0.1 + 0.05 | one | 30.164 (11.340 × 2.660) | 30.164 (11.340 × 2.660) | 1.00 | 0.290 | 1.73 |
+| nmos_mirror19_w1000_l1000_d1_ring_sg13g2 | 1 / 1, 19A 2B 19A | 0.95 + 0.05 | one | 239.449 (58.260 × 4.110) | 154.972 (58.260 × 2.660) | 1.55 | 0.955 | 5.10 |
+| nmos_mirror20_w1000_l1000_d1_ring_sg13g2 | 1 / 1, 20A 2B 20A | 1 + 0.05 | one | 256.894 (61.020 × 4.210) | 162.313 (61.020 × 2.660) | 1.58 | 1.005 | 4.85 |
+
+| Specimen | Device (um) | Current (mA) | Gate contacts | Bare device, um2 (W × H um) | Minimum straps, one end, um2 (W × H um) | Ratio | Drain strap width (um) | Drain strap (ohm) |
+|---|---|---|---|---|---|---|---|---|
+| pmos_w5000_l500_f16_d2_ring_i500_sky130 | 5 × 16 / 0.5 | 0.5 | one | 97.422 (16.210 × 6.010) | 97.422 (16.210 × 6.010) | 1.00 | 0.635 | 2.18 |
+| nmos_w2000_l1000_f20_d1_row_i1000_sky130 | 2 × 20 / 1 | 1.0 | one | 93.145 (28.660 × 3.250) | 84.834 (28.660 × 2.960) | 1.10 | 1.265 | 2.29 |
+| nmos_w1000_lmin_f3_d1_row_i200_sky130 | 1 × 3 / 0.15 | 0.2 | one | 5.631 (2.650 × 2.125) | 5.088 (2.650 × 1.920) | 1.11 | 0.640 | 0.20 |
+| pmos_w2000_l500_f4_d1_row_bottom_i250_sky130 | 2 × 4 / 0.5 | 0.25 | one | 15.923 (5.290 × 3.010) | 15.923 (5.290 × 3.010) | 1.00 | 0.640 | 0.33 |
+| nmos_w5000_lmin_f1_d0_row_both_sky130 | 5 × 1 / 0.15 | 0 | both | 5.506 (0.930 × 5.920) | 5.199 (0.930 × 5.590) | 1.06 | 0.320 | 0.06 |
+| pmos_w5000_lmin_f2_d1_ring_both_sky130 | 5 × 2 / 0.15 | 0 | both | 15.495 (2.330 × 6.650) | 14.003 (2.330 × 6.010) | 1.11 | 0.320 | 0.06 |
+| nmos_abba_w1000_l500_d1_ring_sky130 | 1 / 0.5, ABBA | 0.1 | one | 18.493 (5.180 × 3.570) | 16.835 (5.180 × 3.250) | 1.10 | 0.320 | 1.28 |
+| nmos_abba_swapped_w1000_l500_d1_ring_sky130 | 1 / 0.5, ABBA | 0.1 | one | 18.493 (5.180 × 3.570) | 16.835 (5.180 × 3.250) | 1.10 | 0.320 | 1.28 |
+| pmos_aabb_w2000_l500_d0_row_sky130 | 2 / 0.5, AABB | 0.1 | one | 12.607 (3.730 × 3.380) | 12.607 (3.730 × 3.380) | 1.00 | 0.640 | 0.03 |
+| nmos_mirror1_w1000_l1000_d1_ring_sky130 | 1 / 1, ABBA | 0.05 + 0.05 | one | 18.528 (8.180 × 2.265) | 18.528 (8.180 × 2.265) | 1.00 | 0.320 | 2.06 |
+| nmos_mirror2_w1000_l1000_d1_ring_sky130 | 1 / 1, AABBAA | 0.1 + 0.05 | one | 24.326 (10.740 × 2.265) | 24.326 (10.740 × 2.265) | 1.00 | 0.320 | 2.06 |
+| nmos_mirror19_w1000_l1000_d1_ring_sky130 | 1 / 1, 19A 2B 19A | 0.95 + 0.05 | one | 212.970 (54.260 × 3.925) | 122.899 (54.260 × 2.265) | 1.73 | 1.205 | 5.33 |
+| nmos_mirror20_w1000_l1000_d1_ring_sky130 | 1 / 1, 20A 2B 20A | 1 + 0.05 | one | 229.837 (56.820 × 4.045) | 128.697 (56.820 × 2.265) | 1.79 | 1.265 | 5.07 |
+
+Where the fingers are wide, the current's strap fits over the channel and costs nothing, as for the 16 × 5/0.5 PMOS at 0.5 mA on both kits. On narrow fingers the straps push the columns out beside the channel. The 20 × 2/1 NMOS at 1 mA costs 1.10 to 1.11 times its area, and its 1.265 um strap on sky130 is 2.29 ohm. One 0.26 um strap over 25.9 um, as the previous generator drew it, is 12.5 ohm at 0.125 ohm/sq. The mirrors of ratio 19 and 20 carry about 1 mA on 1 um fingers, so their output drain and source straps are wider than the 1 um channel and cost 1.55 to 1.79 times the area. Both-end gate contacts add one contact row below the device, 3 to 11 % of these cells. The ABBA rows at 0.1 mA cost 10 % on sky130, where one via1 carries only 0.082 mA at 125 C, so each drain column needs two.
 
 ## Run
 
