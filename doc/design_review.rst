@@ -9,12 +9,15 @@ R9). The note was fixed for each of them before any layout was drawn, and no
 limit of the specification was eased.
 
 The first part of the primitives is built: ``mos``, ``via_stack`` and
-``guard_ring`` on both kits, with five specimen cells and a sweep of 23 more
-cells for each kit. The diff pair, mirror, cascode, MIM array and their
-faults come with the second part. The OTA sizing, benches and layout, the
-integrator and the hand-over views come after that.
+``guard_ring`` on both kits, with five specimen cells and a sweep of 37 more
+cells for each kit. ``mos`` draws rows of one or two devices in a finger
+pattern such as ABBA, with straps and vias sized for a given current, and
+the sweep holds the OTA's device sizes and mirror rows. The diff pair,
+mirror, cascode, MIM array and their faults come with the second part. The
+OTA sizing, benches and layout, the integrator and the hand-over views come
+after that.
 
-.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit eaa1ac1
+.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit db424be, 2026-12-25 at 11:34 UTC
    :header-rows: 1
 
    * - configuration
@@ -25,20 +28,23 @@ integrator and the hand-over views come after that.
      - verdict
    * - primitives_sky130
      - pass
-     - pass, 28 cells
-     - pass, 28 cells
+     - pass, 42 cells
+     - pass, 42 cells
      - pass
      - SIGNOFF OPEN
    * - primitives_sg13g2
      - pass
-     - pass, 28 cells
-     - pass, 28 cells
+     - pass, 42 cells
+     - pass, 42 cells
      - pass
      - SIGNOFF OPEN
 
 Both runs stay open only on the ``mirror_ratio`` row, whose 1:20 mirror and
 bench come with the second part, and on the ``todo:`` rows. Our layout
-checks (``tiles/checks/run.py``) pass on all 56 cells in the same run.
+checks (``tiles/checks/run.py``) pass on all 84 cells in the same run.
+The clean clone has no ``../shared/lock`` beside it, so its lock check
+read N/A; the lock column is from ``signoff run`` in the project's own
+checkout at the same commit.
 
 Findings
 --------
@@ -308,8 +314,9 @@ found by drawing the listed cases and reading the generator.
        metal2, where it used to overlap the next source column. With the
        gate row at the bottom, the tap goes above the device beside the
        dummy ties, which used to cross the source columns to reach it.
-     - A sweep of 23 cells for each kit in both primitives configurations,
-       run on every landing, and pytest cases for each cause
+     - A sweep of 23 cells for each kit in both primitives configurations
+       (37 since the MOS rows were added), run on every landing, and pytest
+       cases for each cause
        (``tests/test_generators.py``, ``tests/test_rings.py``,
        ``tests/test_sweep.py``).
 
@@ -380,3 +387,57 @@ passed our layout checks, which were not run on the other draws.
 
 These draws are a score, not a gate. The draw kept for the next review has
 not been run here.
+
+Random draws of the MOS rows
+----------------------------
+
+The rows, patterns and current-sized straps were drawn at random three
+times, each time with a scratch script that is not part of the project,
+and ``signoff run --only drc,lvs`` was run on every cell drawn. A cell that
+the generator refused with a message counts as refused, not as failing. The
+script of the first two draws was lost with the previous session's machine,
+so their parameters are not given here, and their figures are those of its
+runs. The third draw built its cells through ``tiles/specimens.py`` from
+NMOS or PMOS, widths from the kit minimum to 20 um, lengths to 3 um, 1 to 20
+fingers, 0 to 2 dummies, row or ring, via stacks, the gate row at the top or
+bottom, both-end contacts, currents to 1.2 mA, the patterns ABBA, AABB,
+ABAB, AAB, AABBAA and BAAB, and mirrors of ratio 1 to 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 58
+
+   * - generator
+     - seeds, cells
+     - refused
+     - drawn, failing
+   * - working tree before commit e88f07e
+     - 1010 and 2020, 60 a kit each
+     - 57 of 240
+     - 3 DRC fails, LU.a on SG13G2 PMOS rows with a row tie and fingers of
+       about 20 um. Fixed in e88f07e: ``check_tie_reach`` refuses a row tie
+       beyond the kit's latch-up distance and asks for a ring.
+   * - commit e88f07e
+     - 1010, 2020 and 3131, 60 a kit each
+     - 23 of 360
+     - 1 DRC fail, M2.e at (8.41, 0.22) on an SG13G2 ABBA row, where a wide
+       drain strap faced a narrow source strap at the plain space. Fixed in
+       db424be, and the case is in the sweep as
+       ``pmos_abba_one_gate_w885_l1685_d2_row``. LVS passed on every cell.
+       The same draw refused an SG13G2 NMOS of 18.64 um fingers that the
+       kit allows: our reach check measured to the tap's middle where
+       SG13G2 measures to its edge, 150 nm too strict. Fixed in db424be,
+       with the case in ``tests/test_rings.py``.
+   * - commit db424be
+     - 1212 and 4545, 60 a kit each
+     - 53 of 240
+     - none: 187 cells DRC and LVS clean, and clean in our layout checks
+
+The refusals of the first draw were all current limits. In the third draw
+29 were sky130 fingers wider than 9.3 um, where the distributed resistance
+of a minimum-length gate reaches 1 kohm, 8 were odd runs refused under R15,
+and 16 were currents that the finger's contacts or the metal1 column space
+could not carry, each with a message that asks for more or wider fingers.
+The third draw was run on 2026-12-25 at 11:35 UTC.
+
+These draws are a score, not a gate.

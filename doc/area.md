@@ -16,7 +16,7 @@ The PCell draws the channel, the source and drain contacts with their metal1, an
 
 Where there are no dummies and the fingers are 1 um wide, our bare device is exactly as wide as the PCell and the difference is in height, mostly our gate contact row above the channel with its metal2 strap. On pmos_ring the PCell's n-well already reaches most of the way up our gate row, so the ratio is 1.07. The smallest device costs most, 3.01 times the PCell. Every signal port is on metal2, so even one finger has a drain and a source strap, and at 0.15 um the channel is too short to hold them, so the columns are lengthened beside it. The straps also need Metal2's minimum area (0.144 um2), which makes them wider than the 0.87 um device. The SG13G2 specimen cells are a further 1.4 to 2.9 times their bare device, mostly for the tie, and nmos_stack_sg13g2 4.4 times.
 
-The nmos_stack cells carry their gate and drain via stacks beside the cell, the gate stack at the left edge and the drain stack at the right, each at the end of its metal2 strap. Each stack holds at least 2 x 2 cuts on every level, because it carries a MIM plate node and one open cut would lose the capacitor unseen. Against the single cuts over the cell of the previous run (commit eaa1ac1), this costs 3.54 um2 on SG13G2 and 3.96 um2 on sky130.
+The nmos_stack cells carry their gate and drain via stacks beside the cell, the gate stack at the left edge and the drain stack at the right, each at the end of its metal2 strap. Each stack holds at least 2 x 2 cuts on every level, because it carries a MIM plate node and one open cut would lose the capacitor unseen. The version of this page at commit 18e6650 held a run of commit eaa1ac1, whose stacks were single cuts over the cell. Against that run the nmos_stack cells are 3.54 um2 larger on SG13G2 and 3.96 um2 on sky130. The bare device accounts for 0.36 um2 of it on SG13G2 and none on sky130; the rest is the stacks beside the cell.
 
 For nmos_min_sg13g2 the PCell did draw its source and drain contacts. With w = 0.15 um it placed one contact on each side, on 0.30 um square Activ pads either side of the 0.15 um channel, and each contact is enclosed by its pad.
 
@@ -74,7 +74,7 @@ The script exits non-zero with a message when magic is missing, PDK_ROOT or the 
 
 ## Straps sized for current and gates contacted at both ends
 
-The sweep holds the OTA's sizes with their currents, the switches contacted at both ends and the rows of two devices. The tables below compare each bare device with the same device drawn with the smallest straps and one gate contact row. The drain strap width and its resistance from the strap's end to its far via are what the generator reports.
+The sweep holds the OTA's sizes with their currents, the switches contacted at both ends and the rows of two devices. The tables below compare each bare device with the same device drawn with the smallest straps and one gate contact row. The drain strap width and its resistance from the strap's end to its far via are what the generator reports. The first table is SG13G2, the second sky130.
 
 | Specimen | Device (um) | Current (mA) | Gate contacts | Bare device, um2 (W × H um) | Minimum straps, one end, um2 (W × H um) | Ratio | Drain strap width (um) | Drain strap (ohm) |
 |---|---|---|---|---|---|---|---|---|
@@ -87,10 +87,11 @@ The sweep holds the OTA's sizes with their currents, the switches contacted at b
 | nmos_abba_w1000_l500_d1_ring_sg13g2 | 1 / 0.5, ABBA | 0.1 | one | 17.800 (5.580 × 3.190) | 17.800 (5.580 × 3.190) | 1.00 | 0.290 | 1.13 |
 | nmos_abba_swapped_w1000_l500_d1_ring_sg13g2 | 1 / 0.5, ABBA | 0.1 | one | 17.800 (5.580 × 3.190) | 17.800 (5.580 × 3.190) | 1.00 | 0.290 | 1.13 |
 | pmos_aabb_w2000_l500_d0_row_sg13g2 | 2 / 0.5, AABB | 0.1 | one | 14.741 (4.440 × 3.320) | 14.741 (4.440 × 3.320) | 1.00 | 0.290 | 0.06 |
+| pmos_abba_one_gate_w885_l1685_d2_row_sg13g2 | 0.885 / 1.685, ABBA | 0.2 | one | 55.110 (17.440 × 3.160) | 46.390 (17.440 × 2.660) | 1.19 | 0.290 | 2.56 |
 | nmos_mirror1_w1000_l1000_d1_ring_sg13g2 | 1 / 1, ABBA | 0.05 + 0.05 | one | 22.823 (8.580 × 2.660) | 22.823 (8.580 × 2.660) | 1.00 | 0.290 | 1.73 |
 | nmos_mirror2_w1000_l1000_d1_ring_sg13g2 | 1 / 1, AABBAA | 0.1 + 0.05 | one | 30.164 (11.340 × 2.660) | 30.164 (11.340 × 2.660) | 1.00 | 0.290 | 1.73 |
-| nmos_mirror19_w1000_l1000_d1_ring_sg13g2 | 1 / 1, 19A 2B 19A | 0.95 + 0.05 | one | 239.449 (58.260 × 4.110) | 154.972 (58.260 × 2.660) | 1.55 | 0.955 | 5.10 |
-| nmos_mirror20_w1000_l1000_d1_ring_sg13g2 | 1 / 1, 20A 2B 20A | 1 + 0.05 | one | 256.894 (61.020 × 4.210) | 162.313 (61.020 × 2.660) | 1.58 | 1.005 | 4.85 |
+| nmos_mirror19_w1000_l1000_d1_ring_sg13g2 | 1 / 1, 19A 2B 19A | 0.95 + 0.05 | one | 237.701 (58.260 × 4.080) | 154.972 (58.260 × 2.660) | 1.53 | 0.955 | 5.10 |
+| nmos_mirror20_w1000_l1000_d1_ring_sg13g2 | 1 / 1, 20A 2B 20A | 1 + 0.05 | one | 255.064 (61.020 × 4.180) | 162.313 (61.020 × 2.660) | 1.57 | 1.005 | 4.85 |
 
 | Specimen | Device (um) | Current (mA) | Gate contacts | Bare device, um2 (W × H um) | Minimum straps, one end, um2 (W × H um) | Ratio | Drain strap width (um) | Drain strap (ohm) |
 |---|---|---|---|---|---|---|---|---|
@@ -103,19 +104,20 @@ The sweep holds the OTA's sizes with their currents, the switches contacted at b
 | nmos_abba_w1000_l500_d1_ring_sky130 | 1 / 0.5, ABBA | 0.1 | one | 18.493 (5.180 × 3.570) | 16.835 (5.180 × 3.250) | 1.10 | 0.320 | 1.28 |
 | nmos_abba_swapped_w1000_l500_d1_ring_sky130 | 1 / 0.5, ABBA | 0.1 | one | 18.493 (5.180 × 3.570) | 16.835 (5.180 × 3.250) | 1.10 | 0.320 | 1.28 |
 | pmos_aabb_w2000_l500_d0_row_sky130 | 2 / 0.5, AABB | 0.1 | one | 12.607 (3.730 × 3.380) | 12.607 (3.730 × 3.380) | 1.00 | 0.640 | 0.03 |
+| pmos_abba_one_gate_w885_l1685_d2_row_sky130 | 0.885 / 1.685, ABBA | 0.2 | one | 61.319 (16.330 × 3.755) | 36.742 (16.330 × 2.250) | 1.67 | 0.640 | 1.56 |
 | nmos_mirror1_w1000_l1000_d1_ring_sky130 | 1 / 1, ABBA | 0.05 + 0.05 | one | 18.528 (8.180 × 2.265) | 18.528 (8.180 × 2.265) | 1.00 | 0.320 | 2.06 |
 | nmos_mirror2_w1000_l1000_d1_ring_sky130 | 1 / 1, AABBAA | 0.1 + 0.05 | one | 24.326 (10.740 × 2.265) | 24.326 (10.740 × 2.265) | 1.00 | 0.320 | 2.06 |
 | nmos_mirror19_w1000_l1000_d1_ring_sky130 | 1 / 1, 19A 2B 19A | 0.95 + 0.05 | one | 212.970 (54.260 × 3.925) | 122.899 (54.260 × 2.265) | 1.73 | 1.205 | 5.33 |
 | nmos_mirror20_w1000_l1000_d1_ring_sky130 | 1 / 1, 20A 2B 20A | 1 + 0.05 | one | 229.837 (56.820 × 4.045) | 128.697 (56.820 × 2.265) | 1.79 | 1.265 | 5.07 |
 
-Where the fingers are wide, the current's strap fits over the channel and costs nothing, as for the 16 × 5/0.5 PMOS at 0.5 mA on both kits. On narrow fingers the straps push the columns out beside the channel. The 20 × 2/1 NMOS at 1 mA costs 1.10 to 1.11 times its area, and its 1.265 um strap on sky130 is 2.29 ohm. One 0.26 um strap over 25.9 um, as the previous generator drew it, is 12.5 ohm at 0.125 ohm/sq. The mirrors of ratio 19 and 20 carry about 1 mA on 1 um fingers, so their output drain and source straps are wider than the 1 um channel and cost 1.55 to 1.79 times the area. Both-end gate contacts add one contact row below the device, 3 to 11 % of these cells. The ABBA rows at 0.1 mA cost 10 % on sky130, where one via1 carries only 0.082 mA at 125 C, so each drain column needs two.
+Where the fingers are wide, the current's strap fits over the channel and costs nothing, as for the 16 × 5/0.5 PMOS at 0.5 mA on both kits. On narrow fingers the straps push the columns out beside the channel. The 20 × 2/1 NMOS at 1 mA costs 1.10 to 1.11 times its area, and its 1.265 um strap on sky130 is 2.29 ohm. One 0.26 um strap over 25.9 um, as the previous generator drew it, is 12.5 ohm at 0.125 ohm/sq. The mirrors of ratio 19 and 20 carry about 1 mA on 1 um fingers, so their output drain and source straps are wider than the 1 um channel and cost 1.53 to 1.79 times the area. Both-end gate contacts add one contact row below the device, 3 to 11 % of these cells. The ABBA rows at 0.1 mA cost 10 % on sky130, where one via1 carries only 0.082 mA at 125 C, so each drain column needs two. The ABBA row with one gate net carries 0.2 mA in each device on 0.885 um fingers. On sky130 its outer drain strap and its two source straps are 0.64 um each and lie above and below the channel, so the row costs 1.67 times the area. On SG13G2 the same straps are 0.29 um and the row costs 1.19 times.
 
 ## Run
 
-Both tables come from one run of
+Every table comes from one run of
 
 ```
 python -m tiles.build --out build && python -m tiles.area_study --build build
 ```
 
-in a clean worktree of commit eaa1ac1, on 2026-12-25 at 11:04 UTC, with KLayout 0.30.8, Magic 8.3.629 and the sky130A Magic technology 1.0.493.
+in a clean worktree of commit db424be, on 2026-12-25 at 11:34 UTC, with KLayout 0.30.8, Magic 8.3.629 and the sky130A Magic technology 1.0.493.
