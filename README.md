@@ -45,7 +45,7 @@ The `current` parameter (mA, one value for every device or a value for each lett
 | sky130A | technology LEF, DCCURRENTDENSITY AVERAGE | 90 C | 2.8 mA/um | 0.29 mA per cut | 0.36 mA per mcon |
 | SG13G2 | process specification, Maximum Current Densities | 105 C | 0.36 mA up to 0.36 um, then 1 mA/um (Metal1); 0.6 mA up to 0.3 um, then 2 mA/um (Metal2) | 0.4 mA per cut | 0.3 mA per Cont |
 
-Both tables are carried to 125 C by Black's equation at equal lifetime, J(125 C) = J(T) × exp(Ea / (n k) × (1/398.15 K − 1/T)), with n = 2 and Ea = 0.9 eV. The factor is 0.2825 for the sky130 table and 0.4997 for the SG13G2 table. Each strap is the narrowest metal2 line that carries its device's whole current. Each column carries the current of the one or two fingers beside it, and its via1 array has enough rows for that current. A column whose metal1 is too narrow for its current is widened where the finger pitch leaves room. Otherwise the generator asks for more fingers, as it does when the diffusion contacts or mcon cuts of one column cannot carry it. The strap current runs on metal1 and metal2. Local interconnect on sky130 only joins the contacts of one column. The layout object reports each strap's resistance from its end to its far via (`strap_resistance`).
+Both tables are carried to 125 C by Black's equation at equal lifetime, J(125 C) = J(T) × exp(Ea / (n k) × (1/398.15 K − 1/T)), with n = 2 and Ea = 0.9 eV. The factor is 0.2825 for the sky130 table and 0.4997 for the SG13G2 table. Each strap is the narrowest metal2 line that carries its device's whole current. Each column carries the current of the one or two fingers beside it, and its via1 array has enough rows for that current. A column whose metal1 is too narrow for its current is widened where the finger pitch leaves room. Otherwise the generator asks for more fingers, as it does when the diffusion contacts (SG13G2) or mcon cuts (sky130) of one column cannot carry it. The sky130A technology LEF gives no figure for licon or li1, so on sky130 the diffusion contacts and the local interconnect of a column are not sized for current: a column always gets as many licon cuts as fit. The strap current runs on metal1 and metal2. Local interconnect on sky130 only joins the contacts of one column. The layout object reports each strap's resistance from its end to its far via (`strap_resistance`).
 
 ### Ports
 
