@@ -15,6 +15,12 @@ def pytest_configure(config):
         "markers", "slow: builds every specimen of both kits; part of the normal run, skip with -m 'not slow'")
 
 
+def on_each_kit(chosen):
+    """(kit, specimen) parameters for every kit that draws the specimen."""
+    return [pytest.param(kit, specimen, id=f"{specimen['name']}-{kit}")
+            for kit in KITS for specimen in chosen if specimens.on_kit(kit, specimen)]
+
+
 @pytest.fixture(params=KITS)
 def tech(request):
     return technology.load(request.param)

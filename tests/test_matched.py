@@ -7,6 +7,8 @@ from tiles import specimens, tech as technology
 from tiles.checks import layout as checks, matched
 from tiles.checks.layout import CheckError
 
+from conftest import on_each_kit
+
 GROUPS = [specimen for specimen in specimens.MATCHED]
 
 
@@ -42,8 +44,9 @@ def gate(x, y, drain, net="g", length=150, width=420):
 
 # GENERATED GROUPS
 
-@pytest.mark.parametrize("specimen", GROUPS, ids=lambda specimen: specimen["name"])
-def test_generated_groups_pass(tech, specimen, write_gds):
+@pytest.mark.parametrize("kit, specimen", on_each_kit(GROUPS))
+def test_generated_groups_pass(kit, specimen, write_gds):
+    tech = technology.load(kit)
     layout = checks.read(write_gds(specimens.layout(tech, specimen), specimen["name"]))
     gates = matched.gate_nets(layout, tech)
     assert matched.centroid_failures(gates, specimen["primitive"], tech.GRID.nm) == []

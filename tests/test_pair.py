@@ -1,8 +1,10 @@
 import pytest
 
-from tiles import specimens
-from tiles.primitives import pair
-from tiles.primitives.draw import GridError
+from tiles import specimens, tech as technology
+from tiles.primitives import current as rating, pair
+from tiles.primitives.draw import Box, Drawing, GridError
+from tiles.primitives.mos import metal_space
+from tiles.primitives.via_stack import cut_between
 from tiles.tech import RuleError
 
 
@@ -156,3 +158,103 @@ def test_riser_without_room_for_cuts_refused(tech):
     strap = Box(0, 0, 2000, tech.METALS["metal2"]["width"].nm)
     with pytest.raises(RuleError):
         pair.riser(drawing, "s", 0, pair.riser_width(tech, 0.0), [strap], 1000.0)
+
+
+# CURRENT OF A NARROW PAIR
+
+# The random draw's survivor: 4 fingers a device in each of 2 rows at 1.74 um.
+# A column between two fingers of one device carries 2 / (rows x fingers) of
+# the device current, and at the kit minimum width it holds one contact, so the
+# bound is rating x rows x fingers / 2. By hand, sky130's mcon is rated
+# 0.36 mA x 0.2825 = 0.1017 mA and SG13G2's Cont 0.3 mA x 0.4997 = 0.1499 mA.
+SURVIVOR_BOUND = {"sky130": 0.4068, "ihp-sg13g2": 0.5996}
+
+
+def survivor(tech, current):
+    return pair.diff_pair(tech, "pair", "nmos", tech.RULES["gate_width"].nm, 1740, fingers=4, rows=2,
+                          current=current)
+
+
+def test_narrow_pair_bound_by_hand(tech):
+    cut = "local_contact" if tech.KIT == "sky130" else "contact"
+    bound = rating.cut_rating(tech, cut) * 2 * 4 / 2
+    assert bound == pytest.approx(SURVIVOR_BOUND[tech.KIT], rel=1e-3)
+
+
+def test_narrow_pair_just_under_the_bound_draws(tech):
+    layout = survivor(tech, SURVIVOR_BOUND[tech.KIT] * 0.999)
+    assert {port.name for port in layout.drawing.ports} == set(pair.PAIR_PORTS)
+
+
+def test_narrow_pair_just_past_the_bound_refused(tech):
+    with pytest.raises(RuleError) as refusal:
+        survivor(tech, SURVIVOR_BOUND[tech.KIT] * 1.001)
+    message = str(refusal.value)
+    assert tech.CURRENT["source"] in message
+    assert f"at most {SURVIVOR_BOUND[tech.KIT] / 4:.4g} mA" in message
+
+
+def test_survivor_refused_on_sky130_only():
+    sky130, sg13g2 = technology.load("sky130"), technology.load("ihp-sg13g2")
+    with pytest.raises(RuleError, match="wider or more fingers"):
+        survivor(sky130, 0.5)
+    assert survivor(sg13g2, 0.5).ring is not None
+
+
+def test_narrow_pair_cells_on_the_kits_that_draw_them():
+    for kit in ("sky130", "ihp-sg13g2"):
+        tech = technology.load(kit)
+        for specimen in specimens.MATCHED:
+            if specimen["name"].startswith("pair_nmos_wmin") and not specimens.on_kit(kit, specimen):
+                with pytest.raises(RuleError, match="wider or more fingers"):
+                    specimens.layout(tech, specimen)
+
+
+# RISERS
+
+def risers(tech, current):
+    layout = pair.diff_pair(tech, "pair", "nmos", tech.RULES["gate_width"].nm, 1740, fingers=4, rows=2,
+                            current=current)
+    return sorted((port.box for port in layout.drawing.ports if port.layer == "metal3"), key=lambda box: box.x0)
+
+
+@pytest.mark.parametrize("current", [0.0, 0.5])
+def test_risers_keep_the_metal3_space(current):
+    # the survivor's risers were placed before they widened for their cuts (M3.b, M3.e)
+    tech = technology.load("ihp-sg13g2")
+    boxes = risers(tech, current)
+    for left, right in zip(boxes, boxes[1:]):
+        if right.x0 > left.x1 or left.x0 > right.x1:
+            assert right.x0 - left.x1 >= metal_space(tech, "metal3", left.width, right.width), (left, right)
+
+
+def test_risers_hold_their_cuts_inside_the_straps():
+    # the strap ends are placed from the final riser widths (V2.c1)
+    tech = technology.load("ihp-sg13g2")
+    layout = survivor(tech, 0.5)
+    drawing = layout.drawing
+    end = cut_between(tech, "metal2", "metal3")["below_enclosure_end"].nm
+    straps = drawing.shapes["metal2"]
+    right = max(box.x1 for box in straps)
+    left = min(box.x0 for box in straps)
+    for cut in drawing.shapes["via2"]:
+        assert cut.x0 - left >= end and right - cut.x1 >= end
+
+
+def test_riser_fit_widens_for_its_cuts():
+    # two cuts of 0.1499 mA for 0.25 mA on one row of via2 need two columns
+    tech = technology.load("ihp-sg13g2")
+    strap = Box(0, 0, 5000, 290)
+    least = pair.riser_width(tech, 0.5)
+    assert pair.riser_fit(tech, least, [strap], 0.14) == least
+    wider = pair.riser_fit(tech, least, [strap], 0.25)
+    via = cut_between(tech, "metal2", "metal3")
+    assert wider == 2 * via["size"].nm + via["space"].nm + 2 * via["above_enclosure"].nm
+
+
+def test_riser_drawn_narrower_than_its_fit_refused():
+    tech = technology.load("ihp-sg13g2")
+    drawing = Drawing(tech, "riser")
+    strap = drawing.rect("metal2", Box(0, 0, 5000, 290))
+    with pytest.raises(RuleError, match="riser_fit"):
+        pair.riser(drawing, "s", 0, pair.riser_width(tech, 0.5), [strap], 0.25)

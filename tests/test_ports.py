@@ -1,9 +1,11 @@
 import gdstk
 import pytest
 
-from tiles import specimens
+from tiles import specimens, tech as technology
 from tiles.checks import layout as checks
 from tiles.primitives.draw import new_library
+
+from conftest import on_each_kit
 
 NAMES = [specimen["name"] for specimen in specimens.SPECIMENS]
 
@@ -89,7 +91,6 @@ def test_bad_label_reported(tech, specimen, change, write_gds):
 
 # PORT LAYERS AND EDGES
 
-ALL_NAMES = [specimen["name"] for specimen in specimens.ALL]
 RINGED = [specimen for specimen in specimens.ALL if specimen["tie"] == "ring"]
 
 
@@ -109,8 +110,9 @@ def wanted_layers(tech, specimen, name):
     return {"metal2"}
 
 
-@pytest.mark.parametrize("specimen", specimens.ALL, ids=ALL_NAMES)
-def test_each_port_on_the_layer_of_its_role(tech, specimen):
+@pytest.mark.parametrize("kit, specimen", on_each_kit(specimens.ALL))
+def test_each_port_on_the_layer_of_its_role(kit, specimen):
+    tech = technology.load(kit)
     drawing = specimens.layout(tech, specimen)
     layers = {}
     for port in drawing.ports:
@@ -120,9 +122,10 @@ def test_each_port_on_the_layer_of_its_role(tech, specimen):
         assert found == wanted_layers(tech, specimen, name), name
 
 
-@pytest.mark.parametrize("specimen", specimens.ALL, ids=ALL_NAMES)
-def test_signal_pins_reach_the_cell_edges(tech, specimen):
+@pytest.mark.parametrize("kit, specimen", on_each_kit(specimens.ALL))
+def test_signal_pins_reach_the_cell_edges(kit, specimen):
     # the via stacks of a stacked cell stand beyond the edges of its device and tie
+    tech = technology.load(kit)
     drawing = specimens.layout(tech, specimen)
     upper = {"metal2"} | {cut["name"] for cut in tech.CUTS if cut["below"] != tech.CUTS[0]["below"]}
     upper |= {cut["above"] for cut in tech.CUTS}
@@ -135,8 +138,9 @@ def test_signal_pins_reach_the_cell_edges(tech, specimen):
             assert port.box.x0 == whole.x0 or port.box.x1 == whole.x1, port.name
 
 
-@pytest.mark.parametrize("specimen", RINGED, ids=[specimen["name"] for specimen in RINGED])
-def test_ring_body_pin_on_every_side(tech, specimen):
+@pytest.mark.parametrize("kit, specimen", on_each_kit(RINGED))
+def test_ring_body_pin_on_every_side(kit, specimen):
+    tech = technology.load(kit)
     drawing = specimens.layout(tech, specimen)
     ring = None
     for box in drawing.shapes[tech.TAP_LAYER]:

@@ -2,13 +2,13 @@ import random
 
 import pytest
 
-from tiles import build, specimens
+from tiles import build, specimens, tech as technology
 from tiles.checks import run
 from tiles.tech import KitError
 
 from conftest import KITS
 
-CELLS = len(KITS) * len(specimens.ALL)
+CELLS = sum(len(specimens.for_kit(technology.load(kit))) for kit in KITS)
 
 
 @pytest.mark.slow

@@ -23,7 +23,7 @@ def region(boxes):
 
 def test_configurations_list_every_specimen(tech):
     config = tomllib.loads((ROOT / "signoff" / f"primitives_{tech.SUFFIX}.toml").read_text())
-    assert config["library"]["cells"] == [specimens.cell_name(tech, specimen) for specimen in specimens.ALL]
+    assert config["library"]["cells"] == [specimens.cell_name(tech, specimen) for specimen in specimens.for_kit(tech)]
 
 
 def test_sweep_names_are_unique():

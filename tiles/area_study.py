@@ -349,7 +349,7 @@ def cost_rows(tech):
     """Bare-device area of each specimen drawn for a current or with both-end gate contacts, beside the same
     device with minimum straps and one gate contact row."""
     lines = [COST_COLUMNS, "|---" * 9 + "|"]
-    for specimen in specimens.ROWS:
+    for specimen in specimens.for_kit(tech, specimens.ROWS):
         if not specimen.get("current") and not specimen.get("both_ends"):
             continue
         sized = specimens.device(tech, specimen)
@@ -421,7 +421,7 @@ def group_bound(tech, specimen):
 def group_rows(tech, build, chosen=None):
     """Each pair, mirror and cascode beside the product of gate pitch, gate count and active height."""
     lines = [GROUP_COLUMNS, "|---" * 6 + "|"]
-    for specimen in chosen or specimens.MATCHED + cascode.SPECIMENS:
+    for specimen in specimens.for_kit(tech, chosen or specimens.MATCHED + cascode.SPECIMENS):
         devices, gates, bound = group_bound(tech, specimen)
         cell = specimen_box(tech, specimen, build)
         lines.append(f"| {specimens.cell_name(tech, specimen)} | {devices} | {gates} | {size(*cell)} "

@@ -15,7 +15,7 @@ def build(kit, out, pattern="*"):
     tech = technology.load(kit)
     # every cell is drawn before anything is written, so bad input leaves no files
     cells = []
-    for specimen in chosen(pattern):
+    for specimen in specimens.for_kit(tech, chosen(pattern)):
         library = new_library()
         specimens.layout(tech, specimen).to_cell(library)
         cells.append((specimens.cell_name(tech, specimen), library, specimens.schematic(tech, specimen)))

@@ -1,4 +1,4 @@
-from tiles import netlist
+from tiles import netlist, tech as technology
 from tiles.primitives import cascode, mim_array, pair
 from tiles.primitives.guard_ring import to_edges, with_tie  # noqa: F401, the primitives import them from here too
 from tiles.primitives.mos import mos, row
@@ -106,10 +106,18 @@ SWEEP = [
 ROWS = SPECIMENS + SWEEP
 
 
-def _pair(name, kind, width, length, fingers, rows=2, dummies=1, current=None):
-    return {"primitive": "diff_pair", "name": f"pair_{kind}_{name}", "kind": kind, "width": width,
-            "length": length, "fingers": fingers, "rows": rows, "dummies": dummies, "current": current,
-            "tie": "ring"}
+def _pair(name, kind, width, length, fingers, rows=2, dummies=1, current=None, kits=None):
+    specimen = {"primitive": "diff_pair", "name": f"pair_{kind}_{name}", "kind": kind, "width": width,
+                "length": length, "fingers": fingers, "rows": rows, "dummies": dummies, "current": current,
+                "tie": "ring"}
+    if kits:
+        specimen["kits"] = kits
+    return specimen
+
+
+def _narrow_pair(length, fingers, rows, current, kits=None):
+    name = f"wmin_l{length or 'min'}_f{fingers}_r{rows}_i{round(current * 1000)}"
+    return _pair(name, "nmos", 0, length, fingers, rows=rows, current=current, kits=kits)
 
 
 def _diode_mirror(name, kind, width, length, ratio, dummies=1, current=None):
@@ -117,12 +125,27 @@ def _diode_mirror(name, kind, width, length, ratio, dummies=1, current=None):
             "length": length, "ratio": ratio, "dummies": dummies, "current": current, "tie": "ring"}
 
 
+SG13G2 = ("ihp-sg13g2",)
+
 # Matched groups: the pair at its smallest, the OTA's input pair and an odd size,
 # and the mirror at 1:1, 1:4 and 1:20 with its smallest, largest and an odd size.
 MATCHED = [
     _pair("min", "nmos", 0, 0, 2),
     _pair("ota", "pmos", 5000, 500, 4, current=0.1),
     _pair("odd", "nmos", 1115, 180, 2, rows=4, dummies=2, current=0.05),
+
+    # A survivor of the random draw with seed 2512 and its neighbours at the kit
+    # minimum width. A column of one contact carries a finger pair's current, so
+    # sky130 refuses the larger currents (tests/test_pair.py holds the bound).
+    _narrow_pair(1740, 4, 2, 0.5, kits=SG13G2),
+    _narrow_pair(0, 2, 2, 0.1),
+    _narrow_pair(0, 2, 4, 0.1),
+    _narrow_pair(0, 4, 2, 0.1),
+    _narrow_pair(0, 4, 4, 0.1),
+    _narrow_pair(0, 2, 4, 0.5, kits=SG13G2),
+    _narrow_pair(0, 4, 2, 0.5, kits=SG13G2),
+    _narrow_pair(0, 4, 4, 0.5),
+    _narrow_pair(0, 4, 4, 1.0, kits=SG13G2),
     _diode_mirror("1", "nmos", 2000, 1000, 1, current=0.01),
     _diode_mirror("4", "nmos", 2000, 1000, 4, current=0.01),
     _diode_mirror("20", "nmos", 2000, 1000, 20, current=0.01),
@@ -133,6 +156,15 @@ MATCHED = [
 # Primitives whose module holds its own specimens, layout, ports and schematic lines
 MODULES = {"cascode": cascode, "mim_array": mim_array}
 ALL = ROWS + MATCHED + cascode.SPECIMENS + mim_array.SPECIMENS
+
+
+def on_kit(kit, specimen):
+    """A specimen is drawn on every kit unless it names its kits."""
+    return kit in specimen.get("kits", technology.KITS)
+
+
+def for_kit(tech, chosen=None):
+    return [specimen for specimen in (ALL if chosen is None else chosen) if on_kit(tech.KIT, specimen)]
 
 
 def cell_name(tech, specimen):

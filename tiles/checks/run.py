@@ -78,7 +78,7 @@ def main(argv=None):
     total = 0
     for kit in args.kit or sorted(technology.KITS):
         tech = technology.load(kit)
-        for specimen in chosen:
+        for specimen in specimens.for_kit(tech, chosen):
             total += 1
             try:
                 name, failures = check_cell(tech, specimen, args.build)

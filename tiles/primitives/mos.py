@@ -322,8 +322,11 @@ class _Row:
             for name, cuts in levels:
                 needed = rating.cuts_needed(self.tech, name, amps)
                 if needed > cuts:
+                    each = rating.cut_rating(self.tech, name)
                     raise RuleError(f"{amps:.3g} mA in one column needs {needed} {name} cuts and the finger "
-                                    f"holds {cuts}; draw wider or more fingers")
+                                    f"holds {cuts}, which carry at most {cuts * each:.4g} mA at {each:.4g} mA "
+                                    f"a cut ({self.tech.CURRENT['source']}, derated to 125 C); "
+                                    f"draw wider or more fingers")
 
     # STRAP LANDINGS
 

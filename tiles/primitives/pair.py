@@ -97,26 +97,40 @@ def riser_width(tech, amps):
     return snap_up(rating.width_needed(tech, "metal3", amps, least), tech.GRID.nm)
 
 
-def riser(drawing, net, x0, width, straps, amps_each):
-    """A metal3 line over the given metal2 straps of one net, with via2 arrays sized for the current."""
-    tech = drawing.tech
+def riser_fit(tech, width, straps, amps_each):
+    """Least riser width from width up whose via2 columns, on every strap's rows, hold the cuts for amps_each."""
     grid = tech.GRID.nm
     via = cut_between(tech, "metal2", "metal3")
     size = via["size"].nm
     space = via["space"].nm
     needed = rating.cuts_needed(tech, via["name"], amps_each)
+    rows = min(len(cut_positions(pad.y0, pad.y1, size, space, via["below_enclosure"].nm, grid))
+               for pad in (pad_strap(Drawing(tech, "trial", {"metal2": [strap]}), strap, 0, width)
+                           for strap in straps))
     widest = MAX_RISER_COLUMNS * (size + space)
-    while True:
-        if width > widest:
-            raise RuleError(f"riser of {net} would pass {widest / 1000:g} um to hold {needed} via2 cuts; "
-                            f"the strap it lands on is too short for its current")
-        columns = cut_positions(x0, x0 + width, size, space, via["above_enclosure"].nm, grid)
-        rows = [cut_positions(pad.y0, pad.y1, size, space, via["below_enclosure"].nm, grid)
-                for pad in (pad_strap(Drawing(tech, "trial", {"metal2": [strap]}), strap, x0, x0 + width)
-                            for strap in straps)]
-        if min(len(found) for found in rows) * len(columns) >= needed:
-            break
+    while len(cut_positions(0, width, size, space, via["above_enclosure"].nm, grid)) * rows < needed:
         width += grid
+        if width > widest:
+            raise RuleError(f"riser would pass {widest / 1000:g} um to hold {needed} via2 cuts for "
+                            f"{amps_each:.3g} mA at {rating.cut_rating(tech, via['name']):.3g} mA a cut "
+                            f"({tech.CURRENT['source']}); the strap it lands on is too short for its current")
+    return width
+
+
+def riser(drawing, net, x0, width, straps, amps_each):
+    """A metal3 line over the given metal2 straps of one net, with via2 arrays sized for the current.
+
+    The width must already be the one riser_fit gives, because the neighbours and
+    the strap ends are placed from it."""
+    tech = drawing.tech
+    grid = tech.GRID.nm
+    via = cut_between(tech, "metal2", "metal3")
+    size = via["size"].nm
+    space = via["space"].nm
+    if riser_fit(tech, width, straps, amps_each) != width:
+        raise RuleError(f"riser of {net} {width / 1000:g} um wide holds too few via2 cuts for "
+                        f"{amps_each:.3g} mA; size it with riser_fit first")
+    columns = cut_positions(x0, x0 + width, size, space, via["above_enclosure"].nm, grid)
     cuts = []
     for strap in straps:
         pad = pad_strap(drawing, strap, x0, x0 + width)
@@ -232,19 +246,30 @@ def _ring_and_risers(tech, result, kind, amps):
                 drawing.rect(contact_metal, Box(body.x0, body.y0, strips[3].x1, body.y1))
 
     # metal3 risers over the ring join each net's straps, in mirror order on the two sides
-    space = tech.METALS["metal3"]["space"].nm
+    straps = {}
+    for port in drawing.ports:
+        if port.layer == "metal2":
+            straps.setdefault(port.name, []).append(port.box)
+    rows = len(result.rows)
     currents = {"da": amps, "db": amps, "s": amps, "ga": 0.0, "gb": 0.0}
-    widths = {net: riser_width(tech, amps_each) for net, amps_each in currents.items()}
+    # each row's strap carries its share, and s is split over two risers
+    shares = {net: total / rows / (2 if net == "s" else 1) for net, total in currents.items()}
+    # A riser is as wide as its cut count needs before anything is placed beside
+    # it, so that the strap ends and the neighbouring risers keep their spaces.
+    widths = {net: riser_fit(tech, riser_width(tech, total), straps[net], shares[net])
+              for net, total in currents.items()}
     sides = {"left": ["s", "ga", "da"], "right": ["s", "gb", "db"]}
     places = []
     x = outer.x0 + tech.RULES["contact_size"].nm
-    for net in sides["left"]:
+    for net, after in zip(sides["left"], sides["left"][1:] + [None]):
         places.append((net, x - widths[net]))
-        x -= widths[net] + space
+        if after:
+            x -= widths[net] + metal_space(tech, "metal3", widths[net], widths[after])
     x = outer.x1 - tech.RULES["contact_size"].nm
-    for net in sides["right"]:
+    for net, after in zip(sides["right"], sides["right"][1:] + [None]):
         places.append((net, x))
-        x += widths[net] + space
+        if after:
+            x += widths[net] + metal_space(tech, "metal3", widths[net], widths[after])
     low = min(x0 for _, x0 in places)
     high = max(x0 + widths[net] for net, x0 in places)
     end = cut_between(tech, "metal2", "metal3")["below_enclosure_end"].nm
@@ -254,11 +279,8 @@ def _ring_and_risers(tech, result, kind, amps):
         if port.layer == "metal2":
             straps.setdefault(port.name, []).append(port.box)
     drawing.ports = [port for port in drawing.ports if port.layer != "metal2"]
-    rows = len(result.rows)
     for net, x0 in places:
-        # each row's strap carries its share, and s is split over two risers
-        each = currents[net] / rows / (2 if net == "s" else 1)
-        riser(drawing, net, x0, widths[net], straps[net], each)
+        riser(drawing, net, x0, widths[net], straps[net], shares[net])
 
 
 def pair_schematic(tech, kind, width, length, fingers=2, rows=2, dummies=1):
@@ -304,7 +326,7 @@ def mirror(tech, name, kind, width, length, ratio, dummies=1, current=None):
     # the diode joint: a metal3 line from the gate strap down to the reference drain strap
     straps = {port.name: port.box for port in drawing.ports if port.layer == "metal2"}
     centre = (layout.channel.x0 + layout.channel.x1) // 2
-    width3 = riser_width(tech, 0.0)
+    width3 = riser_fit(tech, riser_width(tech, 0.0), [straps["g"], straps["db"]], 0.0)
     x0 = centre - width3 // 2
     x0 -= x0 % tech.GRID.nm
     riser(drawing, "ref", x0, width3, [straps["g"], straps["db"]], 0.0)

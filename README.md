@@ -45,7 +45,7 @@ The `current` parameter (mA, one value for every device or a value for each lett
 | sky130A | technology LEF, DCCURRENTDENSITY AVERAGE | 90 C | 2.8 mA/um | 0.29 mA per cut | 0.36 mA per mcon |
 | SG13G2 | process specification, Maximum Current Densities | 105 C | 0.36 mA up to 0.36 um, then 1 mA/um (Metal1); 0.6 mA up to 0.3 um, then 2 mA/um (Metal2) | 0.4 mA per cut | 0.3 mA per Cont |
 
-Both tables are carried to 125 C by Black's equation at equal lifetime, J(125 C) = J(T) × exp(Ea / (n k) × (1/398.15 K − 1/T)), with n = 2 and Ea = 0.9 eV. The factor is 0.2825 for the sky130 table and 0.4997 for the SG13G2 table. Each strap is the narrowest metal2 line that carries its device's whole current. Each column carries the current of the one or two fingers beside it, and its via1 array has enough rows for that current. A column whose metal1 is too narrow for its current is widened where the finger pitch leaves room. Otherwise the generator asks for more fingers, as it does when the diffusion contacts (SG13G2) or mcon cuts (sky130) of one column cannot carry it. The sky130A technology LEF gives no figure for licon or li1, so on sky130 the diffusion contacts and the local interconnect of a column are not sized for current: a column always gets as many licon cuts as fit. The strap current runs on metal1 and metal2. Local interconnect on sky130 only joins the contacts of one column. The layout object reports each strap's resistance from its end to its far via (`strap_resistance`).
+Both tables are carried to 125 C by Black's equation at equal lifetime, J(125 C) = J(T) × exp(Ea / (n k) × (1/398.15 K − 1/T)), with n = 2 and Ea = 0.9 eV. The factor is 0.2825 for the sky130 table and 0.4997 for the SG13G2 table. Each strap is the narrowest metal2 line that carries its device's whole current. Each column carries the current of the one or two fingers beside it, and its via1 array has enough rows for that current. A column whose metal1 is too narrow for its current is widened where the finger pitch leaves room. Otherwise the generator asks for more fingers, as it does when the diffusion contacts (SG13G2) or mcon cuts (sky130) of one column cannot carry it. That refusal gives the column's current, its cut count, the current those cuts carry at the derated rating and the table it comes from. The sky130A technology LEF gives no figure for licon or li1, so on sky130 the diffusion contacts and the local interconnect of a column are not sized for current: a column always gets as many licon cuts as fit. The strap current runs on metal1 and metal2. Local interconnect on sky130 only joins the contacts of one column. The layout object reports each strap's resistance from its end to its far via (`strap_resistance`).
 
 ### Ports
 
@@ -60,7 +60,7 @@ Both tables are carried to 125 C by Black's equation at equal lifetime, J(125 C)
 
 ## Matched groups and cascodes
 
-`tiles.primitives.pair.diff_pair` draws two devices in common centroid, in rows of the finger pattern ABBA over BAAB (an even count of 2 or more fingers for each device in each row, and an even count of rows). Each row's two gate bars sit at opposite ends of the row and swap ends in the next row, so neither device's bar always runs beside the same neighbour (R14). Every row has the same number of dummies at each end, with gate and outer diffusion on the body, never on the source. The rows share one closed guard ring, and the dummy ties run sideways to its side strips. Each net rises to a metal3 line over the ring, s, ga and da on the left and s, gb and db on the right, with via2 arrays sized for the current.
+`tiles.primitives.pair.diff_pair` draws two devices in common centroid, in rows of the finger pattern ABBA over BAAB (an even count of 2 or more fingers for each device in each row, and an even count of rows). Each row's two gate bars sit at opposite ends of the row and swap ends in the next row, so neither device's bar always runs beside the same neighbour (R14). Every row has the same number of dummies at each end, with gate and outer diffusion on the body, never on the source. The rows share one closed guard ring, and the dummy ties run sideways to its side strips. Each net rises to a metal3 line over the ring, s, ga and da on the left and s, gb and db on the right, with via2 arrays sized for the current. Each riser is made as wide as its via2 cut count needs before anything is placed beside it, so the risers keep the metal3 space between them (the wide-line space on SG13G2, M3.e, beside a riser over 0.39 um) and every strap runs the via2 end cover past the outermost riser.
 
 `tiles.primitives.pair.mirror` draws one reference unit in the middle of `ratio` output units (1 to 20), each unit two fingers of half the unit width (R15), with end dummies and a closed ring. A metal3 line from the gate strap down to the reference drain strap makes the diode.
 
@@ -132,6 +132,7 @@ The matched groups, cascodes and MIM arrays follow, 24 cells for each kit, each 
 | cells | contents |
 |---|---|
 | `pair_nmos_min`, `pair_pmos_ota`, `pair_nmos_odd` | the smallest pair, the OTA's input pair (2 × 5 × 8/0.5 PMOS at 0.1 mA a device), and 1.115/0.18 fingers in four rows with two dummies at each end |
+| `pair_nmos_wmin_l1740_f4_r2_i500`, `pair_nmos_wmin_lmin_f{2,4}_r{2,4}_i{100,500,1000}` | the survivor of the random draw with seed 2512 (4 fingers a device in 2 rows of 0.15/1.74 um at 0.5 mA), and the minimum-width pair at 0.1, 0.5 and 1 mA a device with 2 or 4 fingers in 2 or 4 rows, on the kits that can carry the current (below) |
 | `mirror_nmos_1`, `mirror_nmos_4`, `mirror_nmos_20` | 1:1, 1:4 and 1:20 mirrors of 2 um units at L = 1 um; the 1:20 one is the mirror bench's |
 | `mirror_pmos_min`, `mirror_pmos_20_wide`, `mirror_nmos_7_odd` | the smallest mirror, a 1:20 PMOS of 10 um units, and 1:7 with 1.33/0.35 units and two dummies |
 | `cascode_stacked_min`, `_stacked_odd`, `_stacked_pmos` | uncontacted middle: the smallest, 0.735/0.355 with 5 fingers and 2 dummies, a 2/0.5 PMOS of 4 fingers in a ring |
@@ -140,6 +141,8 @@ The matched groups, cascodes and MIM arrays follow, 24 cells for each kit, each 
 | `cascode_two_row_nmos`, `_two_row_pmos` | unequal devices in two rows (R16): 2/1 under 1/0.25, and 3/0.5 under 1.5/0.5 |
 | `mim_single_4x4`, `mim_integrator` | 16 units of 6 um in a dummy ring, and the integrator's 10 + 20 units of 0.25 pF (Cs and Cf) in a 5 x 6 map inside a dummy ring |
 | `mim_min`, `mim_max`, `mim_odd_3x5` | one unit of the least side without a ring, 2 + 2 units of the kit's largest side, and 3 + 4 + 8 units in 3 x 5 at a spacing over the least |
+
+At the kit minimum width each source and drain column holds one contact, and a column between two fingers of one device carries 2 / (rows × fingers) of the device current. sky130's mcon is rated 0.1017 mA at 125 C and SG13G2's Cont 0.1499 mA, so the survivor's 0.125 mA a column is refused on sky130, and so are all cells at 0.5 and 1 mA but 4 fingers in 4 rows at 0.5 mA. SG13G2 refuses 2 fingers in 2 rows at 0.5 mA and every cell at 1 mA but 4 fingers in 4 rows. A specimen that names its kits (`kits` in `tiles/specimens.py`) is built and signed off only on those, and `tests/test_pair.py` holds the refused sizes and the survivor's bound, 0.4068 mA a device on sky130 and 0.5996 mA on SG13G2.
 
 A single-device sweep cell is named by its parameters, for example `pmos_w3330_l160_f8_d2_ring_stack_sky130` is a PMOS of w = 3.33 um and l = 0.16 um per finger, 8 fingers, 2 dummies at each end, in a ring, with via stacks (sizes in nm, `min` for the kit minimum). A suffix `_both` marks gates contacted at both ends and `_i500` a current of 0.5 mA. A row is named by its pattern, for example `nmos_mirror20_w1000_l1000_d1_ring_sky130`.
 
