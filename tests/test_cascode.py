@@ -1,12 +1,23 @@
+import math
+import re
+
 import klayout.db as kdb
 import pytest
 
-from tiles import specimens
+from tiles import specimens, tech as technology
 from tiles.checks import layout as checks
 from tiles.primitives import cascode
-from tiles.primitives.draw import GridError
-from tiles.primitives.mos import max_finger_width
+from tiles.primitives import current as rating
+from tiles.primitives.draw import Box, GridError
+from tiles.primitives.mos import max_finger_width, metal_space
 from tiles.tech import RuleError
+
+# One minimum metal2 line at 125 C, by hand: SG13G2 0.6 mA up to 0.3 um x 0.4997,
+# sky130 2.8 mA/um x 0.14 um x 0.2825
+LEAST_BRIDGE_MA = {"ihp-sg13g2": 0.2998, "sky130": 0.1107}
+# the OTA's M6 under M2 in two rows
+OTA_ROWS = {"form": "two_row", "width": 2000, "length": 1000, "upper_width": 1000, "upper_length": 250,
+            "fingers": 4}
 
 
 def specimen(tech, **changes):
@@ -205,6 +216,152 @@ def test_two_row_devices_keep_their_own_widths(tech):
     assert heights == [1000, 2000]
 
 
+# CURRENT
+
+def mid_straps(drawing):
+    return sorted((port.box for port in drawing.ports if port.name == "mid"), key=lambda box: box.y0)
+
+
+def strap(drawing, name):
+    return next(port.box for port in drawing.ports if port.name == name)
+
+
+def bridge_widths(drawing):
+    below, above = mid_straps(drawing)
+    return sorted(box.width for box in drawing.shapes["metal2"] if box.y0 == below.y0 and box.y1 == above.y1)
+
+
+def bound_in(error):
+    return float(re.search(r"good for ([0-9.]+) mA", str(error)).group(1))
+
+
+def test_least_bridge_rating_against_hand_calculation(tech):
+    least = tech.METALS["metal2"]["width"].nm
+    assert rating.metal_rating(tech, "metal2", least) == pytest.approx(LEAST_BRIDGE_MA[tech.KIT], rel=2e-3)
+
+
+def test_bridges_stay_narrow_to_their_rating_and_widen_past_it(tech):
+    least = tech.METALS["metal2"]["width"].nm
+    carried = LEAST_BRIDGE_MA[tech.KIT] - 0.0001
+    narrow = draw(tech, **OTA_ROWS, current=carried, upper_current=0.05)
+    assert bridge_widths(narrow) and set(bridge_widths(narrow)) == {least}
+
+    # the next width up on the grid that carries the current
+    past = LEAST_BRIDGE_MA[tech.KIT] + 0.0005
+    wide = draw(tech, **OTA_ROWS, current=past, upper_current=0.05)
+    widths = bridge_widths(wide)
+    assert widths and set(widths) == {rating.width_needed(tech, "metal2", past, least)}
+    assert widths[0] > least
+    assert sum(widths) > sum(bridge_widths(narrow))
+
+
+@pytest.mark.parametrize("amps", [(0.35, 0.1), (0.1, 0.35)], ids=["lower_larger", "upper_larger"])
+def test_every_bridge_and_mid_strap_carries_the_larger_current(tech, amps):
+    drawing = draw(tech, **OTA_ROWS, current=amps[0], upper_current=amps[1])
+    larger = max(amps)
+    for width in bridge_widths(drawing):
+        assert rating.metal_rating(tech, "metal2", width) >= larger
+    for box in mid_straps(drawing):
+        assert rating.metal_rating(tech, "metal2", box.height) >= larger
+    assert rating.metal_rating(tech, "metal2", strap(drawing, "s").height) >= amps[0]
+    assert rating.metal_rating(tech, "metal2", strap(drawing, "d").height) >= amps[1]
+
+
+def test_wide_bridges_keep_the_wide_line_space(tech):
+    # columns 0.5 um apart under bridges past the wide-line width
+    metal2 = tech.METALS["metal2"]
+    amps = rating.metal_rating(tech, "metal2", metal2["wide_width"].nm + 100)
+    columns = [Box(x, 0, x + 200, 100) for x in range(0, 20000, 500)]
+    below = Box(0, 0, 20000, 4000)
+    above = Box(0, 6000, 20000, 10000)
+    placed = cascode.bridges(tech, columns, below, above, amps)
+    width = placed[0][1]
+    assert width > metal2["wide_width"].nm
+    gaps = [second - first - width for (first, _), (second, _) in zip(placed, placed[1:])]
+    assert gaps and min(gaps) >= metal_space(tech, "metal2", width) > metal2["space"].nm
+
+
+def test_bridges_up_to_the_straps_overlap_and_refused_past_it(tech):
+    below = Box(0, 0, 3000, 400)
+    above = Box(1000, 1000, 1500, 1400)
+    bound = rating.metal_rating(tech, "metal2", 500)
+    assert cascode.bridges(tech, [below], below, above, bound) == [(1000, 500)]
+    with pytest.raises(RuleError) as refused:
+        cascode.bridges(tech, [below], below, above, bound + 0.001)
+    assert bound_in(refused.value) == pytest.approx(bound, abs=0.001) and bound_in(refused.value) <= bound
+    assert tech.CURRENT["source"] in str(refused.value)
+    assert "more fingers" in str(refused.value)
+
+
+def test_two_row_mid_current_past_its_bridges_refused(tech):
+    # one finger, so the small upper row's mid strap leaves little room for a bridge
+    with pytest.raises(RuleError, match="bridges") as refused:
+        draw(tech, form="two_row", width=8000, length=4000, upper_width=1000, upper_length=0, fingers=1,
+             dummies=0, current=1.0, upper_current=0)
+    assert tech.CURRENT["source"] in str(refused.value)
+    assert "more fingers" in str(refused.value)
+
+
+@pytest.mark.parametrize("form", ["stacked", "contacted"])
+def test_column_contacts_carry_up_to_their_bound_and_refuse_past_it(tech, form):
+    shape = {"form": form, "width": 1000, "length": 2000, "fingers": 1, "dummies": 0, "upper_current": 0}
+    with pytest.raises(RuleError, match="wider or more fingers") as refused:
+        draw(tech, **shape, current=1.0)
+    assert tech.CURRENT["source"] in str(refused.value)
+    bound = bound_in(refused.value)
+    draw(tech, **shape, current=bound)
+    with pytest.raises(RuleError, match="wider or more fingers"):
+        draw(tech, **shape, current=bound + 0.001)
+
+
+@pytest.mark.parametrize("amps", [(0.4, 0.1), (0.1, 0.4)], ids=["lower_larger", "upper_larger"])
+def test_contacted_mid_straps_widen_for_the_larger_current(tech, amps):
+    shape = {"width": 2000, "length": 1000, "fingers": 4}
+    idle = mid_straps(draw(tech, **shape))
+    drawing = draw(tech, **shape, current=amps[0], upper_current=amps[1])
+    loaded = mid_straps(drawing)
+    assert len(loaded) == len(idle) == 2
+    for before, after in zip(idle, loaded):
+        assert after.height > before.height
+        assert rating.metal_rating(tech, "metal2", after.height) >= max(amps)
+    assert rating.metal_rating(tech, "metal2", strap(drawing, "s").height) >= amps[0]
+    assert rating.metal_rating(tech, "metal2", strap(drawing, "d").height) >= amps[1]
+
+
+def test_stacked_straps_carry_their_devices_current(tech):
+    shape = {"form": "stacked", "width": 2000, "length": 1000, "fingers": 4}
+    idle = draw(tech, **shape)
+    drawing = draw(tech, **shape, current=0.6, upper_current=0.4)
+    assert strap(drawing, "s").height > strap(idle, "s").height
+    assert rating.metal_rating(tech, "metal2", strap(drawing, "s").height) >= 0.6
+    assert rating.metal_rating(tech, "metal2", strap(drawing, "d").height) >= 0.4
+
+
+def test_upper_current_defaults_to_the_lower(tech):
+    assert cascode.currents({"current": 0.3}) == (0.3, 0.3)
+    assert cascode.currents({"current": 0.3, "upper_current": None}) == (0.3, 0.3)
+    assert cascode.currents({}) == (0.0, 0.0)
+    first = draw(tech, **OTA_ROWS, current=0.35)
+    second = draw(tech, **OTA_ROWS, current=0.35, upper_current=0.35)
+    assert first.shapes == second.shapes
+
+
+@pytest.mark.parametrize("changes", [{"current": -0.001}, {"current": "0.2"}, {"current": True},
+                                     {"current": math.nan}, {"current": 0.2, "upper_current": -0.1},
+                                     {"current": 0.2, "upper_current": "0.1 mA"}],
+                         ids=["negative", "text", "bool", "nan", "upper_negative", "upper_text"])
+@pytest.mark.parametrize("form", cascode.FORMS)
+def test_garbled_current_refused(tech, form, changes):
+    with pytest.raises(RuleError, match="not a number of mA"):
+        draw(tech, **{**OTA_ROWS, "form": form, "upper_width": None, "upper_length": None}, **changes)
+
+
+def test_schematic_ignores_the_current(tech):
+    entry = specimen(tech, form="two_row", upper_width=2000)
+    assert cascode.schematic(tech, entry) == cascode.schematic(tech, {**entry, "current": 0.3,
+                                                                      "upper_current": 0.1})
+
+
 # SCHEMATIC
 
 @pytest.mark.parametrize("form", cascode.FORMS)
@@ -248,6 +405,18 @@ def test_specimens_cover_the_range(tech):
              if form == "contacted" and lengths[0] == minimum]
     assert {1, 4} <= set(short)
     assert any(widths[0] != widths[1] for _, _, widths, *_ in chosen)
+
+
+def test_ota_specimens_at_the_folded_branch_currents(tech):
+    by_name = {entry["name"]: entry for entry in cascode.SPECIMENS}
+    ota = {name: entry for name, entry in by_name.items() if "_ota_" in name}
+    assert {(entry["kind"], entry["form"]) for entry in ota.values()} == {
+        ("nmos", "contacted"), ("nmos", "two_row"), ("pmos", "contacted"), ("pmos", "two_row")}
+    for entry in ota.values():
+        expected = (0.2, 0.1) if entry["kind"] == "nmos" else (0.1, 0.1)
+        assert cascode.currents(entry) == expected
+        _, _, widths, *_ = cascode.parameters(tech, entry)
+        assert max(widths) <= max_finger_width(technology.load("sky130"))
 
 
 @pytest.mark.parametrize("entry", cascode.SPECIMENS, ids=lambda entry: entry["name"])

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from tiles import area_study, netlist, tech as technology
@@ -51,6 +53,20 @@ def test_negative_current_refused(tech):
         rating.width_needed(tech, "metal2", -0.1, 200)
     with pytest.raises(RuleError, match="current"):
         mos(tech, "m", "nmos", 1000, 1000, 2, current=-0.1)
+
+
+@pytest.mark.parametrize("value", [-0.1, "0.2", None], ids=["negative", "text", "none"])
+def test_garbled_strap_current_refused(value):
+    with pytest.raises(RuleError, match="strap current"):
+        row(SKY130, "m", "nmos", 1000, 1000, "AB", strap_current={"s": value})
+
+
+def test_strap_current_widens_only_its_net(tech):
+    idle = row(tech, "m", "nmos", 2000, 1000, "AB")
+    loaded = row(tech, "m", "nmos", 2000, 1000, "AB", strap_current={"s": 0.5})
+    assert [box.height for box in loaded.straps["da"]] == [box.height for box in idle.straps["da"]]
+    for box in loaded.straps["s"]:
+        assert rating.metal_rating(tech, "metal2", box.height) >= 0.5
 
 
 def test_unknown_layer_has_no_rating(tech):
@@ -120,6 +136,24 @@ def test_column_over_its_metal1_rating_refused():
     # at the minimum pitch the column cannot widen, so the generator asks for more fingers
     with pytest.raises(RuleError, match="more fingers"):
         mos(SKY130, "m", "nmos", 1000, 150, 1, current=0.3)
+
+
+def test_column_bound_in_the_refusal_holds(tech):
+    with pytest.raises(RuleError, match="more fingers") as refused:
+        mos(tech, "m", "nmos", 4000, 1000, 1, current=1.0)
+    message = str(refused.value)
+    assert tech.CURRENT["source"] in message
+    bound = float(re.search(r"at most ([0-9.]+) mA", message).group(1))
+    mos(tech, "m", "nmos", 4000, 1000, 1, current=bound)
+    with pytest.raises(RuleError, match="more fingers"):
+        mos(tech, "m", "nmos", 4000, 1000, 1, current=bound + 0.001)
+
+
+def test_bound_text_rounds_down():
+    assert rating.bound_text(0.4497) == "0.449"
+    assert rating.bound_text(0.2998) == "0.299"
+    assert rating.bound_text(1.0) == "1"
+    assert rating.bound_text(0.0) == "0"
 
 
 def test_column_widened_where_the_pitch_has_room(tech):

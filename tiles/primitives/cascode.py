@@ -1,10 +1,13 @@
+import math
+
 from tiles import netlist
-from tiles.primitives.draw import Box, Drawing, Port, snap_down, snap_up
+from tiles.primitives import current as rating
+from tiles.primitives.draw import Box, Drawing, Port, cut_positions, snap_down, snap_up
 from tiles.primitives import guard_ring
 from tiles.primitives.mos import (MosLayout, _Row, check_parameters, grow_to_area, lift_to_metal1, metal_space,
                                   parse_pattern, region_nets, row)
 from tiles.primitives.pair import merge_implants, stack_shift
-from tiles.tech import RuleError
+from tiles.tech import HOT_CORNER, RuleError
 
 FORMS = ("stacked", "contacted", "two_row")
 TIES = ("ring", "row")
@@ -21,14 +24,16 @@ LOWER_NETS = {"s": "mid", "d": "s", "g": "g1"}
 UPPER_NETS = {"s": "mid", "d": "d", "g": "g2"}
 
 
-def _specimen(name, kind, form, width, length, fingers, dummies, tie, upper_width=None, upper_length=None):
+def _specimen(name, kind, form, width, length, fingers, dummies, tie, upper_width=None, upper_length=None,
+              current=None, upper_current=None):
     return {"primitive": "cascode", "name": f"cascode_{name}", "kind": kind, "form": form, "width": width,
             "length": length, "upper_width": upper_width, "upper_length": upper_length, "fingers": fingers,
-            "dummies": dummies, "tie": tie}
+            "dummies": dummies, "tie": tie, "current": current, "upper_current": upper_current}
 
 
 # Sizes in nm, 0 for the kit minimum. Fingers count cascode fingers, each one
-# lower and one upper gate.
+# lower and one upper gate. Currents in mA, the lower device's (through s and
+# mid) and the upper one's (through d), which defaults to the lower one's.
 SPECIMENS = [
     # smallest legal, then the stacked form at an odd size and on PMOS
     _specimen("stacked_min", "nmos", "stacked", 0, 0, 1, 0, "row"),
@@ -45,6 +50,14 @@ SPECIMENS = [
     # unequal devices in two rows (R16), the OTA's M6 under M2 in shape
     _specimen("two_row_nmos", "nmos", "two_row", 2000, 1000, 2, 1, "ring", upper_width=1000, upper_length=250),
     _specimen("two_row_pmos", "pmos", "two_row", 3000, 500, 3, 0, "ring", upper_width=1500),
+
+    # OTA folded-branch sizes and currents, M6 under M2 and M7 under M3
+    _specimen("contacted_ota_nmos", "nmos", "contacted", 2000, 1000, 4, 1, "ring", current=0.2, upper_current=0.1),
+    _specimen("two_row_ota_nmos", "nmos", "two_row", 2000, 1000, 4, 1, "ring", upper_width=1000, upper_length=250,
+              current=0.2, upper_current=0.1),
+    _specimen("contacted_ota_pmos", "pmos", "contacted", 5000, 500, 4, 1, "ring", current=0.1),
+    _specimen("two_row_ota_pmos", "pmos", "two_row", 5000, 1000, 4, 1, "ring", upper_width=2500, upper_length=500,
+              current=0.1),
 ]
 
 
@@ -89,6 +102,19 @@ def parameters(tech, specimen):
     if form == "two_row" and tie != "ring":
         raise RuleError("the two_row cascode needs a ring, because a tap row reaches only one row's dummies")
     return kind, form, (width, upper_width), (length, upper_length), fingers, dummies, tie
+
+
+def currents(specimen):
+    """Lower and upper device currents in mA, the upper one the lower's unless given."""
+    values = []
+    for key in ("current", "upper_current"):
+        value = specimen.get(key)
+        if value is None:
+            value = values[0] if values else 0.0
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
+            raise RuleError(f"cascode {key} {value!r} is not a number of mA at or above 0")
+        values.append(float(value))
+    return tuple(values)
 
 
 def strip_pattern(fingers):
@@ -148,7 +174,9 @@ class _StackedRow(_Row):
         self.columns = [self.gates[0] - self.offset - contact]
         self.columns += [gate + self.length + self.offset for gate in self.gates]
         self.nets, self.owners = region_nets(self.pattern, self.dummies)
-        self.region_current = [{} for _ in self.nets]
+        self.region_current = self.region_currents()
+        for index in self.hidden:
+            self.region_current[index] = {}
         self.strips = []
         self.metal1 = {}
         for index, x in enumerate(self.columns):
@@ -169,22 +197,35 @@ class _StackedRow(_Row):
         # borrows its left neighbour's, which adds no shape and no space.
         for index in self.hidden:
             self.strips[index] = self.strips[index - 1]
+        self.check_column_cuts()
 
     def plan_straps(self):
-        """Both straps from the top of the columns down, one track each."""
+        """Both straps from the top of the columns down, one track each, sized for its device's current."""
         tech = self.tech
         grid = self.grid
         via = self.via
         size = via["size"].nm
         self.via_cover = max(via["above_enclosure"].nm, via["below_enclosure_end"].nm)
-        height = snap_up(max(tech.METALS["metal2"]["width"].nm, size + 2 * self.via_cover), grid)
+        lowest = snap_up(max(tech.METALS["metal2"]["width"].nm, size + 2 * self.via_cover), grid)
         self.tracks = {"d": [], "s": []}
         for letter in self.pattern.devices:
             net = self.pattern.drains[letter]
             regions = [index for index in self.strapped if self.nets[index] == net]
+            height = rating.width_needed(tech, "metal2", self.currents[letter], lowest)
+
+            # a full via1 array on each column, with enough rows for its current
+            rows = max(rating.cuts_needed(tech, via["name"], self.region_current[index].get(letter, 0.0))
+                       for index in regions)
+            per_row = min(len(cut_positions(self.metal1[index].x0, self.metal1[index].x1, size, via["space"].nm,
+                                            via["below_enclosure"].nm, grid))
+                          for index in regions)
+            while len(cut_positions(0, height, size, via["space"].nm, self.via_cover, grid)) * per_row < rows:
+                height += grid
             self.tracks["d"].append({"net": net, "letter": letter, "regions": regions, "height": height})
-        space = metal_space(tech, "metal2", height)
-        needed = len(self.tracks["d"]) * (height + space) - space
+        tracks = self.tracks["d"]
+        spaces = [metal_space(tech, "metal2", first["height"], second["height"])
+                  for first, second in zip(tracks, tracks[1:])]
+        needed = sum(track["height"] for track in tracks) + sum(spaces)
 
         top = min(self.metal1[index].y1 for index in self.strapped)
         bottom = min(self.metal1[index].y0 for index in self.strapped)
@@ -196,9 +237,10 @@ class _StackedRow(_Row):
                 self.strips[index] = self.metal1[index]
 
         y = top
-        for track in self.tracks["d"]:
-            track["y"] = (y - height, y)
-            y -= height + space
+        for index, track in enumerate(tracks):
+            track["y"] = (y - track["height"], y)
+            if index < len(spaces):
+                y -= track["height"] + spaces[index]
         self.top = top
         self.bottom = bottom
         self.straps_top = top
@@ -216,9 +258,9 @@ class _StackedRow(_Row):
                 self.layout.strips.setdefault(net, []).append(self.metal1[index])
 
 
-def stacked_row(tech, name, kind, width, length, fingers, dummies):
+def stacked_row(tech, name, kind, width, length, fingers, dummies, amps=(0.0, 0.0)):
     pattern = parse_pattern(strip_pattern(fingers), GATES)
-    drawn = _StackedRow(tech, name, kind, width, length, pattern, dummies, False, {"A": 0.0, "B": 0.0})
+    drawn = _StackedRow(tech, name, kind, width, length, pattern, dummies, False, dict(zip("AB", amps)))
     steps = (drawn.pitch, drawn.diffusion, drawn.source_drain, drawn.strap_landings, drawn.plan_straps,
              drawn.gate_bars, drawn.dummy_ties, drawn.gate_lines, drawn.source_drain_metal, drawn.draw_straps,
              drawn.implants)
@@ -237,15 +279,19 @@ def _rename(drawing, names):
 
 def layout(tech, name, specimen):
     kind, form, widths, lengths, fingers, dummies, tie = parameters(tech, specimen)
+    amps = currents(specimen)
     if form == "two_row":
-        return two_rows(tech, name, kind, widths, lengths, fingers, dummies)
+        return two_rows(tech, name, kind, widths, lengths, fingers, dummies, amps)
     if form == "stacked":
-        strip = stacked_row(tech, name, kind, widths[0], lengths[0], fingers, dummies)
+        strip = stacked_row(tech, name, kind, widths[0], lengths[0], fingers, dummies, amps)
     else:
         # Every column, mid included, lands its own via1 on a metal2 strap, so
         # no riser stands beside the mid column. At minimum length the landings
         # keep the metal1 space without a jog, and row() refuses them where not (R18).
-        strip = row(tech, name, kind, widths[0], lengths[0], strip_pattern(fingers), dummies, gates=GATES)
+        # The strip has a mid strap for each device, and a parent may join
+        # either one, so both carry the larger current.
+        strip = row(tech, name, kind, widths[0], lengths[0], strip_pattern(fingers), dummies, gates=GATES,
+                    current=dict(zip("AB", amps)), strap_current={"s": max(amps)})
     _rename(strip.drawing, STRIP_NETS)
     return guard_ring.with_tie(tech, strip, kind, tie)
 
@@ -254,11 +300,48 @@ def _strap(drawing, net):
     return next(port.box for port in drawing.ports if port.name == net and port.layer == "metal2")
 
 
-def two_rows(tech, name, kind, widths, lengths, fingers, dummies):
+def bridges(tech, columns, below, above, amps):
+    """Left edges and width of the metal2 bridges between the two mid straps.
+
+    The bridges stand over the lower row's mid columns, as narrow as the mid
+    current allows. One block across the whole gap would be a wide line on
+    SG13G2, which then needs M2.e from the straps beside it."""
+    grid = tech.GRID.nm
+    metal2 = tech.METALS["metal2"]
+    low = max(below.x0, above.x0)
+    high = min(below.x1, above.x1)
+
+    # Each bridge carries the whole mid current. How it splits among the bridges
+    # depends on where a parent joins the mid port, and in a resistive net no
+    # branch carries more than the whole current.
+    width = rating.width_needed(tech, "metal2", amps, metal2["width"].nm)
+    if width > high - low:
+        bound = rating.metal_rating(tech, "metal2", high - low) if high > low else 0.0
+        raise RuleError(f"{amps:.3g} mA at the cascode's mid node needs metal2 bridges {width / 1000:g} um wide, "
+                        f"and the two mid straps overlap over {max(0, high - low) / 1000:g} um, good for "
+                        f"{rating.bound_text(bound)} mA at {HOT_CORNER:g} C ({tech.CURRENT['source']}); "
+                        f"draw more fingers")
+
+    # A wider bridge keeps the wide-line space to the next one. The mid straps
+    # are at least as wide, so their rows already hold their neighbours that far.
+    space = metal_space(tech, "metal2", width)
+    starts = [snap_down((column.x0 + column.x1) // 2 - width // 2, grid) for column in columns]
+    starts = [x for x in starts if low <= x and x + width <= high] or [low]
+    kept = []
+    for x in sorted(starts):
+        if not kept or x >= kept[-1] + width + space:
+            kept.append(x)
+    return [(x, width) for x in kept]
+
+
+def two_rows(tech, name, kind, widths, lengths, fingers, dummies, amps=(0.0, 0.0)):
     """Lower and upper device in rows of their own, joined on metal2 at the mid node."""
     pattern = "A" * fingers
-    lower = row(tech, f"{name}_lower", kind, widths[0], lengths[0], pattern, dummies, gate_ends={"g": "bottom"})
-    upper = row(tech, f"{name}_upper", kind, widths[1], lengths[1], pattern, dummies, gate_ends={"g": "top"})
+    middle = max(amps)
+    lower = row(tech, f"{name}_lower", kind, widths[0], lengths[0], pattern, dummies, gate_ends={"g": "bottom"},
+                current=amps[0], strap_current={"s": middle})
+    upper = row(tech, f"{name}_upper", kind, widths[1], lengths[1], pattern, dummies, gate_ends={"g": "top"},
+                current=amps[1], strap_current={"s": middle})
     _rename(lower.drawing, LOWER_NETS)
     _rename(upper.drawing, UPPER_NETS)
 
@@ -267,18 +350,10 @@ def two_rows(tech, name, kind, widths, lengths, fingers, dummies):
     drawing.place(lower.drawing)
     drawing.place(upper.drawing, 0, shift)
 
-    # The mid straps are joined by narrow bridges over the lower row's mid
-    # columns. One block across the whole gap would be a wide line on SG13G2,
-    # which then needs M2.e from the straps beside it.
+    # BRIDGES
     below = _strap(lower.drawing, "mid")
     above = _strap(upper.drawing, "mid").shift(0, shift)
-    grid = tech.GRID.nm
-    bridge = tech.METALS["metal2"]["width"].nm
-    low = max(below.x0, above.x0)
-    high = min(below.x1, above.x1)
-    starts = [snap_down((column.x0 + column.x1) // 2 - bridge // 2, grid) for column in lower.strips["s"]]
-    starts = [x for x in starts if low <= x and x + bridge <= high] or [low]
-    for x in starts:
+    for x, bridge in bridges(tech, lower.strips["s"], below, above, middle):
         drawing.rect("metal2", Box(x, below.y0, x + bridge, above.y1))
     merge_implants(drawing)
 

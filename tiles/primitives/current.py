@@ -50,6 +50,14 @@ def width_needed(tech, layer, current, minimum):
     return width
 
 
+def bound_text(value):
+    """A current bound in mA rounded down to three significant digits, so that it still holds as printed."""
+    if value <= 0:
+        return "0"
+    factor = 10 ** (2 - math.floor(math.log10(value)))
+    return f"{math.floor(value * factor * (1 + 1e-12)) / factor:g}"
+
+
 def resistance(tech, layer, length, width):
     """Resistance in ohm of a straight line, sheet resistance x squares."""
     return tech.SHEET[layer] * length / width

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from tiles.primitives import current as rating
 from tiles.primitives.draw import Box, Drawing, GridError, check_grid, cut_positions, snap_down, snap_up
 from tiles.primitives.via_stack import cut_between
-from tiles.tech import RuleError
+from tiles.tech import HOT_CORNER, RuleError
 
 KINDS = ("nmos", "pmos")
 GATE_SIDES = ("top", "bottom")
@@ -198,7 +198,7 @@ def metal_space(tech, layer, *widths):
 class _Row:
     """One row of fingers with shared diffusion, drawn with the first gate net's bar on top."""
 
-    def __init__(self, tech, name, kind, width, length, pattern, dummies, both_ends, currents):
+    def __init__(self, tech, name, kind, width, length, pattern, dummies, both_ends, currents, strap_currents=None):
         self.tech = tech
         self.rule = {key: value.nm for key, value in tech.RULES.items()}
         self.grid = tech.GRID.nm
@@ -210,6 +210,7 @@ class _Row:
         self.dummies = dummies
         self.both_ends = both_ends
         self.currents = currents
+        self.strap_currents = strap_currents or {}
         self.drawing = Drawing(tech, name)
         self.layout = MosLayout(self.drawing)
 
@@ -282,16 +283,7 @@ class _Row:
         self.columns = [self.gates[0] - self.offset - contact]
         self.columns += [gate + self.length + self.offset for gate in self.gates]
         self.nets, self.owners = region_nets(self.pattern, self.dummies)
-
-        # current of each region into each device's strap
-        self.region_current = []
-        for region in range(self.count + 1):
-            flows = {}
-            for index in (region - 1, region):
-                letter = self.letter(index) if 0 <= index < self.count else None
-                if letter is not None and self.nets[region] != "b":
-                    flows[letter] = flows.get(letter, 0.0) + self.finger_current(index)
-            self.region_current.append(flows)
+        self.region_current = self.region_currents()
 
         self.strips = []
         for x in self.columns:
@@ -309,21 +301,40 @@ class _Row:
                 continue
             self.metal1[index] = lift_to_metal1(self.drawing, strip, along_x=False) if lifted else strip
 
-        # every cut on the way from diffusion to metal1 shares the column's current
+        self.check_column_cuts()
+
+    def region_currents(self):
+        """Current of each region into each device's strap."""
+        currents = []
+        for region in range(self.count + 1):
+            flows = {}
+            for index in (region - 1, region):
+                letter = self.letter(index) if 0 <= index < self.count else None
+                if letter is not None and self.nets[region] != "b":
+                    flows[letter] = flows.get(letter, 0.0) + self.finger_current(index)
+            currents.append(flows)
+        return currents
+
+    def check_column_cuts(self):
+        """Every cut on the way from diffusion to metal1 shares the column's current."""
+        tech = self.tech
+        lifted = self.contact_metal != "metal1"
         for index, flows in enumerate(self.region_current):
             amps = sum(flows.values())
             if not amps:
                 continue
             levels = [("contact", len(self.rows))]
             if lifted:
-                cut = cut_between(self.tech, self.contact_metal, "metal1")
+                cut = cut_between(tech, self.contact_metal, "metal1")
                 levels.append((cut["name"], len([box for box in self.drawing.shapes[cut["name"]]
                                                   if self.metal1[index].x0 <= box.x0 < self.metal1[index].x1])))
             for name, cuts in levels:
-                needed = rating.cuts_needed(self.tech, name, amps)
+                needed = rating.cuts_needed(tech, name, amps)
                 if needed > cuts:
+                    bound = cuts * rating.cut_rating(tech, name)
                     raise RuleError(f"{amps:.3g} mA in one column needs {needed} {name} cuts and the finger "
-                                    f"holds {cuts}; draw wider or more fingers")
+                                    f"holds {cuts}, good for {rating.bound_text(bound)} mA at {HOT_CORNER:g} C "
+                                    f"({tech.CURRENT['source']}); draw wider or more fingers")
 
     # STRAP LANDINGS
 
@@ -347,12 +358,24 @@ class _Row:
             if need > box.width:
                 grow = snap_up((need - box.width + 1) // 2, grid)
                 self.metal1[index] = Box(box.x0 - grow, box.y0, box.x1 + grow, box.y1)
-        wide = [self.metal1[index] for index in self.strapped]
-        for left, right in zip(wide, wide[1:]):
-            space = metal_space(self.tech, "metal1", left.width, right.width)
-            if right.x0 - left.x1 < space:
-                raise RuleError(f"metal1 columns {right.x0 - left.x1} nm apart, under the {space} nm "
-                                f"metal1 space, for the current they carry; draw more fingers")
+        tech = self.tech
+        for left, right in zip(self.strapped, self.strapped[1:]):
+            left_box, right_box = self.metal1[left], self.metal1[right]
+            space = metal_space(tech, "metal1", left_box.width, right_box.width)
+            if right_box.x0 - left_box.x1 < space:
+                # the widest pair of equal columns that keeps the space bounds the current
+                metal1 = tech.METALS["metal1"]
+                distance = ((right_box.x0 + right_box.x1) - (left_box.x0 + left_box.x1)) // 2
+                room = distance - metal1["space"].nm
+                if metal_space(tech, "metal1", room) > metal1["space"].nm:
+                    room = max(metal1["wide_width"].nm, distance - metal1["wide_space"].nm)
+                room = snap_down(room, grid)
+                bound = rating.metal_rating(tech, "metal1", room) if room > 0 else 0.0
+                amps = max(sum(self.region_current[left].values()), sum(self.region_current[right].values()))
+                raise RuleError(f"metal1 columns {right_box.x0 - left_box.x1} nm apart, under the {space} nm "
+                                f"metal1 space, for the {amps:.3g} mA they carry; at this pitch a column holds "
+                                f"at most {rating.bound_text(bound)} mA at {HOT_CORNER:g} C "
+                                f"({tech.CURRENT['source']}); draw more fingers")
 
     # STRAPS
 
@@ -372,11 +395,17 @@ class _Row:
             for letter in self.pattern.devices:
                 net = net_of(letter)
                 regions = [index for index in self.strapped if self.nets[index] == net and letter in self.owners[index]]
-                height = rating.width_needed(tech, "metal2", self.currents[letter], lowest)
+                amps = max(self.currents[letter], self.strap_currents.get(net, 0.0))
+                height = rating.width_needed(tech, "metal2", amps, lowest)
 
-                # a full array on each column, with enough rows for its current
-                rows = max(rating.cuts_needed(tech, via["name"], self.region_current[index].get(letter, 0.0))
-                           for index in regions)
+                # A full array on each column, with enough rows for its current.
+                # A strap with a current of its own takes the largest device share
+                # of each column, because any of its straps may feed the column.
+                if net in self.strap_currents:
+                    shares = [max(self.region_current[index].values(), default=0.0) for index in regions]
+                else:
+                    shares = [self.region_current[index].get(letter, 0.0) for index in regions]
+                rows = max(rating.cuts_needed(tech, via["name"], share) for share in shares)
                 per_row = min(len(cut_positions(self.metal1[index].x0, self.metal1[index].x1, size,
                                                 via["space"].nm, via["below_enclosure"].nm, grid))
                               for index in regions)
@@ -709,11 +738,12 @@ def _currents(pattern, current):
 
 
 def row(tech, name, kind, width, length, pattern, dummies=0, gates=None, gate_ends=None, both_ends=False,
-        current=None):
+        current=None, strap_current=None):
     """One row of fingers assigned to devices by a pattern such as 'ABBA', on one diffusion.
 
-    current is in mA, one value for every device or a dict by letter. gate_ends
-    maps each gate net to 'top' or 'bottom'."""
+    current is in mA, one value for every device or a dict by letter. strap_current
+    maps a net ('s', 'd', 'da', ...) to the least current in mA that each of its
+    straps must carry. gate_ends maps each gate net to 'top' or 'bottom'."""
     parsed = parse_pattern(pattern, gates)
     check_parameters(tech, kind, width, length, len(pattern), dummies)
     nets = parsed.gate_nets
@@ -729,7 +759,12 @@ def row(tech, name, kind, width, length, pattern, dummies=0, gates=None, gate_en
 
     # drawn with the first gate net's bar on top, then flipped when it goes below
     flip = gate_ends[nets[0]] == "bottom"
-    drawn = _Row(tech, name, kind, width, length, parsed, dummies, both_ends, _currents(parsed, current))
+    floors = {}
+    for net, value in (strap_current or {}).items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
+            raise RuleError(f"strap current {value!r} of net {net} is not a number of mA at or above 0")
+        floors[net] = float(value)
+    drawn = _Row(tech, name, kind, width, length, parsed, dummies, both_ends, _currents(parsed, current), floors)
     drawn.pitch()
     drawn.diffusion()
     drawn.source_drain()
