@@ -191,7 +191,8 @@ def test_narrow_pair_just_past_the_bound_refused(tech):
         survivor(tech, SURVIVOR_BOUND[tech.KIT] * 1.001)
     message = str(refusal.value)
     assert tech.CURRENT["source"] in message
-    assert f"at most {SURVIVOR_BOUND[tech.KIT] / 4:.4g} mA" in message
+    cut = "local_contact" if tech.KIT == "sky130" else "contact"
+    assert f"good for {rating.bound_text(rating.cut_rating(tech, cut))} mA" in message
 
 
 def test_survivor_refused_on_sky130_only():
