@@ -7,7 +7,7 @@ JOBS ?= 2
 # the SG13G2 back end reads the kit's rule files when it is imported
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test signoff clean
+.PHONY: all check test signoff draw clean
 
 all: build/.built
 
@@ -32,6 +32,10 @@ signoff: build/.built
 	@printf '%s\n' $(CONFIGS) | xargs -P $(JOBS) -I{} sh -c \
 		'signoff run {} > build/$$(basename {} .toml).signoff.txt 2>&1; status=$$?; \
 		 cat build/$$(basename {} .toml).signoff.txt; exit $$status'
+
+# a random draw judged by signoff, a score and not a gate: make draw SEED=1 COUNT=20 FAMILY=mos (KIT=sky130)
+draw: $(VENV)/.installed
+	$(PY) -m tiles.draw --family '$(FAMILY)' --seed '$(SEED)' --count '$(COUNT)' $(if $(KIT),--kit '$(KIT)')
 
 clean:
 	rm -rf build
