@@ -216,9 +216,20 @@ def test_signoff_error_exit_fails(tmp_path, monkeypatch):
 
 def test_report_read():
     found = draw.verdicts(CASES / "draw_report.json", NAME, CELLS)
-    assert found["draw_a_sky130"] == {"drc": ("pass", "no violation"), "lvs": ("pass", "1 devices and 4 ports match")}
-    assert found["draw_b_sky130"]["lvs"][0] == "fail"
-    assert found["draw_c_sky130"]["drc"][0] == "fail"
+    assert found["draw_a_sky130"] == {"drc": ("pass", ["no violation"]),
+                                      "lvs": ("pass", ["1 devices and 4 ports match"])}
+    assert found["draw_b_sky130"] == {"drc": ("pass", ["no violation"]),
+                                      "lvs": ("fail", ["the ports da and ga are shorted"])}
+    drc, texts = found["draw_c_sky130"]["drc"]
+    assert drc == "fail" and [text.split(":")[0] for text in texts] == ["met2.2", "via2.4_a"]
+    assert found["draw_c_sky130"]["lvs"][0] == "pass"
+
+
+@pytest.mark.parametrize("case", ["draw_report_mixed_pass_fail.json", "draw_report_mixed_fail_pass.json"])
+def test_one_failing_rule_fails_the_cell(case):
+    status, texts = draw.verdicts(CASES / case, NAME, CELLS)["draw_a_sky130"]["drc"]
+    assert status == "fail"
+    assert texts == (["m2.2: m2.2 fail"] if "pass_fail" in case else ["m1.2: m1.2 fail"])
 
 
 def test_failing_items_are_counted():
@@ -226,17 +237,14 @@ def test_failing_items_are_counted():
     draw.apply_verdicts(outcomes, draw.verdicts(CASES / "draw_report.json", NAME, CELLS))
     summary = draw.kit_summary(outcomes, "", 0)
     assert summary["failed"] == 2
-    failed = {failure["cell"]: failure["failed"] for failure in summary["failures"]}
-    assert failed == {"draw_b_sky130": {"lvs": ["d and s are shorted in the layout"]},
-                      "draw_c_sky130": {"drc": ["1 violation: m1.2 at (1.2, 0.4)"]}}
+    failed = {failure["cell"]: sorted(failure["failed"]) for failure in summary["failures"]}
+    assert failed == {"draw_b_sky130": ["lvs"], "draw_c_sky130": ["drc"]}
 
 
 @pytest.mark.parametrize("case, message", [
     ("draw_report_missing_item.json", "lvs has no item for draw_c_sky130"),
-    ("draw_report_error_item.json", "drc of draw_b_sky130 is 'error'"),
+    ("draw_report_error_item.json", "drc item draw_b_sky130 is 'error'"),
     ("draw_report_without_drc.json", "no items of the drc check"),
-    ("draw_report_twice_pass_fail.json", "lvs holds draw_a_sky130 twice"),
-    ("draw_report_twice_fail_pass.json", "lvs holds draw_a_sky130 twice"),
     ("draw_report_garbled.json", "unreadable report"),
     ("draw_report_absent.json", "no report"),
 ])

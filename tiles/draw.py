@@ -173,25 +173,34 @@ def unit_counts(rng, rows, columns, capacitors):
     return {letter: 2 * share + (letter == owner) for letter, share in shares.items()}
 
 
+def least_side(tech, spec):
+    """The least side that holds the map's tracks, or the kit's least where the map is refused."""
+    try:
+        return mim_array.sizes(tech, dict(spec, side=mim_array.LEAST, unit_ff=None))[0]
+    except RuleError:
+        return mim_array.Rules(tech).least_side()
+
+
 def draw_mim(rng, tech, name):
     rules = mim_array.Rules(tech)
     grid = tech.GRID.nm
     rows = rng.randint(*MIM_ROWS)
     columns = rng.randint(*MIM_COLUMNS)
     counts = unit_counts(rng, rows, columns, rng.randint(1, len(mim_array.LETTERS)))
-    side, unit_ff = mim_array.LEAST, None
+    spec = {"primitive": "mim_array", "name": name, "kind": "mim", "tie": None, "rows": rows, "columns": columns,
+            "ring": rng.randint(0, 1), "counts": counts, "side": mim_array.LEAST, "spacing": mim_array.LEAST,
+            "unit_ff": None}
     pick = rng.random()
     if pick < 0.1:
-        side = mim_array.LARGEST
+        spec["side"] = mim_array.LARGEST
     elif pick < 0.25:
-        unit_ff = rng.randint(*MIM_UNIT_FF)
+        spec["unit_ff"] = rng.randint(*MIM_UNIT_FF)
     elif pick < 0.7:
-        side = size(rng, rules.least_side(), min(MIM_DRAWN_SIDE, rules.largest_side()), grid)
-    spacing = mim_array.LEAST
+        largest = min(MIM_DRAWN_SIDE, rules.largest_side())
+        spec["side"] = size(rng, min(largest, least_side(tech, spec)), largest, grid)
     if rng.random() < 0.4:
-        spacing = rules.least_spacing() + rng.randint(1, MIM_EXTRA_SPACING // grid) * grid
-    return {"primitive": "mim_array", "name": name, "kind": "mim", "tie": None, "rows": rows, "columns": columns,
-            "ring": rng.randint(0, 1), "counts": counts, "side": side, "spacing": spacing, "unit_ff": unit_ff}
+        spec["spacing"] = rules.least_spacing() + rng.randint(1, MIM_EXTRA_SPACING // grid) * grid
+    return spec
 
 
 DRAWERS = {"mos": draw_mos, "row": draw_row, "diff_pair": draw_pair, "mirror": draw_mirror,
@@ -308,7 +317,7 @@ def run_signoff(config, name, root=ROOT):
 
 
 def verdicts(report, name, cells):
-    """DRC and LVS status of each cell from signoff's report.json, as {cell: {check: (status, text)}}."""
+    """DRC and LVS status of each cell from signoff's report.json, as {cell: {check: (status, texts)}}."""
     try:
         data = json.loads(Path(report).read_text())
     except FileNotFoundError:
@@ -325,28 +334,35 @@ def verdicts(report, name, cells):
         entry = data["checks"].get(check)
         if not isinstance(entry, dict) or not isinstance(entry.get("items"), list):
             raise DrawError(f"{report}: no items of the {check} check")
-        items = {}
+
+        # A failing cell has one item for each rule it breaks, named CELL/RULE,
+        # and no item of its own name.
+        found = {}
         for item in entry["items"]:
             if not isinstance(item, dict) or not isinstance(item.get("name"), str) or "status" not in item:
                 raise DrawError(f"{report}: {check} item {item!r} has no name or status")
-            if item["name"] in items:
-                raise DrawError(f"{report}: {check} holds {item['name']} twice")
-            items[item["name"]] = item
-        for cell in cells:
-            item = items.get(cell)
-            if item is None:
-                raise DrawError(f"{report}: {check} has no item for {cell}")
             if item["status"] not in ("pass", "fail"):
-                raise DrawError(f"{report}: {check} of {cell} is {item['status']!r}: {item.get('text', '')}")
-            result[cell][check] = (item["status"], str(item.get("text", "")))
+                raise DrawError(f"{report}: {check} item {item['name']} is {item['status']!r}: "
+                                f"{item.get('text', '')}")
+            cell, _, rule = item["name"].partition("/")
+            text = f"{rule}: {item.get('text', '')}" if rule else str(item.get("text", ""))
+            found.setdefault(cell, []).append((item["status"], text))
+        for cell in cells:
+            if cell not in found:
+                raise DrawError(f"{report}: {check} has no item for {cell}")
+            failing = [text for status, text in found[cell] if status == "fail"]
+            if failing:
+                result[cell][check] = ("fail", failing)
+            else:
+                result[cell][check] = ("pass", [text for _, text in found[cell]])
     return result
 
 
 def apply_verdicts(outcomes, found):
     for outcome in built(outcomes):
-        for check, (status, text) in found[outcome["cell"]].items():
+        for check, (status, texts) in found[outcome["cell"]].items():
             if status == "fail":
-                outcome["failed"][check] = [text]
+                outcome["failed"][check] = texts
 
 
 # SUMMARY
