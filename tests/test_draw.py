@@ -272,3 +272,13 @@ def test_config_paths_from_the_root():
     assert 'layout = "build/draw/group-s2512/gds/{cell}.gds"' in text
     assert 'schematic = "build/draw/group-s2512/spice/{cell}.spice"' in text
     assert '    "b_sg13g2",' in text
+
+
+def test_every_mim_array_in_a_run_of_its_own():
+    def outcome(cell, primitive, state="built"):
+        return {"cell": cell, "spec": {"primitive": primitive}, "state": state, "failed": {}}
+    outcomes = [outcome("m1", "mim_array"), outcome("p1", "diff_pair"), outcome("m2", "mim_array"),
+                outcome("c1", "cascode"), outcome("m3", "mim_array", "refused")]
+    assert draw.batches("run", outcomes) == [("run", ["p1", "c1"]), ("run_mim0", ["m1"]), ("run_mim1", ["m2"])]
+    assert draw.batches("run", outcomes[:1]) == [("run_mim0", ["m1"])]
+    assert draw.batches("run", []) == []

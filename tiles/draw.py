@@ -292,6 +292,20 @@ def config_text(tech, name, cells, folder):
     return "\n".join(lines) + "\n"
 
 
+def batches(name, outcomes):
+    """Signoff runs of the built cells: one for every MIM array, one for all the rest.
+
+    SG13G2's MIM.gR bounds the MIM area of a whole chip, and signoff's DRC takes
+    the cells of one run as one layout, so arrays judged together can break it
+    where none does alone."""
+    cells = [outcome for outcome in built(outcomes)]
+    others = [outcome["cell"] for outcome in cells if outcome["spec"].get("primitive") != "mim_array"]
+    arrays = [outcome["cell"] for outcome in cells if outcome["spec"].get("primitive") == "mim_array"]
+    runs = [(name, others)] if others else []
+    runs += [(f"{name}_mim{index}", [cell]) for index, cell in enumerate(arrays)]
+    return runs
+
+
 def find_signoff():
     found = shutil.which("signoff")
     if not found:
@@ -416,14 +430,14 @@ def run_draw(family, seed, count, kits):
                "kits": {}}
     for kit, (tech, outcomes, seconds) in results.items():
         begun = time.monotonic()
-        cells = [outcome["cell"] for outcome in built(outcomes)]
-        line = "not run, no cell was built"
-        if cells:
-            name = f"draw_{family}_s{seed}_{tech.SUFFIX}"
+        lines = []
+        for name, cells in batches(f"draw_{family}_s{seed}_{tech.SUFFIX}", outcomes):
             config = folder / f"{name}.toml"
             config.write_text(config_text(tech, name, cells, folder))
             report, line = run_signoff(config, name)
             apply_verdicts(outcomes, verdicts(report, name, cells))
+            lines.append(line)
+        line = "; ".join(lines) if lines else "not run, no cell was built"
         summary["kits"][kit] = kit_summary(outcomes, line, seconds + time.monotonic() - begun)
     summary["seconds"] = round(time.monotonic() - started, 1)
     (folder / "summary.json").write_text(json.dumps(summary, indent=2) + "\n")

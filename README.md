@@ -74,6 +74,8 @@ Both tables are carried to 125 C by Black's equation at equal lifetime, J(125 C)
 
 The one-strip forms refuse unequal sizes and point to `two_row`, and `two_row` needs a ring. In the contacted form every column, mid included, lands its own via1 on its strap, so no riser stands beside the mid column. At minimum length these landings keep the metal1 space (0.17 um against m1.2 = 0.14 um on sky130, 0.30 um against M1.b = 0.18 um on SG13G2), and `row()` refuses a size where they would not (R18).
 
+A cascode specimen takes `current` in mA for the lower device (through s and mid) and `upper_current` for the upper device (through d), which is the lower one's unless given. Straps, via1 arrays and column contacts are sized from the derated tables as in `row`. The mid straps, the two_row bridges and the vias under the mid straps carry the larger of the two currents, because at the mid node the lower device carries the upper one's current plus whatever the parent injects there. Each bridge is rated for the whole mid current, since the split between bridges depends on where the parent connects, and a bridge wider than the overlap of the two mid straps is refused with its bound. The contacted form adds both devices' finger currents on each mid column when it sizes the contacts and metal1 there, which overstates the current and can refuse a size that would carry it.
+
 | primitive | ports |
 |---|---|
 | `diff_pair` | `da db ga gb s` on metal3, `b` on the ring's metal1 |
@@ -127,18 +129,21 @@ Each kit has a fixed list of specimen cells (`tiles/specimens.py`), named with t
 
 A sweep of 37 more cells for each kit (`SWEEP` in `tiles/specimens.py`) holds the generator over its legal range: the kit minimum width with 1 to 8 fingers, widths off the contact pitch, gates up to 3 um long, dummies in rows and rings, via stacks on the narrowest and widest devices, gate contacts below the device, the cases of the first random draw, and the OTA's sizes with their currents (a 16 x 5/0.5 PMOS at 0.5 mA, a 20 x 2/1 NMOS at 1 mA, a 3-finger device, a bottom-gate device and 5 um minimum-length switches contacted at both ends). Rows of two devices follow: ABBA with both assignments of the gate ends, AABB, an ABBA row of one gate net from the second random draw, and mirrors of ratio 1, 2, 19 and 20 drawn as plain rows with one gate net, whose units are two fingers each and whose reference sits in the middle.
 
-The matched groups, cascodes and MIM arrays follow, 24 cells for each kit, each primitive at its smallest, its largest and an odd size:
+The matched groups, cascodes and MIM arrays follow, 34 cells on sky130 and 38 on SG13G2, each primitive at its smallest, its largest and an odd size, and the cascode at the OTA's folded-branch sizes:
 
 | cells | contents |
 |---|---|
 | `pair_nmos_min`, `pair_pmos_ota`, `pair_nmos_odd` | the smallest pair, the OTA's input pair (2 × 5 × 8/0.5 PMOS at 0.1 mA a device), and 1.115/0.18 fingers in four rows with two dummies at each end |
 | `pair_nmos_wmin_l1740_f4_r2_i500`, `pair_nmos_wmin_lmin_f{2,4}_r{2,4}_i{100,500,1000}` | the survivor of the random draw with seed 2512 (4 fingers a device in 2 rows of 0.15/1.74 um at 0.5 mA), and the minimum-width pair at 0.1, 0.5 and 1 mA a device with 2 or 4 fingers in 2 or 4 rows, on the kits that can carry the current (below) |
+| `pair_nmos_w695_lmin_f6_r2_i469` | a survivor of a trial draw on sky130 (seed 2 of the group family), 6 fingers of 0.695 um in 2 rows at 0.469 mA, whose da riser grew into the ga riser |
 | `mirror_nmos_1`, `mirror_nmos_4`, `mirror_nmos_20` | 1:1, 1:4 and 1:20 mirrors of 2 um units at L = 1 um; the 1:20 one is the mirror bench's |
 | `mirror_pmos_min`, `mirror_pmos_20_wide`, `mirror_nmos_7_odd` | the smallest mirror, a 1:20 PMOS of 10 um units, and 1:7 with 1.33/0.35 units and two dummies |
 | `cascode_stacked_min`, `_stacked_odd`, `_stacked_pmos` | uncontacted middle: the smallest, 0.735/0.355 with 5 fingers and 2 dummies, a 2/0.5 PMOS of 4 fingers in a ring |
 | `cascode_contacted_lmin_f1`, `_lmin_f4`, `_pmos_lmin_f4` | contacted middle at minimum length, one and four fingers (R18) |
 | `cascode_contacted_odd`, `_contacted_large` | 1.115/0.185 PMOS of 3 fingers, and 5/1 of 8 fingers with 2 dummies |
 | `cascode_two_row_nmos`, `_two_row_pmos` | unequal devices in two rows (R16): 2/1 under 1/0.25, and 3/0.5 under 1.5/0.5 |
+| `cascode_contacted_ota_nmos`, `_two_row_ota_nmos` | M6 under M2: 4 fingers of 2/1 at 0.2 mA under the same at 0.1 mA in one strip, or under 1/0.25 in two rows |
+| `cascode_contacted_ota_pmos`, `_two_row_ota_pmos` | M7 under M3 at 0.1 mA: 4 fingers of 5/0.5 in one strip, or 5/1 under 2.5/0.5 in two rows |
 | `mim_single_4x4`, `mim_integrator` | 16 units of 6 um in a dummy ring, and the integrator's 10 + 20 units of 0.25 pF (Cs and Cf) in a 5 x 6 map inside a dummy ring |
 | `mim_min`, `mim_max`, `mim_odd_3x5` | one unit of the least side without a ring, 2 + 2 units of the kit's largest side, and 3 + 4 + 8 units in 3 x 5 at a spacing over the least |
 
