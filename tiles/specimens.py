@@ -147,7 +147,7 @@ MATCHED = [
     _narrow_pair(0, 4, 4, 0.5),
     _narrow_pair(0, 4, 4, 1.0, kits=SG13G2),
 
-    # a survivor of a trial draw (seed 2, group) on sky130, whose da riser grew into ga
+    # a sky130 survivor of a trial draw, whose da riser grew into ga
     _pair("w695_lmin_f6_r2_i469", "nmos", 695, 0, 6, current=0.469),
     _diode_mirror("1", "nmos", 2000, 1000, 1, current=0.01),
     _diode_mirror("4", "nmos", 2000, 1000, 4, current=0.01),

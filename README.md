@@ -135,7 +135,7 @@ The matched groups, cascodes and MIM arrays follow, 34 cells on sky130 and 38 on
 |---|---|
 | `pair_nmos_min`, `pair_pmos_ota`, `pair_nmos_odd` | the smallest pair, the OTA's input pair (2 × 5 × 8/0.5 PMOS at 0.1 mA a device), and 1.115/0.18 fingers in four rows with two dummies at each end |
 | `pair_nmos_wmin_l1740_f4_r2_i500`, `pair_nmos_wmin_lmin_f{2,4}_r{2,4}_i{100,500,1000}` | the survivor of the random draw with seed 2512 (4 fingers a device in 2 rows of 0.15/1.74 um at 0.5 mA), and the minimum-width pair at 0.1, 0.5 and 1 mA a device with 2 or 4 fingers in 2 or 4 rows, on the kits that can carry the current (below) |
-| `pair_nmos_w695_lmin_f6_r2_i469` | a survivor of a trial draw on sky130 (seed 2 of the group family), 6 fingers of 0.695 um in 2 rows at 0.469 mA, whose da riser grew into the ga riser |
+| `pair_nmos_w695_lmin_f6_r2_i469` | a sky130 survivor of a trial draw made with the first version of the draw script, 6 fingers of 0.695 um in 2 rows at 0.469 mA, whose da riser grew into the ga riser |
 | `mirror_nmos_1`, `mirror_nmos_4`, `mirror_nmos_20` | 1:1, 1:4 and 1:20 mirrors of 2 um units at L = 1 um; the 1:20 one is the mirror bench's |
 | `mirror_pmos_min`, `mirror_pmos_20_wide`, `mirror_nmos_7_odd` | the smallest mirror, a 1:20 PMOS of 10 um units, and 1:7 with 1.33/0.35 units and two dummies |
 | `cascode_stacked_min`, `_stacked_odd`, `_stacked_pmos` | uncontacted middle: the smallest, 0.735/0.355 with 5 fingers and 2 dummies, a 2/0.5 PMOS of 4 fingers in a ring |
