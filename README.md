@@ -8,6 +8,7 @@ Analog layout primitives for sky130A and ihp-sg13g2, drawn with gdstk and checke
 make          # creates .venv and builds every layout and schematic into build/
 make test     # pytest and our layout checks, without the sign-off tools
 make check    # make test, then signoff run on every configuration in signoff/
+make draw SEED=2512 COUNT=40 FAMILY=group   # a random draw, a score and not a gate (Random draw below)
 ```
 
 `make check` is the test command. It runs every configuration in `signoff/` (each `*.toml` that is not a `.limits.toml`), two at a time (`make check JOBS=4` on a larger machine), and fails when any run fails. CI (`.ci/run`) calls `make check` and prints `signoff/pending`.
@@ -150,5 +151,20 @@ The matched groups, cascodes and MIM arrays follow, 34 cells on sky130 and 38 on
 At the kit minimum width each source and drain column holds one contact, and a column between two fingers of one device carries 2 / (rows × fingers) of the device current. sky130's mcon is rated 0.1017 mA at 125 C and SG13G2's Cont 0.1499 mA, so the survivor's 0.125 mA a column is refused on sky130, and so are all cells at 0.5 and 1 mA but 4 fingers in 4 rows at 0.5 mA. SG13G2 refuses 2 fingers in 2 rows at 0.5 mA and every cell at 1 mA but 4 fingers in 4 rows. A specimen that names its kits (`kits` in `tiles/specimens.py`) is built and signed off only on those, and `tests/test_pair.py` holds the refused sizes and the survivor's bound, 0.4068 mA a device on sky130 and 0.5996 mA on SG13G2.
 
 A single-device sweep cell is named by its parameters, for example `pmos_w3330_l160_f8_d2_ring_stack_sky130` is a PMOS of w = 3.33 um and l = 0.16 um per finger, 8 fingers, 2 dummies at each end, in a ring, with via stacks (sizes in nm, `min` for the kit minimum). A suffix `_both` marks gates contacted at both ends and `_i500` a current of 0.5 mA. A row is named by its pattern, for example `nmos_mirror20_w1000_l1000_d1_ring_sky130`.
+
+## Random draw
+
+`make draw SEED=N COUNT=N FAMILY=mos|group` (add `KIT=sky130` or `KIT=ihp-sg13g2` for one kit) draws COUNT legal parameter sets for each kit from a fixed seed, builds them into `build/draw/FAMILY-sSEED/`, runs our layout checks on them and then `signoff run --only drc,lvs`. It prints the drawn, refused and failing counts for each kit, each refusal with its message and each failing cell's spec, and writes the same into `summary.json` in the run folder. The DRC and LVS verdicts come from signoff's report.json. A refusal is a RuleError of the generator, and any other exception counts as a failure. Each MIM array goes to a signoff run of its own, because SG13G2's MIM.gR bounds the MIM area of a whole chip and signoff takes the cells of one run as one layout. The draw is a score, not a gate, and CI does not run it.
+
+| family | primitive | parameters |
+|---|---|---|
+| mos | `mos` | NMOS or PMOS, width from the kit minimum to 20 um, length to 3 um, 1 to 20 fingers, 0 to 2 dummies, row or ring, via stacks (30 %), gate row at the top or bottom, both-end contacts (20 %), current to 1.2 mA |
+| mos | `row` | the same sizes, dummies and ties, patterns ABBA, AABB, ABAB, AAB, AABBAA and BAAB with one or two gate nets and either gate-end assignment, one current or one for each device; in 30 % of rows a mirror of ratio 1 to 8 with at most 1.2 mA at the output |
+| group | `diff_pair` | width from the kit minimum to the widest finger, length to 3 um, 2, 4, 6 or 8 fingers, 2 or 4 rows, 1 or 2 dummies, 0 to 1 mA |
+| group | `mirror` | units of two fingers from the kit minimum to the widest finger, length to 3 um, ratio 1 to 20, 1 or 2 dummies, at most 1 mA over all output units |
+| group | `cascode` | the three forms, NMOS or PMOS, width from the kit minimum to the widest finger, length to 3 um, 1 to 8 fingers, 0 to 2 dummies, other upper sizes in two_row only, `current` and `upper_current` to 0.5 mA |
+| group | `mim_array` | 1 to 5 rows by 1 to 6 columns, 1 to 3 capacitors in counts that have a point-symmetric map, ring or none, the least side (30 %), the kit's largest (10 %), a `unit_ff` of 20 to 500 fF (15 %) or a side from the map's least to 20 um, and the least spacing (60 %) or up to 3 um more |
+
+The primitives of a family are drawn in turn. A width or length is 0 (the kit minimum) in 20 % of draws, the minimum typed out in 10 % and between the minimum and twice it in 25 %. A current is left out in 20 % of draws and is otherwise log-uniform from 1 uA to the top of its range.
 
 Notes on the design and its review are in `doc/`.
