@@ -10,9 +10,10 @@ limit of the specification was eased.
 
 Every primitive of the library is built on both kits: ``mos``,
 ``via_stack`` and ``guard_ring`` with five specimen cells and a sweep of 37
-more, then ``diff_pair``, ``mirror``, ``cascode`` and ``mim_array`` with 24
-cells, 66 cells for each kit. ``mos`` draws rows of one or two devices in a
-finger pattern such as ABBA, with straps and vias sized for a given current.
+more, then ``diff_pair``, ``mirror``, ``cascode`` and ``mim_array`` with 34
+cells on sky130 and 38 on SG13G2, 76 and 80 cells in all. ``mos`` draws rows
+of one or two devices in a finger pattern such as ABBA, and ``cascode``
+draws its three forms, each with straps and vias sized for a given current.
 The mirror bench runs on the extracted 1:20 mirror, and three planted layout
 faults run in every sign-off. The OTA sizing, benches and layout, the
 integrator and the hand-over views come next.
@@ -234,6 +235,15 @@ Findings
        narrowest one that carries its current, and the derating factors and
        the sky130 via1 rating are checked against a hand calculation
        (``tests/test_rows.py``).
+       Cascodes. ``cascode`` takes the lower and the upper device's current,
+       and its mid straps, two-row bridges and the vias under them carry the
+       larger. A current one step under and one step past the minimum
+       bridge's rating (0.2998 mA on SG13G2 and 0.1107 mA on sky130 by hand)
+       keeps and widens the bridge, and a bridge wider than the overlap of
+       the two mid straps is refused with its bound (``tests/test_cascode.py``).
+       Four cascodes at the OTA's folded-branch sizes, M6 under M2 at 0.2 and
+       0.1 mA and M7 under M3 at 0.1 mA in one strip and in two rows, pass
+       DRC, LVS and extraction on both kits.
    * - R18
      - At minimum length a contacted middle's via pad beside a riser misses
        the metal1 space by 0.06 to 0.115 um.
@@ -335,6 +345,58 @@ exist yet.
 The va bench must print absolute errors. It is tested with a model just past
 each limit on the low side and on the high side. The rule is carried by
 ``todo:views_*:veriloga`` and ``ota_*:*``.
+
+Random draw of the matched groups (R19)
+---------------------------------------
+
+A random draw of the matched groups (seed 2512, 40 draws for each kit of
+pair, mirror, cascode and MIM array, on commit 336e8a4) left one SG13G2
+cell failing DRC, a diff pair of 4 fingers of 0.15/1.74 um in 2 rows at
+0.5 mA. The deck reported V2.c1 at the right end of the metal2 straps and
+M3.b and M3.e between the metal3 risers. The draw was made with a script
+that is not part of the project, so its counts are not repeated here. The
+committed draw below was run with the same seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - The pair's risers were placed at their least width, the metal2 straps
+       were run to the outermost riser, and only then did each riser widen
+       until it held the via2 cuts for its current. At 0.5 mA the da riser
+       grew from 0.505 to 0.61 um into the ga riser (0.105 um apart against
+       M3.b = 0.21 um), its cuts passed the strap end (V2.c1), and the
+       0.505 um s riser stood at the plain space from its neighbour where
+       M3.e asks 0.24 um beside a line over 0.39 um. On sky130 the same
+       growth shorted da to ga in a 6-finger pair at 0.3 mA and more, which
+       a trial draw of the new draw script found.
+     - high
+     - ``riser_fit`` gives every riser its final width from its straps and
+       current before anything is placed. Neighbouring risers keep the
+       wide-line metal3 space, and ``riser`` refuses a width under its fit.
+     - Sweep cells ``pair_nmos_wmin_l1740_f4_r2_i500`` (SG13G2) and
+       ``pair_nmos_w695_lmin_f6_r2_i469`` (both kits), and the minimum-width
+       pair at 0.1, 0.5 and 1 mA, with 2 or 4 fingers in 2 or 4 rows, on
+       each kit where the contacts carry the current (5 cells on sky130 and
+       8 more on SG13G2). Pytest cases check the risers' metal3 space, the
+       via2 cuts inside the strap ends and the fit's column count
+       (``tests/test_pair.py``).
+
+At the kit minimum width each source and drain column holds one contact,
+and a column between two fingers of one device carries 2 / (rows x fingers)
+of its current. sky130's mcon is rated 0.36 mA x 0.2825 = 0.1017 mA at
+125 C and SG13G2's Cont 0.3 mA x 0.4997 = 0.1499 mA, so the survivor's
+0.125 mA a column is refused on sky130 with that bound and the technology
+LEF named. The survivor is a sweep cell on SG13G2 only, and a pytest case
+holds its bound on each kit (0.4068 and 0.5996 mA a device), drawing at
+0.1 % under it and refused at 0.1 % past it. The same cases list every
+neighbour that a kit refuses.
 
 Random draw of the MOS generator (R13)
 --------------------------------------

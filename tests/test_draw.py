@@ -282,3 +282,11 @@ def test_every_mim_array_in_a_run_of_its_own():
     assert draw.batches("run", outcomes) == [("run", ["p1", "c1"]), ("run_mim0", ["m1"]), ("run_mim1", ["m2"])]
     assert draw.batches("run", outcomes[:1]) == [("run_mim0", ["m1"])]
     assert draw.batches("run", []) == []
+
+
+def test_verdicts_of_one_run_leave_the_other_cells_alone():
+    outcomes = [{"cell": cell, "spec": {"name": cell[:-7]}, "state": "built", "failed": {}} for cell in CELLS]
+    outcomes.append({"cell": "draw_m_sky130", "spec": {"primitive": "mim_array"}, "state": "built", "failed": {}})
+    draw.apply_verdicts(outcomes, draw.verdicts(CASES / "draw_report.json", NAME, CELLS))
+    assert outcomes[-1]["failed"] == {}
+    assert sorted(outcomes[1]["failed"]) == ["lvs"]

@@ -373,7 +373,10 @@ def verdicts(report, name, cells):
 
 
 def apply_verdicts(outcomes, found):
+    """Verdicts of one signoff run onto the outcomes of its cells."""
     for outcome in built(outcomes):
+        if outcome["cell"] not in found:
+            continue
         for check, (status, texts) in found[outcome["cell"]].items():
             if status == "fail":
                 outcome["failed"][check] = texts
