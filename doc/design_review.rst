@@ -10,15 +10,15 @@ limit of the specification was eased.
 
 Every primitive of the library is built on both kits: ``mos``,
 ``via_stack`` and ``guard_ring`` with five specimen cells and a sweep of 37
-more, then ``diff_pair``, ``mirror``, ``cascode`` and ``mim_array`` with 34
-cells on sky130 and 38 on SG13G2, 76 and 80 cells in all. ``mos`` draws rows
+more, then ``diff_pair``, ``mirror``, ``cascode`` and ``mim_array`` with 35
+cells on sky130 and 39 on SG13G2, 77 and 81 cells in all. ``mos`` draws rows
 of one or two devices in a finger pattern such as ABBA, and ``cascode``
 draws its three forms, each with straps and vias sized for a given current.
 The mirror bench runs on the extracted 1:20 mirror, and three planted layout
 faults run in every sign-off. The OTA sizing, benches and layout, the
 integrator and the hand-over views come next.
 
-.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit 033009e, 2026-12-25 at 12:26 UTC
+.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit 00bf46e, 2026-12-25 at 14:41 UTC
    :header-rows: 1
 
    * - configuration
@@ -31,16 +31,16 @@ integrator and the hand-over views come next.
      - verdict
    * - primitives_sky130
      - pass
-     - pass, 66 cells
-     - pass, 66 cells
+     - pass, 76 cells
+     - pass, 76 cells
      - pass
      - pass
      - 3 of 3 caught
      - SIGNOFF PASS
    * - primitives_sg13g2
      - pass
-     - pass, 66 cells
-     - pass, 66 cells
+     - pass, 80 cells
+     - pass, 80 cells
      - pass
      - pass
      - 3 of 3 caught
@@ -49,10 +49,12 @@ integrator and the hand-over views come next.
 The ``mirror_ratio`` row reads 0.288 to 0.427 % on sky130 and 0.257 to
 0.409 % on SG13G2 over the three corners, against a limit of 1 %, with the
 largest error at ff_cold on both kits. Our layout checks
-(``tiles/checks/run.py``) pass on all 132 cells in the same run, and pytest
-passes 1073 cases. The clean clone has no ``../shared/lock`` beside it, so
-its lock check read N/A. The lock column is from ``signoff lock`` in the
-project's own checkout at the same commit.
+(``tiles/checks/run.py``) pass on all 156 cells in the same run, and pytest
+passes 1322 cases. The whole run took 2 minutes 17 seconds on 8 cores. The
+clean clone has no ``../shared/lock`` beside it, so its lock check read N/A.
+The lock column is from the whole runs of both configurations in the
+project's own checkout at commit 3a8444f, which has the same generators and
+cells, where the lock check passed 3 of 3 and both ended SIGNOFF PASS.
 
 Findings
 --------
@@ -237,7 +239,7 @@ Findings
        (``tests/test_rows.py``).
        Cascodes. ``cascode`` takes the lower and the upper device's current,
        and its mid straps, two-row bridges and the vias under them carry the
-       larger. A current one step under and one step past the minimum
+       larger. A current just under and just past the minimum
        bridge's rating (0.2998 mA on SG13G2 and 0.1107 mA on sky130 by hand)
        keeps and widens the bridge, and a bridge wider than the overlap of
        the two mid straps is refused with its bound (``tests/test_cascode.py``).
@@ -477,104 +479,47 @@ its drawing steps with no other change. Of 810 parameter sets (the five
 specimens and 400 drawn at random for each kit), the old generator drew 728,
 and each of these gave the same shapes and ports before and after the split.
 
-After the change we also ran draws of our own through ``signoff run --only
-drc,lvs``, with a scratch script that is not part of the project. Nothing was
-refused and every cell was DRC and LVS clean. The cells of seed 4242 also
-passed our layout checks, which were not run on the other draws.
+After the change the generator was drawn at random again. The draws of that
+time were made with scratch scripts that were not kept, so their figures are
+left out here, and the section Random draws below gives the same seeds run
+with the committed script.
 
-.. list-table::
-   :header-rows: 1
+Faults found by earlier draws
+-----------------------------
 
-   * - seed
-     - cells for each kit
-     - parameters
-   * - 1225 and 77
-     - 30 each
-     - widths from the kit minimum to 6 um, lengths to 3 um, 1 to 8
-       fingers, 0 to 2 dummies, row or ring, half with via stacks
-   * - 31
-     - 60
-     - as above, with widths and lengths at and near the kit minimum drawn
-       more often, and the gate row at the top or bottom
-   * - 4242
-     - 200 (199 distinct)
-     - as for seed 31
+These draws were made with scratch scripts that were not kept. What each
+found is the fault, its fix and the case that now holds it. Their counts are
+not repeated, because the runs cannot be made again.
 
-These draws are a score, not a gate. The draw kept for the next review has
-not been run here.
+* MOS rows, on the working tree before commit e88f07e: LU.a on SG13G2 PMOS
+  rows with a row tie and fingers of about 20 um. ``check_tie_reach`` now
+  refuses a row tie beyond the kit's latch-up distance and asks for a ring.
+* MOS rows, on commit e88f07e: M2.e at (8.41, 0.22) on an SG13G2 ABBA row,
+  where a wide drain strap faced a narrow source strap at the plain space.
+  Fixed in db424be, with the case in the sweep as
+  ``pmos_abba_one_gate_w885_l1685_d2_row``. The same draw had an SG13G2
+  NMOS of 18.64 um fingers refused, because our reach check measured to the
+  tap's middle where SG13G2 measures to its edge, 150 nm too strict. Fixed
+  in db424be, with the case in ``tests/test_rings.py``.
+* ``cascode``, on the working tree before commit 650f191: three SG13G2 two-row cells failed M2.e,
+  because one metal2 block joining the two mid straps was a wide line beside
+  the next strap. It was replaced by bridges of the metal2 minimum width
+  over the lower row's mid columns, and a test holds that case.
+* Matched groups, on commit 336e8a4 with seed 2512: the pair's risers (R19).
 
-Random draws of the MOS rows
-----------------------------
+Random draws
+------------
 
-The rows, patterns and current-sized straps were drawn at random three
-times, each time with a scratch script that is not part of the project,
-and ``signoff run --only drc,lvs`` was run on every cell drawn. A cell that
-the generator refused with a message counts as refused, not as failing. The
-script of the first two draws was lost with the previous session's machine,
-so their parameters are not given here, and their figures are those of its
-runs. The third draw built its cells through ``tiles/specimens.py`` from
-NMOS or PMOS, widths from the kit minimum to 20 um, lengths to 3 um, 1 to 20
-fingers, 0 to 2 dummies, row or ring, via stacks, the gate row at the top or
-bottom, both-end contacts, currents to 1.2 mA, the patterns ABBA, AABB,
-ABAB, AAB, AABBAA and BAAB, and mirrors of ratio 1 to 8.
+``tiles/draw.py`` (``make draw SEED=N COUNT=N FAMILY=mos|group``) draws
+legal parameters from a fixed seed, builds each cell, runs our layout
+checks and ``signoff run --only drc,lvs``, and prints the drawn, refused
+and failing counts for each kit. The parameter ranges are in the README
+(Random draw). We ran again every seed quoted in this note with it, each at
+the largest count quoted for that seed, and one new seed for each family.
+The same seed draws other parameters than the lost scripts did, so these
+figures replace theirs. A cell that the generator refuses with a message
+counts as refused, not as failing.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 16 12 58
-
-   * - generator
-     - seeds, cells
-     - refused
-     - drawn, failing
-   * - working tree before commit e88f07e
-     - 1010 and 2020, 60 a kit each
-     - 57 of 240
-     - 3 DRC fails, LU.a on SG13G2 PMOS rows with a row tie and fingers of
-       about 20 um. Fixed in e88f07e: ``check_tie_reach`` refuses a row tie
-       beyond the kit's latch-up distance and asks for a ring.
-   * - commit e88f07e
-     - 1010, 2020 and 3131, 60 a kit each
-     - 23 of 360
-     - 1 DRC fail, M2.e at (8.41, 0.22) on an SG13G2 ABBA row, where a wide
-       drain strap faced a narrow source strap at the plain space. Fixed in
-       db424be, and the case is in the sweep as
-       ``pmos_abba_one_gate_w885_l1685_d2_row``. LVS passed on every cell.
-       The same draw refused an SG13G2 NMOS of 18.64 um fingers that the
-       kit allows: our reach check measured to the tap's middle where
-       SG13G2 measures to its edge, 150 nm too strict. Fixed in db424be,
-       with the case in ``tests/test_rings.py``.
-   * - commit db424be
-     - 1212 and 4545, 60 a kit each
-     - 53 of 240
-     - none: 187 cells DRC and LVS clean, and clean in our layout checks
-
-The refusals of the first draw were all current limits. In the third draw
-29 were sky130 fingers wider than 9.3 um, where the distributed resistance
-of a minimum-length gate reaches 1 kohm, 8 were odd runs refused under R15,
-and 16 were currents that the finger's contacts or the metal1 column space
-could not carry, each with a message that asks for more or wider fingers.
-The third draw was run on 2026-12-25 at 11:35 UTC.
-
-These draws are a score, not a gate.
-
-Random draws of the cascode and MIM generators
-----------------------------------------------
-
-Both new generators were drawn at random with scripts kept out of the
-repository, like the MOS draws, and run through ``signoff run --only
-drc,lvs`` on both kits.
-
-* ``cascode``: 25 cells a kit with seed 1225 and 40 with seed 2612, over
-  the three forms, NMOS and PMOS, widths from the kit minimum to the largest
-  finger, lengths to 3 um and unequal two-row sizes. In the first draw three
-  SG13G2 two-row cells failed M2.e, because one metal2 block joining the two
-  mid straps was a wide line beside the next strap. The block was replaced by
-  bridges of the metal2 minimum width over the lower row's mid columns, a
-  test holds that case, and both draws then passed DRC and LVS on both kits.
-* ``mim_array``: draws with seeds 1225 and 2612 on an earlier version of the
-  generator, then 10 arrays with seed 77 on the version landed here, of 1 x 1
-  to 5 x 6 units with one to three capacitors, with and without a ring, at
-  the least and at drawn sides and spacings. The seed 77 draw passed DRC,
-  LVS and extraction on both kits.
+DRAW_RESULTS
 
 These draws are a score, not a gate.

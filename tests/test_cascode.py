@@ -293,13 +293,31 @@ def test_bridges_up_to_the_straps_overlap_and_refused_past_it(tech):
     assert "more fingers" in str(refused.value)
 
 
-def test_two_row_mid_current_past_its_bridges_refused(tech):
-    # one finger, so the small upper row's mid strap leaves little room for a bridge
-    with pytest.raises(RuleError, match="bridges") as refused:
-        draw(tech, form="two_row", width=8000, length=4000, upper_width=1000, upper_length=0, fingers=1,
-             dummies=0, current=1.0, upper_current=0)
-    assert tech.CURRENT["source"] in str(refused.value)
-    assert "more fingers" in str(refused.value)
+def bridges_between(drawing):
+    """Mid straps, lower first, and the metal2 that joins them across the gap."""
+    below, above = sorted(mid_straps(drawing), key=lambda box: box.y0)
+    joins = [box for box in drawing.shapes["metal2"] if box.y0 <= below.y1 and box.y1 >= above.y0]
+    return below, above, joins
+
+
+def test_two_row_short_upper_strap_lengthened_for_its_bridge(tech):
+    # one finger, so the upper row's own mid strap is shorter than the bridge that 1 mA needs
+    drawing = draw(tech, form="two_row", width=8000, length=4000, upper_width=1000, upper_length=0, fingers=1,
+                   dummies=0, current=1.0, upper_current=0)
+    below, above, joins = bridges_between(drawing)
+    assert joins
+    for box in joins:
+        assert below.x0 <= box.x0 and box.x1 <= below.x1 and above.x0 <= box.x0 and box.x1 <= above.x1
+        assert rating.metal_rating(tech, "metal2", box.width) >= 1.0
+
+
+def test_two_row_rows_of_unlike_pitch_joined(tech):
+    # the random draw's case: the lower row's mid columns all lie left of the upper row's
+    entry = next(entry for entry in cascode.SPECIMENS if entry["name"] == "cascode_two_row_unlike_pitch")
+    below, above, joins = bridges_between(cascode.layout(tech, "cascode_test", entry))
+    assert joins
+    for box in joins:
+        assert max(below.x0, above.x0) <= box.x0 and box.x1 <= min(below.x1, above.x1)
 
 
 @pytest.mark.parametrize("form", ["stacked", "contacted"])

@@ -145,13 +145,13 @@ def test_refusal_is_not_a_failure_and_a_crash_is(tmp_path, monkeypatch):
     monkeypatch.setattr(specimens, "layout", refuse)
     refused = draw.build(tech, drawn, tmp_path)
     assert [outcome["state"] for outcome in refused] == ["refused", "refused"]
-    assert draw.kit_summary(refused, "", 0)["failed"] == 0
+    assert draw.kit_summary(refused, [], 0)["failed"] == 0
 
     def crash(tech, spec):
         raise KeyError("width")
     monkeypatch.setattr(specimens, "layout", crash)
     crashed = draw.build(tech, drawn, tmp_path)
-    summary = draw.kit_summary(crashed, "", 0)
+    summary = draw.kit_summary(crashed, [], 0)
     assert summary["failed"] == 2 and summary["refused"] == 0
     assert summary["failures"][0]["failed"] == {"crash": ["KeyError: 'width'"]}
 
@@ -235,7 +235,7 @@ def test_one_failing_rule_fails_the_cell(case):
 def test_failing_items_are_counted():
     outcomes = [{"cell": cell, "spec": {"name": cell[:-7]}, "state": "built", "failed": {}} for cell in CELLS]
     draw.apply_verdicts(outcomes, draw.verdicts(CASES / "draw_report.json", NAME, CELLS))
-    summary = draw.kit_summary(outcomes, "", 0)
+    summary = draw.kit_summary(outcomes, [], 0)
     assert summary["failed"] == 2
     failed = {failure["cell"]: sorted(failure["failed"]) for failure in summary["failures"]}
     assert failed == {"draw_b_sky130": ["lvs"], "draw_c_sky130": ["drc"]}

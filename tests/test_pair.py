@@ -202,13 +202,22 @@ def test_survivor_refused_on_sky130_only():
     assert survivor(sg13g2, 0.5).ring is not None
 
 
-def test_narrow_pair_cells_on_the_kits_that_draw_them():
-    for kit in ("sky130", "ihp-sg13g2"):
-        tech = technology.load(kit)
-        for specimen in specimens.MATCHED:
-            if specimen["name"].startswith("pair_nmos_wmin") and not specimens.on_kit(kit, specimen):
-                with pytest.raises(RuleError, match="wider or more fingers"):
-                    specimens.layout(tech, specimen)
+NEIGHBOURS = [(fingers, rows, current) for current in (0.1, 0.5, 1.0) for fingers in (2, 4) for rows in (2, 4)]
+
+
+@pytest.mark.parametrize("fingers, rows, current", NEIGHBOURS)
+def test_narrow_pair_a_cell_where_drawn_and_refused_elsewhere(tech, fingers, rows, current):
+    # every neighbour that the kit draws is a sweep cell of that kit, and the rest are refused with their bound
+    name = f"pair_nmos_wmin_lmin_f{fingers}_r{rows}_i{round(current * 1000)}"
+    listed = [specimen for specimen in specimens.for_kit(tech) if specimen["name"] == name]
+    try:
+        pair.diff_pair(tech, "pair", "nmos", tech.RULES["gate_width"].nm, tech.RULES["gate_length"].nm,
+                       fingers=fingers, rows=rows, current=current)
+    except RuleError as refusal:
+        assert not listed
+        assert tech.CURRENT["source"] in str(refusal) and "good for" in str(refusal)
+    else:
+        assert listed
 
 
 # RISERS

@@ -384,11 +384,11 @@ def apply_verdicts(outcomes, found):
 
 # SUMMARY
 
-def kit_summary(outcomes, signoff_line, seconds):
+def kit_summary(outcomes, signoff_lines, seconds):
     refused = [outcome for outcome in outcomes if outcome["state"] == "refused"]
     failed = [outcome for outcome in outcomes if outcome["failed"]]
     return {"drawn": len(outcomes), "built": len(built(outcomes)), "refused": len(refused),
-            "failed": len(failed), "signoff": signoff_line, "seconds": round(seconds, 1),
+            "failed": len(failed), "signoff": list(signoff_lines), "seconds": round(seconds, 1),
             "refusals": [{"cell": outcome["cell"], "message": outcome["message"]} for outcome in refused],
             "failures": [{"cell": outcome["cell"], "failed": outcome["failed"], "spec": outcome["spec"]}
                          for outcome in failed]}
@@ -400,7 +400,8 @@ def print_summary(summary):
     for kit, each in summary["kits"].items():
         print(f"{kit}: {each['drawn']} drawn, {each['built']} built, {each['refused']} refused, "
               f"{each['failed']} failed, {each['seconds']:.0f} s")
-        print(f"  signoff: {each['signoff']}")
+        for line in each["signoff"] or ["not run, no cell was built"]:
+            print(f"  signoff: {line}")
         for refusal in each["refusals"]:
             print(f"  refused {refusal['cell']}: {refusal['message']}")
         for failure in each["failures"]:
@@ -440,8 +441,7 @@ def run_draw(family, seed, count, kits):
             report, line = run_signoff(config, name)
             apply_verdicts(outcomes, verdicts(report, name, cells))
             lines.append(line)
-        line = "; ".join(lines) if lines else "not run, no cell was built"
-        summary["kits"][kit] = kit_summary(outcomes, line, seconds + time.monotonic() - begun)
+        summary["kits"][kit] = kit_summary(outcomes, lines, seconds + time.monotonic() - begun)
     summary["seconds"] = round(time.monotonic() - started, 1)
     (folder / "summary.json").write_text(json.dumps(summary, indent=2) + "\n")
     return summary

@@ -51,6 +51,11 @@ SPECIMENS = [
     _specimen("two_row_nmos", "nmos", "two_row", 2000, 1000, 2, 1, "ring", upper_width=1000, upper_length=250),
     _specimen("two_row_pmos", "pmos", "two_row", 3000, 500, 3, 0, "ring", upper_width=1500),
 
+    # a refusal of the random draw with seed 2512 on SG13G2: the short lower row's
+    # mid strap ended before the long upper row's first mid column
+    _specimen("two_row_unlike_pitch", "nmos", "two_row", 0, 0, 5, 2, "ring", upper_width=0, upper_length=2825,
+              upper_current=0.154),
+
     # OTA folded-branch sizes and currents, M6 under M2 and M7 under M3
     _specimen("contacted_ota_nmos", "nmos", "contacted", 2000, 1000, 4, 1, "ring", current=0.2, upper_current=0.1),
     _specimen("two_row_ota_nmos", "nmos", "two_row", 2000, 1000, 4, 1, "ring", upper_width=1000, upper_length=250,
@@ -351,8 +356,19 @@ def two_rows(tech, name, kind, widths, lengths, fingers, dummies, amps=(0.0, 0.0
     drawing.place(upper.drawing, 0, shift)
 
     # BRIDGES
-    below = _strap(lower.drawing, "mid")
-    above = _strap(upper.drawing, "mid").shift(0, shift)
+    # Both mid straps run to the cell edges in the end, so each is first
+    # lengthened to the other's ends, and rows of unlike pitch still overlap.
+    mids = sorted((index for index, port in enumerate(drawing.ports) if port.name == "mid" and port.layer == "metal2"),
+                  key=lambda index: drawing.ports[index].box.y0)
+    left = min(drawing.ports[index].box.x0 for index in mids)
+    right = max(drawing.ports[index].box.x1 for index in mids)
+    metal2 = drawing.shapes["metal2"]
+    for index in mids:
+        port = drawing.ports[index]
+        long = Box(left, port.box.y0, right, port.box.y1)
+        metal2[metal2.index(port.box)] = long
+        drawing.ports[index] = Port(port.name, port.layer, long)
+    below, above = drawing.ports[mids[0]].box, drawing.ports[mids[-1]].box
     for x, bridge in bridges(tech, lower.strips["s"], below, above, middle):
         drawing.rect("metal2", Box(x, below.y0, x + bridge, above.y1))
     merge_implants(drawing)

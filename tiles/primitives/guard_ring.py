@@ -68,8 +68,9 @@ def check_tie_reach(tech, kind, device, inner, tie, side="bottom"):
     rule = tech.RULES["pdiff_tie_distance" if kind == "n" else "ndiff_tie_distance"]
     reach = farthest_from_tie(device, inner, tie, side) + tie_reach_offset(tech)
     if reach > rule.nm:
+        remedy = "narrower fingers or fewer rows" if tie == "ring" else "a ring or narrower fingers"
         raise RuleError(f"diffusion {reach / 1000:g} um from its {tie} tie, over {rule.name} "
-                        f"({rule.nm / 1000:g} um); use a ring or narrower fingers")
+                        f"({rule.nm / 1000:g} um); use {remedy}")
     return reach
 
 

@@ -75,7 +75,7 @@ Both tables are carried to 125 C by Black's equation at equal lifetime, J(125 C)
 
 The one-strip forms refuse unequal sizes and point to `two_row`, and `two_row` needs a ring. In the contacted form every column, mid included, lands its own via1 on its strap, so no riser stands beside the mid column. At minimum length these landings keep the metal1 space (0.17 um against m1.2 = 0.14 um on sky130, 0.30 um against M1.b = 0.18 um on SG13G2), and `row()` refuses a size where they would not (R18).
 
-A cascode specimen takes `current` in mA for the lower device (through s and mid) and `upper_current` for the upper device (through d), which is the lower one's unless given. Straps, via1 arrays and column contacts are sized from the derated tables as in `row`. The mid straps, the two_row bridges and the vias under the mid straps carry the larger of the two currents, because at the mid node the lower device carries the upper one's current plus whatever the parent injects there. Each bridge is rated for the whole mid current, since the split between bridges depends on where the parent connects, and a bridge wider than the overlap of the two mid straps is refused with its bound. The contacted form adds both devices' finger currents on each mid column when it sizes the contacts and metal1 there, which overstates the current and can refuse a size that would carry it.
+A cascode specimen takes `current` in mA for the lower device (through s and mid) and `upper_current` for the upper device (through d), which is the lower one's unless given. Straps, via1 arrays and column contacts are sized from the derated tables as in `row`. The mid straps, the two_row bridges and the vias under the mid straps carry the larger of the two currents, because at the mid node the lower device carries the upper one's current plus whatever the parent injects there. Each bridge is rated for the whole mid current, since the split between bridges depends on where the parent connects. Both mid straps are lengthened to each other's ends before the bridges are placed, so rows of unlike pitch still meet, and a bridge wider than that span is refused with its bound. The contacted form adds both devices' finger currents on each mid column when it sizes the contacts and metal1 there, which overstates the current and can refuse a size that would carry it.
 
 | primitive | ports |
 |---|---|
@@ -130,7 +130,7 @@ Each kit has a fixed list of specimen cells (`tiles/specimens.py`), named with t
 
 A sweep of 37 more cells for each kit (`SWEEP` in `tiles/specimens.py`) holds the generator over its legal range: the kit minimum width with 1 to 8 fingers, widths off the contact pitch, gates up to 3 um long, dummies in rows and rings, via stacks on the narrowest and widest devices, gate contacts below the device, the cases of the first random draw, and the OTA's sizes with their currents (a 16 x 5/0.5 PMOS at 0.5 mA, a 20 x 2/1 NMOS at 1 mA, a 3-finger device, a bottom-gate device and 5 um minimum-length switches contacted at both ends). Rows of two devices follow: ABBA with both assignments of the gate ends, AABB, an ABBA row of one gate net from the second random draw, and mirrors of ratio 1, 2, 19 and 20 drawn as plain rows with one gate net, whose units are two fingers each and whose reference sits in the middle.
 
-The matched groups, cascodes and MIM arrays follow, 34 cells on sky130 and 38 on SG13G2, each primitive at its smallest, its largest and an odd size, and the cascode at the OTA's folded-branch sizes:
+The matched groups, cascodes and MIM arrays follow, 35 cells on sky130 and 39 on SG13G2, each primitive at its smallest, its largest and an odd size, and the cascode at the OTA's folded-branch sizes:
 
 | cells | contents |
 |---|---|
@@ -143,6 +143,7 @@ The matched groups, cascodes and MIM arrays follow, 34 cells on sky130 and 38 on
 | `cascode_contacted_lmin_f1`, `_lmin_f4`, `_pmos_lmin_f4` | contacted middle at minimum length, one and four fingers (R18) |
 | `cascode_contacted_odd`, `_contacted_large` | 1.115/0.185 PMOS of 3 fingers, and 5/1 of 8 fingers with 2 dummies |
 | `cascode_two_row_nmos`, `_two_row_pmos` | unequal devices in two rows (R16): 2/1 under 1/0.25, and 3/0.5 under 1.5/0.5 |
+| `cascode_two_row_unlike_pitch` | 5 fingers at the kit minimum under 5 of the minimum width at 2.825 um with 0.154 mA in the upper row, a refusal of the random draw with seed 2512, whose mid straps did not overlap |
 | `cascode_contacted_ota_nmos`, `_two_row_ota_nmos` | M6 under M2: 4 fingers of 2/1 at 0.2 mA under the same at 0.1 mA in one strip, or under 1/0.25 in two rows |
 | `cascode_contacted_ota_pmos`, `_two_row_ota_pmos` | M7 under M3 at 0.1 mA: 4 fingers of 5/0.5 in one strip, or 5/1 under 2.5/0.5 in two rows |
 | `mim_single_4x4`, `mim_integrator` | 16 units of 6 um in a dummy ring, and the integrator's 10 + 20 units of 0.25 pF (Cs and Cf) in a 5 x 6 map inside a dummy ring |
