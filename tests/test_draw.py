@@ -165,7 +165,7 @@ def test_refusal_is_not_a_failure_and_a_crash_is(tmp_path, monkeypatch):
     (["--family", "mos", "--seed", "1", "--count", "2.5"], "count '2.5' is not a whole number"),
     (["--family", "mos", "--seed", "1", "--count", ""], "count '' is not a whole number"),
     (["--family", "mos", "--seed", "-1", "--count", "2"], "seed -1 is negative"),
-    (["--family", "mos", "--seed", "1", "--count", "2", "--kit", "gf180"], "unknown kit 'gf180'"),
+    (["--family", "mos", "--seed", "1", "--count", "2", "--kit", "nokit"], "unknown kit 'nokit'"),
 ])
 def test_bad_request_fails(arguments, message, capsys):
     assert draw.main(arguments) == 1

@@ -2,7 +2,7 @@ import math
 
 from tiles import netlist
 from tiles.primitives import current as rating
-from tiles.primitives.draw import Box, Drawing, Port, cut_positions, snap_down, snap_up
+from tiles.primitives.draw import Box, Drawing, Port, snap_down, snap_up
 from tiles.primitives import guard_ring
 from tiles.primitives.mos import (MosLayout, _Row, check_parameters, grow_to_area, lift_to_metal1, metal_space,
                                   parse_pattern, region_nets, row)
@@ -216,16 +216,8 @@ class _StackedRow(_Row):
         for letter in self.pattern.devices:
             net = self.pattern.drains[letter]
             regions = [index for index in self.strapped if self.nets[index] == net]
-            height = rating.width_needed(tech, "metal2", self.currents[letter], lowest)
-
-            # a full via1 array on each column, with enough rows for its current
-            rows = max(rating.cuts_needed(tech, via["name"], self.region_current[index].get(letter, 0.0))
-                       for index in regions)
-            per_row = min(len(cut_positions(self.metal1[index].x0, self.metal1[index].x1, size, via["space"].nm,
-                                            via["below_enclosure"].nm, grid))
-                          for index in regions)
-            while len(cut_positions(0, height, size, via["space"].nm, self.via_cover, grid)) * per_row < rows:
-                height += grid
+            shares = [self.region_current[index].get(letter, 0.0) for index in regions]
+            height = self.strap_height(self.currents[letter], regions, shares, lowest)
             self.tracks["d"].append({"net": net, "letter": letter, "regions": regions, "height": height})
         tracks = self.tracks["d"]
         spaces = [metal_space(tech, "metal2", first["height"], second["height"])

@@ -379,6 +379,21 @@ class _Row:
 
     # STRAPS
 
+    def strap_height(self, amps, regions, shares, lowest):
+        """Narrowest strap that carries amps and holds a full via1 array on each column, with rows for its share."""
+        tech = self.tech
+        grid = self.grid
+        via = self.via
+        size = via["size"].nm
+        height = rating.width_needed(tech, "metal2", amps, lowest)
+        rows = max(rating.cuts_needed(tech, via["name"], share) for share in shares)
+        per_row = min(len(cut_positions(self.metal1[index].x0, self.metal1[index].x1, size, via["space"].nm,
+                                        via["below_enclosure"].nm, grid))
+                      for index in regions)
+        while len(cut_positions(0, height, size, via["space"].nm, self.via_cover, grid)) * per_row < rows:
+            height += grid
+        return height
+
     def plan_straps(self):
         """Drain straps above the source straps, one for each device, sized for its current."""
         tech = self.tech
@@ -396,22 +411,14 @@ class _Row:
                 net = net_of(letter)
                 regions = [index for index in self.strapped if self.nets[index] == net and letter in self.owners[index]]
                 amps = max(self.currents[letter], self.strap_currents.get(net, 0.0))
-                height = rating.width_needed(tech, "metal2", amps, lowest)
 
-                # A full array on each column, with enough rows for its current.
                 # A strap with a current of its own takes the largest device share
                 # of each column, because any of its straps may feed the column.
                 if net in self.strap_currents:
                     shares = [max(self.region_current[index].values(), default=0.0) for index in regions]
                 else:
                     shares = [self.region_current[index].get(letter, 0.0) for index in regions]
-                rows = max(rating.cuts_needed(tech, via["name"], share) for share in shares)
-                per_row = min(len(cut_positions(self.metal1[index].x0, self.metal1[index].x1, size,
-                                                via["space"].nm, via["below_enclosure"].nm, grid))
-                              for index in regions)
-                while len(cut_positions(0, height, size, via["space"].nm, self.via_cover, grid)) * per_row \
-                        < rows:
-                    height += grid
+                height = self.strap_height(amps, regions, shares, lowest)
                 self.tracks[side].append({"net": net, "letter": letter, "regions": regions, "height": height})
 
         def span(tracks):
