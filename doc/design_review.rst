@@ -386,7 +386,7 @@ committed draw below was run with the same seed.
        ``pair_nmos_w695_lmin_f6_r2_i469`` (both kits), and the minimum-width
        pair at 0.1, 0.5 and 1 mA, with 2 or 4 fingers in 2 or 4 rows, on
        each kit where the contacts carry the current (5 cells on sky130 and
-       8 more on SG13G2). Pytest cases check the risers' metal3 space, the
+       8 on SG13G2). Pytest cases check the risers' metal3 space, the
        via2 cuts inside the strap ends and the fit's column count
        (``tests/test_pair.py``).
 
@@ -475,9 +475,10 @@ added to its specimen list) and after it:
 
 The refusals before the change were all "finger too narrow for separate
 source and drain straps". Before the mending, the generator was split into
-its drawing steps with no other change. Of 810 parameter sets (the five
-specimens and 400 drawn at random for each kit), the old generator drew 728,
-and each of these gave the same shapes and ports before and after the split.
+its drawing steps with no other change, and the five specimens and a set of
+random parameters gave the same shapes and ports before and after the split.
+The random set came from a scratch script that was not kept, so its count is
+left out.
 
 After the change the generator was drawn at random again. The draws of that
 time were made with scratch scripts that were not kept, so their figures are
@@ -520,6 +521,135 @@ The same seed draws other parameters than the lost scripts did, so these
 figures replace theirs. A cell that the generator refuses with a message
 counts as refused, not as failing.
 
-DRAW_RESULTS
+.. list-table:: Draws with ``make draw`` at commit 4e43ca1, 2026-12-25 from 13:29 to 13:55 UTC
+   :header-rows: 1
+
+   * - family
+     - seed
+     - draws for each kit
+     - sky130 refused
+     - sky130 failing
+     - SG13G2 refused
+     - SG13G2 failing
+   * - group
+     - 2512
+     - 40
+     - 3
+     - 0
+     - 3
+     - 0
+   * - group
+     - 1225
+     - 25
+     - 1
+     - 0
+     - 0
+     - 0
+   * - group
+     - 2612
+     - 40
+     - 1
+     - 0
+     - 2
+     - 0
+   * - group
+     - 77
+     - 10
+     - 0
+     - 0
+     - 0
+     - 0
+   * - group
+     - 5151 (new)
+     - 40
+     - 1
+     - 0
+     - 2
+     - 0
+   * - mos
+     - 1225
+     - 30
+     - 10
+     - 0
+     - 3
+     - 0
+   * - mos
+     - 77
+     - 30
+     - 9
+     - 0
+     - 6
+     - 0
+   * - mos
+     - 31
+     - 60
+     - 21
+     - 0
+     - 12
+     - 0
+   * - mos
+     - 1010
+     - 60
+     - 22
+     - 0
+     - 14
+     - 0
+   * - mos
+     - 2020
+     - 60
+     - 22
+     - 0
+     - 5
+     - 0
+   * - mos
+     - 3131
+     - 60
+     - 10
+     - 0
+     - 13
+     - 0
+   * - mos
+     - 1212
+     - 60
+     - 17
+     - 0
+     - 14
+     - 0
+   * - mos
+     - 4545
+     - 60
+     - 24
+     - 0
+     - 13
+     - 0
+   * - mos
+     - 5151 (new)
+     - 60
+     - 18
+     - 0
+     - 11
+     - 0
+   * - mos
+     - 4242
+     - 200
+     - 36
+     - 0
+     - 34
+     - 0
+
+Every cell built was DRC and LVS clean in signoff and clean in our layout
+checks, 640 cells on sky130 and 703 on SG13G2 out of 835 draws for each
+kit. Of the 327 refusals, 170 were currents that a column's contacts could
+not carry, 17 were currents whose metal1 columns would not keep their space,
+76 were odd runs under R15, 61 were sky130 fingers wider than 9.3 um and 3
+were SG13G2 mirrors whose diffusion lay beyond the latch-up reach of the
+ring. Each came with its message.
+
+The same draw with seed 2512 had been run once before on commit 1afdb6e.
+It refused the SG13G2 two-row cascode 034, whose lower row of minimum
+gates ended its mid strap before the first mid column of the long upper
+row, so no bridge fitted between the straps. Commit 4e43ca1 lengthens both
+mid straps to each other's ends before the bridges are placed, and the case
+is now the specimen ``cascode_two_row_unlike_pitch``.
 
 These draws are a score, not a gate.
