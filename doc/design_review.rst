@@ -18,7 +18,7 @@ The mirror bench runs on the extracted 1:20 mirror, and three planted layout
 faults run in every sign-off. The OTA sizing, benches and layout, the
 integrator and the hand-over views come next.
 
-.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit 00bf46e, 2026-12-25 at 14:41 UTC
+.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit fa26cc5, 2026-12-25 at 13:41 UTC
    :header-rows: 1
 
    * - configuration
@@ -31,16 +31,16 @@ integrator and the hand-over views come next.
      - verdict
    * - primitives_sky130
      - pass
-     - pass, 76 cells
-     - pass, 76 cells
+     - pass, 77 cells
+     - pass, 77 cells
      - pass
      - pass
      - 3 of 3 caught
      - SIGNOFF PASS
    * - primitives_sg13g2
      - pass
-     - pass, 80 cells
-     - pass, 80 cells
+     - pass, 81 cells
+     - pass, 81 cells
      - pass
      - pass
      - 3 of 3 caught
@@ -49,12 +49,11 @@ integrator and the hand-over views come next.
 The ``mirror_ratio`` row reads 0.288 to 0.427 % on sky130 and 0.257 to
 0.409 % on SG13G2 over the three corners, against a limit of 1 %, with the
 largest error at ff_cold on both kits. Our layout checks
-(``tiles/checks/run.py``) pass on all 156 cells in the same run, and pytest
-passes 1322 cases. The whole run took 2 minutes 17 seconds on 8 cores. The
+(``tiles/checks/run.py``) pass on all 158 cells in the same run, and pytest
+passes 1356 cases. The whole run took 1 minute 51 seconds on 8 cores. The
 clean clone has no ``../shared/lock`` beside it, so its lock check read N/A.
-The lock column is from the whole runs of both configurations in the
-project's own checkout at commit 3a8444f, which has the same generators and
-cells, where the lock check passed 3 of 3 and both ended SIGNOFF PASS.
+The lock column is from ``signoff lock`` in the project's own checkout at
+the same commit, which passed.
 
 Findings
 --------
@@ -521,7 +520,7 @@ The same seed draws other parameters than the lost scripts did, so these
 figures replace theirs. A cell that the generator refuses with a message
 counts as refused, not as failing.
 
-.. list-table:: Draws with ``make draw`` at commit 4e43ca1, 2026-12-25 from 13:29 to 13:55 UTC
+.. list-table:: Draws with ``make draw`` at commit 4e43ca1, 2026-12-25 from 13:23 to 13:41 UTC
    :header-rows: 1
 
    * - family
