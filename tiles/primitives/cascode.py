@@ -208,10 +208,7 @@ class _StackedRow(_Row):
         """Both straps from the top of the columns down, one track each, sized for its device's current."""
         tech = self.tech
         grid = self.grid
-        via = self.via
-        size = via["size"].nm
-        self.via_cover = max(via["above_enclosure"].nm, via["below_enclosure_end"].nm)
-        lowest = snap_up(max(tech.METALS["metal2"]["width"].nm, size + 2 * self.via_cover), grid)
+        lowest = self.least_strap()
         self.tracks = {"d": [], "s": []}
         for letter in self.pattern.devices:
             net = self.pattern.drains[letter]

@@ -394,15 +394,18 @@ class _Row:
             height += grid
         return height
 
+    def least_strap(self):
+        """Narrowest metal2 strap that holds a via1 row, with the via cover both straps use."""
+        via = self.via
+        self.via_cover = max(via["above_enclosure"].nm, via["below_enclosure_end"].nm)
+        least = max(self.tech.METALS["metal2"]["width"].nm, via["size"].nm + 2 * self.via_cover)
+        return snap_up(least, self.grid)
+
     def plan_straps(self):
         """Drain straps above the source straps, one for each device, sized for its current."""
         tech = self.tech
         grid = self.grid
-        via = self.via
-        size = via["size"].nm
-        self.via_cover = max(via["above_enclosure"].nm, via["below_enclosure_end"].nm)
-        metal2 = tech.METALS["metal2"]
-        lowest = max(metal2["width"].nm, size + 2 * self.via_cover)
+        lowest = self.least_strap()
 
         # the drain straps, then the source straps, the first device's outermost
         self.tracks = {"d": [], "s": []}
