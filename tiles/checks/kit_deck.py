@@ -1,0 +1,154 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from tiles.checks.layout import CheckError
+
+DECK = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+CAP_MODELS = ("cap_cmim",)
+DECK_TIMEOUT = 900   # seconds for one cell, far above the few seconds a primitive takes
+
+
+def deck_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CheckError("PDK_ROOT is not set, so the kit's LVS deck can't be found")
+    path = Path(root) / DECK
+    if not path.is_file():
+        raise CheckError(f"{path}: the kit's LVS deck is missing")
+    return path
+
+
+def kit_netlist(text):
+    """The schematic in the element letters the kit's deck reads.
+
+    The simulation netlist calls each MOS and MIM capacitor as a subcircuit
+    (X), as the kit's ngspice models need. The deck's reader only turns M and
+    C elements into devices, and an X call to an undefined sg13_lv_nmos leaves
+    an empty schematic, so those lines are given their device letter here.
+    Nothing else on the line changes.
+    """
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][:1].upper() == "X":
+            models = [field.lower() for field in fields[1:] if "=" not in field]
+            model = models[-1] if models else ""
+            if model in MOS_MODELS:
+                line = "M" + line[1:]
+            elif model in CAP_MODELS:
+                line = "C" + line[1:]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(gds, run_dir, netlist=None, topcell=None, extra=()):
+    """Run the kit's deck in deep mode, comparing with netlist, or extracting only when it is None."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise CheckError(f"{gds}: no such GDS")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(deck_path()), f"--layout={gds}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    if netlist is None:
+        command.append("--net_only")
+    else:
+        command.append(f"--netlist={netlist}")
+    if topcell:
+        command.append(f"--topcell={topcell}")
+    command += list(extra)
+    try:
+        finished = subprocess.run(command, cwd=run_dir, capture_output=True, text=True, timeout=DECK_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{gds.name}: the kit's LVS deck did not finish in {DECK_TIMEOUT} s") from None
+    (run_dir / "deck.out").write_text(finished.stdout + finished.stderr)
+    if finished.returncode != 0:
+        tail = (finished.stderr.strip() or finished.stdout.strip() or "no message").splitlines()[-3:]
+        raise CheckError(f"{gds.name}: the kit's LVS deck exited with {finished.returncode}: {' / '.join(tail)}")
+    return finished
+
+
+def only_file(run_dir, pattern, what):
+    found = sorted(Path(run_dir).glob(pattern))
+    if len(found) != 1:
+        raise CheckError(f"{run_dir}: {len(found)} {what} files, expected one")
+    return found[0]
+
+
+# COMPARISON RESULT
+
+def comparison_failures(lvsdb):
+    """What the kit's comparison found wrong in an .lvsdb, as lines; empty when every circuit matches."""
+    lvsdb = Path(lvsdb)
+    if not lvsdb.is_file():
+        raise CheckError(f"{lvsdb}: no LVS database")
+    database = kdb.LayoutVsSchematic()
+    try:
+        database.read(str(lvsdb))
+    except RuntimeError as error:
+        raise CheckError(f"{lvsdb}: not a readable LVS database ({error})") from None
+    reference = database.reference
+    xref = database.xref()
+    if reference is None or xref is None:
+        raise CheckError(f"{lvsdb}: no schematic or no cross-reference in the database")
+    if not any(True for circuit in reference.each_circuit() for _ in circuit.each_device()):
+        return ["the schematic read by the deck holds no device"]
+
+    failures = []
+    pairs = list(xref.each_circuit_pair())
+    if not pairs:
+        raise CheckError(f"{lvsdb}: no circuit pairs in the cross-reference")
+    for pair in pairs:
+        layout, schematic = pair.first(), pair.second()
+        name = (layout or schematic).name
+        if layout is None or schematic is None:
+            side = "layout" if layout is None else "schematic"
+            failures.append(f"circuit {name}: missing on the {side} side")
+            continue
+        if pair.status() == kdb.NetlistCrossReference.Match:
+            continue
+        failures.append(f"circuit {name}: {status_name(pair.status())}")
+        for kind, each in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
+                           ("pin", xref.each_pin_pair)):
+            for item in each(pair):
+                if item.status() != kdb.NetlistCrossReference.Match:
+                    left = item.first().expanded_name() if item.first() else "-"
+                    right = item.second().expanded_name() if item.second() else "-"
+                    failures.append(f"  {kind} {left} / {right}: {status_name(item.status())}")
+    return failures
+
+
+def status_name(status):
+    for name in ("Match", "NoMatch", "Skipped", "MatchWithWarning", "Mismatch", "None"):
+        if status == getattr(kdb.NetlistCrossReference, name, object()):
+            return name
+    return str(status)
+
+
+# EXTRACTED DEVICES
+
+
+def extracted_mos(path):
+    """Every MOS in an extracted netlist as (model, w_nm, l_nm), one entry a device."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no extracted netlist")
+    netlist = kdb.Netlist()
+    try:
+        netlist.read(str(path), kdb.NetlistSpiceReader())
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not a readable netlist ({error})") from None
+    devices = []
+    for circuit in netlist.each_circuit():
+        for device in circuit.each_device():
+            model = device.device_class().name.lower()
+            if model not in MOS_MODELS:
+                raise CheckError(f"{path}: device {device.expanded_name()} of class {model} is no MOS of the kit")
+            width = round(device.parameter("W") * 1000)
+            length = round(device.parameter("L") * 1000)
+            devices.append((model, width, length))
+    return devices
