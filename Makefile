@@ -3,11 +3,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
+KIT_JOBS ?= $(shell nproc)
 
 # the SG13G2 back end reads the kit's rule files when it is imported
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test signoff draw clean
+.PHONY: all check test kit-checks signoff draw clean
 
 all: build/.built
 
@@ -21,11 +22,15 @@ build/.built: $(VENV)/.installed $(shell find tiles -name '*.py')
 	$(PY) -m tiles.build --out build
 	touch $@
 
-check: test signoff
+check: test kit-checks signoff
 
 test: build/.built
 	$(PY) -m pytest -q
 	$(PY) -m tiles.checks.run --build build
+
+# the SG13G2 checks made with the kit's own KLayout decks
+kit-checks: build/.built
+	$(PY) -m tiles.checks.kit_lvs --build build --jobs $(KIT_JOBS)
 
 # every configuration runs whole; the target fails when any run fails
 signoff: build/.built

@@ -24,40 +24,45 @@ def deck_path():
 
 
 def kit_netlist(text):
-    """The schematic in the element letters the kit's deck reads.
+    """The schematic as the kit's deck compares it.
 
     The simulation netlist calls each MOS and MIM capacitor as a subcircuit
     (X), as the kit's ngspice models need. The deck's reader only turns M and
     C elements into devices, and an X call to an undefined sg13_lv_nmos leaves
     an empty schematic, so those lines are given their device letter here.
-    Nothing else on the line changes.
+
+    The deck also drops every device whose terminals all sit on one net from
+    the extracted netlist (purge_devices, with the RF MOS mapping) but not from
+    the schematic. Such devices (dummies with every terminal on the body, MIM
+    dummies with both plates on one net) are dropped here too, so both sides
+    are reduced alike. Nothing else on any line changes.
     """
     lines = []
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0][:1].upper() == "X":
-            models = [field.lower() for field in fields[1:] if "=" not in field]
-            model = models[-1] if models else ""
-            if model in MOS_MODELS:
-                line = "M" + line[1:]
-            elif model in CAP_MODELS:
-                line = "C" + line[1:]
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model = nodes.pop().lower() if nodes else ""
+            if model in MOS_MODELS + CAP_MODELS:
+                if len({node.lower() for node in nodes}) == 1:
+                    continue
+                line = ("M" if model in MOS_MODELS else "C") + line[1:]
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
 def run(gds, run_dir, netlist=None, topcell=None, extra=()):
     """Run the kit's deck in deep mode, comparing with netlist, or extracting only when it is None."""
-    gds = Path(gds)
+    gds = Path(gds).resolve()
     if not gds.is_file():
         raise CheckError(f"{gds}: no such GDS")
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, str(deck_path()), f"--layout={gds}", f"--run_dir={run_dir}", "--run_mode=deep"]
     if netlist is None:
         command.append("--net_only")
     else:
-        command.append(f"--netlist={netlist}")
+        command.append(f"--netlist={Path(netlist).resolve()}")
     if topcell:
         command.append(f"--topcell={topcell}")
     command += list(extra)
@@ -110,6 +115,7 @@ def comparison_failures(lvsdb):
             failures.append(f"circuit {name}: missing on the {side} side")
             continue
         if pair.status() == kdb.NetlistCrossReference.Match:
+            failures += renamed_ports(xref, pair)
             continue
         failures.append(f"circuit {name}: {status_name(pair.status())}")
         for kind, each in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
@@ -119,6 +125,27 @@ def comparison_failures(lvsdb):
                     left = item.first().expanded_name() if item.first() else "-"
                     right = item.second().expanded_name() if item.second() else "-"
                     failures.append(f"  {kind} {left} / {right}: {status_name(item.status())}")
+    return failures
+
+
+def renamed_ports(xref, pair):
+    """Ports that the deck paired although their names differ.
+
+    The deck pairs a cell's ports by the circuit's topology alone, so a
+    one-device cell with its gate and source labels swapped still matches.
+    The paired ports must therefore also carry the same name (the schematic
+    side is read in capitals).
+    """
+    failures = []
+    for item in xref.each_pin_pair(pair):
+        layout, schematic = item.first(), item.second()
+        if layout is None or schematic is None:
+            continue
+        if layout.name().lower() != schematic.name().lower():
+            failures.append(f"  port {layout.name()} in the layout is paired with {schematic.name()} "
+                            f"in the schematic")
+    if failures:
+        failures.insert(0, f"circuit {pair.first().name}: matched with renamed ports")
     return failures
 
 

@@ -1,0 +1,8 @@
+.subckt cell d g s b dummy top bot
+XM1 d g s b sg13_lv_nmos w=1u l=0.5u ng=1
+XMD1 s b b b sg13_lv_nmos w=1u l=0.5u ng=1
+XMD2 b b b b sg13_lv_nmos w=1u l=0.5u ng=1
+XC1 top bot cap_cmim w=5u l=5u
+XD1 dummy dummy cap_cmim w=5u l=5u
+Xsub d g s b inner
+.ends
