@@ -48,10 +48,11 @@ def kit_netlist(text):
 
 def run(gds, run_dir, netlist=None, topcell=None, extra=()):
     """Run the kit's deck in deep mode, comparing with netlist, or extracting only when it is None."""
-    gds = Path(gds)
+    # The deck runs in run_dir, so both paths are made absolute first.
+    gds = Path(gds).resolve()
     if not gds.is_file():
         raise CheckError(f"{gds}: no such GDS")
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, str(deck_path()), f"--layout={gds}", f"--run_dir={run_dir}", "--run_mode=deep"]
     if netlist is None:
@@ -132,11 +133,46 @@ def status_name(status):
 # EXTRACTED DEVICES
 
 
+def statements(text):
+    """The netlist's lines with their + continuations joined on."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def check_complete(path, text):
+    """Refuses a netlist cut short or a MOS line without its own W and L.
+
+    KLayout's reader takes a file that ends inside a subcircuit, and gives a
+    MOS line without W or L its default size, so neither would be noticed.
+    """
+    opened = closed = 0
+    for statement in statements(text):
+        fields = statement.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            opened += 1
+        elif head == ".ends":
+            closed += 1
+        elif head.startswith("m"):
+            given = {field.split("=", 1)[0].upper() for field in fields if "=" in field}
+            for name in ("W", "L"):
+                if name not in given:
+                    raise CheckError(f"{path}: device {fields[0]} gives no {name}")
+    if opened != closed:
+        raise CheckError(f"{path}: {opened} .SUBCKT against {closed} .ENDS, so the netlist is cut short")
+
+
 def extracted_mos(path):
     """Every MOS in an extracted netlist as (model, w_nm, l_nm), one entry a device."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no extracted netlist")
+    check_complete(path, path.read_text(errors="replace"))
     netlist = kdb.Netlist()
     try:
         netlist.read(str(path), kdb.NetlistSpiceReader())

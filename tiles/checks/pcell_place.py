@@ -58,6 +58,17 @@ def refusal(declaration, device):
     return ", ".join(reasons) or None
 
 
+def write_alone(layout, cell, name, path):
+    """The placed cell as plain geometry under a top cell of the given name, with no link back to the library."""
+    alone = pya.Layout()
+    alone.dbu = layout.dbu
+    top = alone.create_cell(name)
+    top.copy_tree(cell)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    alone.write(path, options)
+
+
 def place(layout, library, device):
     declaration = library.layout().pcell_declaration(device["kind"])
     if declaration is None:
@@ -88,6 +99,8 @@ def place(layout, library, device):
     box = cell.bbox()
     if box.empty() or box.width() == 0 or box.height() == 0:
         fail(f"{device['name']}: {LIBRARY} {device['kind']} with {wanted} has an empty bounding box")
+    if device.get("gds"):
+        write_alone(layout, cell, device["name"], device["gds"])
 
     if device["kind"] in NEEDED:
         return {
