@@ -31,6 +31,7 @@ test: build/.built
 # the SG13G2 checks made with the kit's own KLayout decks
 kit-checks: build/.built
 	$(PY) -m tiles.checks.kit_lvs --build build --jobs $(KIT_JOBS)
+	$(PY) -m tiles.checks.pcell_lvs --build build --jobs $(KIT_JOBS)
 
 # every configuration runs whole; the target fails when any run fails
 signoff: build/.built
