@@ -7,11 +7,11 @@ Analog layout primitives for sky130A and ihp-sg13g2, drawn with gdstk and checke
 ```
 make          # creates .venv and builds every layout and schematic into build/
 make test     # pytest and our layout checks, without the sign-off tools
-make check    # make test, then signoff run on every configuration in signoff/
+make check    # make test, the SG13G2 checks with the kit's decks, then signoff run on every configuration
 make draw SEED=2512 COUNT=40 FAMILY=group   # a random draw, a score and not a gate (Random draw below)
 ```
 
-`make check` is the test command. It runs every configuration in `signoff/` (each `*.toml` that is not a `.limits.toml`), two at a time (`make check JOBS=4` on a larger machine), and fails when any run fails. CI (`.ci/run`) calls `make check` and prints `signoff/pending`.
+`make check` is the test command. After `make test` and `make kit-checks` it runs every configuration in `signoff/` (each `*.toml` that is not a `.limits.toml`), two at a time (`make check JOBS=4` on a larger machine), and fails when any step fails. CI (`.ci/run`) calls `make check` and prints `signoff/pending`.
 
 `PDK_ROOT` defaults to `/opt/pdk` in the Makefile and in `.ci/run`. The build reads the SG13G2 rule values from `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks` (`sg13g2_tech_default.json` and `sg13g2_maximal.drc`) when the SG13G2 back end is imported, so `make`, `make test` and pytest need that folder. The sky130 rule values are typed into `tiles/tech/sky130.py` and read nothing from the kit.
 
@@ -105,6 +105,18 @@ Ports are `a_top a_bot` (and `b_top b_bot`, `c_top c_bot`) and `dummy`, on the b
 ### Own checks of the matched groups
 
 `tiles/checks/matched.py` extracts the nets of a built GDS with klayout.db (diffusion, poly, contacts and metals up to the top port metal, named by the port labels) and reads, for every gate, its poly net and the nets of the diffusion on both sides. For a pair or mirror it takes the gates on each drain net (`da`/`db`, `ref`/`out`), leaves out the dummies (gate on `b`) and requires the two area-weighted centroids to lie within one 5 nm grid step. For every MOS specimen it requires exactly the specimen's dummy count at each end of each row and none inside. For a MIM array it finds every unit on the MIM layer, places it on the grid of distinct unit centres and requires a full array with every place of the dummy ring taken. `tiles/checks/run.py` runs these with the ring and tap counts and the device count against the schematic on every specimen (`--only PATTERN` for a subset).
+
+### SG13G2 checks with the kit's decks
+
+`make kit-checks`, which `make check` runs after `make test`, judges the SG13G2 cells with the kit's own KLayout LVS deck and our rule measurements:
+
+| module | check |
+|---|---|
+| `tiles/checks/kit_lvs.py` | `run_lvs.py --run_mode=deep` on every SG13G2 specimen against its schematic, with the matched ports held to equal names |
+| `tiles/checks/pcell_lvs.py` | our `mos()` against the SG13_dev PCell of the same w, l and ng for ten NMOS and PMOS sizes, both extracted by the kit's deck |
+| `tiles/checks/ihp_rules.py` | LU.b and the spacing beside wide metal lines, measured with klayout.db on every SG13G2 specimen, worst margin for each cell and rule |
+
+The deck's results and the netlist form it needs are in `doc/kit_lvs.md`, and the rule measurement in `doc/ihp_rules.md`. `KIT_JOBS` sets the number of deck runs at a time (default: every core).
 
 ### Planted faults
 
