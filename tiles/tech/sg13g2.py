@@ -40,6 +40,12 @@ LAYERS = {
     "mim_contact": (129, 0),   # Vmim
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "topmetal2": (134, 0),
+    # read only by the rule checks (tiles/checks/ihp_rules.py)
+    "n_implant_block": (7, 21),   # nSD:block
+    "pwell_block": (46, 21),      # PWell:block
+    "digisub": (60, 0),
+    "inductor": (27, 0),          # IND
 }
 LABELS = {
     "metal1": (8, 25),
@@ -164,6 +170,20 @@ METALS = {
 for _level in (2, 3, 4, 5):
     METALS[f"metal{_level}"] = {"width": _rule("Mn_a"), "space": _rule("Mn_b"), "area": _area("Mn_d"),
                                 "wide_space": _rule("Mn_e"), "wide_width": _rule("Mn_e_w")}
+
+# SPACE BESIDE WIDE LINES
+# The space applies where a line wider than "width" runs beside another for more
+# than "run". TM2.bR is a recommended rule of the kit and is not checked under IND.
+WIDE_SPACE = {
+    "M1.e": {"layers": ["metal1"], "space": _rule("M1_e"), "width": _rule("M1_e_w"), "run": _rule("M1_e_cr")},
+    "M1.f": {"layers": ["metal1"], "space": _rule("M1_f"), "width": _rule("M1_f_w"), "run": _rule("M1_f_cr")},
+    "Mn.e": {"layers": ["metal2", "metal3", "metal4", "metal5"],
+             "space": _rule("Mn_e"), "width": _rule("Mn_e_w"), "run": _rule("Mn_e_cr")},
+    "Mn.f": {"layers": ["metal2", "metal3", "metal4", "metal5"],
+             "space": _rule("Mn_f"), "width": _rule("Mn_f_w"), "run": _rule("Mn_f_cr")},
+    "TM2.bR": {"layers": ["topmetal2"], "space": _rule("TM2_bR"), "width": _rule("TM2_bR_w"),
+               "run": _rule("TM2_bR_cr"), "except_under": "inductor"},
+}
 
 # the layer that contacts land on, and its enclosure of them
 CONTACT_METAL = {"layer": "metal1", "enclosure": _rule("M1_c"), "enclosure_end": _rule("M1_c1")}
