@@ -7,7 +7,7 @@ import pytest
 
 from tiles import build, specimens, tech as technology
 from tiles.checks import ihp_rules
-from tiles.checks.layout import CheckError
+from tiles.checks.layout import CheckError, read
 
 from conftest import CASES
 
@@ -68,6 +68,30 @@ def test_worst_point_inside_the_area(tmp_path):
     result = results(CASE["lu_worst_inside_area"], tmp_path)["LU.b"]
     assert result.value == pytest.approx(math.hypot(15000, 15000), abs=ihp_rules.TOLERANCE)
     assert result.margin < 0
+
+
+def disc(radius, outside, sides=720):
+    # vertices on the circle give a polygon inside the disc, edges on it one that covers it
+    reach = radius / math.cos(math.pi / sides) if outside else radius
+    snap = math.ceil if outside else math.floor
+    points = []
+    for step in range(sides):
+        angle = 2 * math.pi * step / sides
+        x, y = reach * math.cos(angle), reach * math.sin(angle)
+        points.append(kdb.Point(math.copysign(snap(abs(x)), x), math.copysign(snap(abs(y)), y)))
+    return kdb.Polygon(points)
+
+
+MEASURED = [name for name, case in CASE.items() if case["expect"][0]["rule"] == "LU.b" and "note" not in case["expect"][0]]
+
+
+@pytest.mark.parametrize("name", MEASURED)
+def test_grown_ties_agree(name, tmp_path):
+    layout = read(draw(CASE[name], tmp_path / f"{name}.gds"))
+    n_plus, ties = ihp_rules.latchup_layers(layout, TECH)
+    distance, _ = ihp_rules.farthest_point(n_plus, ties)
+    assert (n_plus - ties.minkowski_sum(disc(distance + 2, outside=True))).is_empty()
+    assert not (n_plus - ties.minkowski_sum(disc(distance - 2, outside=False))).is_empty()
 
 
 def test_search_that_does_not_settle_fails(tmp_path, monkeypatch):
