@@ -28,10 +28,11 @@ test: build/.built
 	$(PY) -m pytest -q
 	$(PY) -m tiles.checks.run --build build
 
-# the SG13G2 checks made with the kit's own KLayout decks
+# the SG13G2 checks with the kit's own KLayout decks, and our LU.b and wide-line space measurement
 kit-checks: build/.built
 	$(PY) -m tiles.checks.kit_lvs --build build --jobs $(KIT_JOBS)
 	$(PY) -m tiles.checks.pcell_lvs --build build --jobs $(KIT_JOBS)
+	$(PY) -m tiles.checks.ihp_rules --build build
 
 # every configuration runs whole; the target fails when any run fails
 signoff: build/.built

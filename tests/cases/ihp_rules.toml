@@ -120,6 +120,12 @@ shapes = [["Metal1", 0, 0, 10.01, 10.01], ["Metal1", -1, 10.605, 11, 10.805]]
 expect = [{ rule = "M1.f", status = "FAIL", value = 0.595, margin = -0.005 },
           { rule = "M1.e", status = "pass", value = 0.595, margin = 0.375 }]
 
+[[case]]
+name = "m1f_inside"
+shapes = [["Metal1", 0, 0, 10.01, 10.01], ["Metal1", -1, 10.61, 11, 10.81]]
+expect = [{ rule = "M1.f", status = "pass", value = 0.6, margin = 0.0 },
+          { rule = "M1.e", status = "pass", value = 0.6, margin = 0.38 }]
+
 # METAL2 TO METAL5, 0.24 um BESIDE A LINE WIDER THAN 0.39 um
 
 [[case]]

@@ -44,7 +44,7 @@ The deck checks with shielding, and we do not. With shielding, a wide line's own
 |---|---|---|---|
 | LU.b | 19.995 um, a corner at exactly 20 um (12 um and 16 um from the tie's corner), a point 20 um from two ties | 20.005 um, the corner 5 nm farther, the middle of an area 21.213 um from ties at its corners | N+ only inside the n-well |
 | M1.e | 0.220 um | 0.215 um | run of exactly 1 um, width of exactly 0.3 um |
-| M1.f | | 0.595 um | |
+| M1.f | 0.600 um | 0.595 um | |
 | Mn.e | 0.240 um on Metal2 | 0.235 um on Metal2, on Metal4, and between two wide lines | run of exactly 1 um, width of exactly 0.39 um |
 | Mn.f | 0.600 um | 0.595 um, with width and run 10.01 um | width or run 9.99 um, where only Mn.e applies |
 | TM2.bR | 5.000 um | 4.995 um | the same pair under IND |
@@ -52,6 +52,8 @@ The deck checks with shielding, and we do not. With shielding, a wide line's own
 Two cases each hold two N+ areas or two line pairs at different distances, written in both orders. The far-corner case is compared with its hand calculation, and the LU.b distance of every case is checked against the ties grown by that distance plus and minus 2 nm (klayout `minkowski_sum` with a 720-sided polygon). A missing GDS, a garbled GDS, a missing build and a search that does not settle must fail.
 
 We also drew the cases into GDS files as the test does and ran them through the kit's default deck with the `run_drc.py` command given below. It flags the past cases of M1.e, M1.f, M2.e, M4.e, M2.f and TM2.bR and no inside case. It does not flag `m2e_both_wide`, and of the LU.b cases it flags only the N+ area with no tie.
+
+signoff's DRC runs the same deck, and it behaves alike. We drew `lu_past`, `lu_worst_inside_area` and `m2e_both_wide` into GDS files as the test does and ran `signoff run --only drc -v` (signoff 1.6c) on them in a scratch project. It passed `m2e_both_wide` and raised no LU.b on either latch-up case, only the width and implant rules that these bare test shapes break. Both gaps are listed in `signoff/pending` as `tool:` rows, and this check stands in for them.
 
 ## Specimens
 
