@@ -34,6 +34,13 @@ def cell_build(tmp_path_factory):
     return folder
 
 
+@pytest.fixture
+def copied(cell_build, tmp_path):
+    folder = tmp_path / "build"
+    shutil.copytree(cell_build, folder)
+    return folder
+
+
 def run_with(cell_build, tmp_path, schematic):
     folder = tmp_path / "build"
     shutil.copytree(cell_build, folder)
@@ -65,41 +72,32 @@ def test_diode_connected_schematic_fails(cell_build, tmp_path):
     assert failures[0] == f"circuit {CELL}: NoMatch"
 
 
-def test_schematic_of_subcircuit_calls_fails(cell_build, tmp_path):
-    folder = tmp_path / "build"
-    shutil.copytree(cell_build, folder)
+def test_schematic_of_subcircuit_calls_fails(copied, tmp_path):
     runs = tmp_path / "runs"
     (runs / CELL).mkdir(parents=True)
-    raw = folder / "spice" / f"{CELL}.spice"
-    kit_deck.run(folder / "gds" / f"{CELL}.gds", runs / CELL, netlist=raw)
+    kit_deck.run(copied / "gds" / f"{CELL}.gds", runs / CELL, netlist=copied / "spice" / f"{CELL}.spice")
     lvsdb = kit_deck.only_file(runs / CELL, "*.lvsdb", "LVS database")
     assert kit_deck.comparison_failures(lvsdb) == ["the schematic read by the deck holds no device"]
 
 
 # BROKEN INPUTS
 
-def test_missing_gds_fails(cell_build, tmp_path):
-    folder = tmp_path / "build"
-    shutil.copytree(cell_build, folder)
-    (folder / "gds" / f"{CELL}.gds").unlink()
+def test_missing_gds_fails(copied, tmp_path):
+    (copied / "gds" / f"{CELL}.gds").unlink()
     with pytest.raises(CheckError, match="no such GDS"):
-        kit_lvs.check_cell(CELL, folder, tmp_path / "runs")
+        kit_lvs.check_cell(CELL, copied, tmp_path / "runs")
 
 
-def test_missing_schematic_fails(cell_build, tmp_path):
-    folder = tmp_path / "build"
-    shutil.copytree(cell_build, folder)
-    (folder / "spice" / f"{CELL}.spice").unlink()
+def test_missing_schematic_fails(copied, tmp_path):
+    (copied / "spice" / f"{CELL}.spice").unlink()
     with pytest.raises(CheckError, match="no such schematic"):
-        kit_lvs.check_cell(CELL, folder, tmp_path / "runs")
+        kit_lvs.check_cell(CELL, copied, tmp_path / "runs")
 
 
-def test_garbled_gds_fails(cell_build, tmp_path):
-    folder = tmp_path / "build"
-    shutil.copytree(cell_build, folder)
-    (folder / "gds" / f"{CELL}.gds").write_bytes(random.Random(7).randbytes(2048))
+def test_garbled_gds_fails(copied, tmp_path):
+    (copied / "gds" / f"{CELL}.gds").write_bytes(random.Random(7).randbytes(2048))
     with pytest.raises(CheckError):
-        kit_lvs.check_cell(CELL, folder, tmp_path / "runs")
+        kit_lvs.check_cell(CELL, copied, tmp_path / "runs")
 
 
 def test_missing_and_garbled_database_fail(tmp_path):
