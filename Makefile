@@ -18,8 +18,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
-build/.built: $(VENV)/.installed $(shell find tiles -name '*.py')
+build/.built: $(VENV)/.installed $(shell find tiles -name '*.py' -o -name 'sizes_*.toml')
 	$(PY) -m tiles.build --out build
+	$(PY) -m tiles.ota.netlist --out build
 	touch $@
 
 check: test kit-checks signoff
