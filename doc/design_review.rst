@@ -101,10 +101,16 @@ Findings
      - No change to the design, which is never weakened to catch a fault.
        The fault's margin is computed before the first layout, and a miss is
        listed with that analysis.
-     - OTA sizing. ``poles.py`` and the schematic ac bench on the patched
-       schematic at all three corners of each kit. With the OTA layout, the
-       ``[[fault]]`` entry. Carried now by
-       ``todo:ota_*:fault_driver_quarter``.
+     - OTA sizing. The schematic ac bench on a copy of the sizes with M4 a
+       quarter as wide, at all three corners and both loads
+       (``doc/ota_sizing.md``). On sky130 the least phase margin is
+       64.0 degrees (ff_cold, 6 pF), so the fault will not fail
+       phase_margin at this sizing, and the miss stands in
+       ``todo:ota_sky130:fault_driver_quarter`` until its ``[[fault]]`` comes
+       with the layout. On SG13G2 the margin falls to 52.6 degrees (ss_hot,
+       6 pF), because the narrow driver also lifts node B and squeezes the
+       PMOS cascode, so the fault is caught there. The ``poles.py``
+       prediction from operating-point data is not built yet.
    * - R4
      - Extraction renumbers devices, so a plain pz deck cannot read gm of M2,
        M3 and M4. An AC fit standing in for a failed .pz could print a ratio
