@@ -107,7 +107,7 @@ Findings
        64.0 degrees (ff_cold, 6 pF), so the fault will not fail
        phase_margin at this sizing, and the miss stands in
        ``todo:ota_sky130:fault_driver_quarter`` until its ``[[fault]]`` comes
-       with the layout. On SG13G2 the margin falls to 52.6 degrees (ss_hot,
+       with the layout. On SG13G2 the margin falls to 49.8 degrees (ss_hot,
        6 pF), because the narrow driver also lifts node B and squeezes the
        PMOS cascode, so the fault is caught there. The ``poles.py``
        prediction from operating-point data is not built yet.
