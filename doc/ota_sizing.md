@@ -96,7 +96,7 @@ What is not met or is close:
 | the 250 MHz case (Table 1 with gm1 = 7.8 mS) | crossings at 248.8, 770.2 and 933.2 MHz, smallest phase margin -8.4 degrees, gain margin -0.39 dB |
 | Table 1 and the 250 MHz case in ngspice | gain, UGBW, phase and gain margins within 0.01 dB, 0.2 %, 0.1 degree and 0.05 dB of `margins()` |
 
-The behavioural netlist of the 250 MHz case (`tests/cases/ota_r2_250mhz.sp`, renamed to `ota_sky130` in a scratch project) run through the sky130 ac bench at tt gives 74.4 dB, a first crossing at 279.3 MHz, three crossings, a smallest phase margin of -7.2 degrees and a gain margin of -0.41 dB, so it fails phase_margin as R2 requires. The bench adds its 6 pF load to the model's own output capacitance, which moves the first crossing.
+`tests/test_ota_benches.py` runs the committed sky130 ac bench through `signoff sim` on behavioural netlists from `poles.behavioural_netlist()`. On the Table 1 case, with the bench's own load set to 1 aF so that the model's output node is the paper's, the bench prints the margins that `margins()` computes, within 0.2 degrees, 0.1 dB and 0.5 % of the UGBW. On the 250 MHz case (`tests/cases/ota_r2_250mhz.sp`) with the 6 pF load it prints more than one unity crossing and a phase margin under 60 degrees, so the phase_margin row fails, as R2 requires. A run of that case at tt printed 74.4 dB, a first crossing at 279.3 MHz, three crossings, a smallest phase margin of -7.2 degrees and a gain margin of -0.41 dB. The bench's load adds to the model's own output capacitance, which moves the first crossing.
 
 ## Quarter-width driver
 
