@@ -24,7 +24,8 @@ UNIT_FF = 250              # MIM unit of C_A and C_C, the integrator's unit
 
 # DESIGN
 # Branch currents in uA, and for each signal-path device its length and
-# inversion level (gm/Id at the typical corner, vds = vdd / 2). The tail M8
+# inversion level (gm/Id at the typical corner, vds = vdd / 2). The cascodes
+# M2 and M3 share a gm/Id, so gm2 = gm3 and the first zero meets the second pole. The tail M8
 # and the load M5 mirror MB3, so M5 takes M8's current density. The bias
 # devices of the cascode gates work partly in triode, so their sizes are
 # given directly and were set by simulation.
@@ -33,7 +34,7 @@ DESIGN = {
         "vcm": 0.25,
         "tail_ua": 200, "sink_ua": 300, "driver_ua": 450,
         "signal": {
-            "M1": (0.5, 14.0), "M2": (0.5, 17.0), "M3": (0.5, 12.5), "M4": (0.15, 14.0),
+            "M1": (0.5, 14.0), "M2": (0.5, 15.0), "M3": (0.5, 15.0), "M4": (0.15, 14.0),
             "M6": (1, 12.5), "M7": (1, 11.0), "M8": (0.5, 10.0),
         },
         "bias": {"MB5": (12, 0.5, 3), "MB6": (2, 2, 1), "MB8": (18, 0.5, 4), "MB9": (4, 2, 1)},
@@ -43,10 +44,10 @@ DESIGN = {
         "vcm": 0.35,
         "tail_ua": 223, "sink_ua": 400, "driver_ua": 600,
         "signal": {
-            "M1": (0.5, 15.0), "M2": (0.5, 22.0), "M3": (0.5, 18.0), "M4": (0.5, 9.5),
+            "M1": (0.5, 15.0), "M2": (0.5, 18.0), "M3": (0.5, 18.0), "M4": (0.5, 9.5),
             "M6": (1, 16.0), "M7": (0.5, 8.0), "M8": (0.5, 10.0),
         },
-        "bias": {"MB5": (12, 0.5, 3), "MB6": (4.5, 2, 1), "MB8": (18, 0.5, 4), "MB9": (6, 2, 2)},
+        "bias": {"MB5": (12, 0.5, 3), "MB6": (3.5, 2, 1), "MB8": (18, 0.5, 4), "MB9": (6, 2, 2)},
         "units": (7, 8, 9),
     },
 }
@@ -88,6 +89,8 @@ def widths(kit, design):
     table = gmid.load(kit)
     vds = round(vdd_typical(kit) / 2, 6)
     flows, total = currents(design)
+    if design["signal"]["M2"][1] != design["signal"]["M3"][1]:
+        raise SizingError("the cascodes M2 and M3 carry one current, so gm2 = gm3 needs one gm/Id for both")
     if total > BUDGET_MA * 1000:
         raise SizingError(f"{total:.0f} uA is over the {BUDGET_MA} mA budget")
     devices = {}
