@@ -26,9 +26,10 @@ UNIT_FF = 250              # MIM unit of C_A and C_C, the integrator's unit
 # Branch currents in uA, and for each signal-path device its length and
 # inversion level (gm/Id at the typical corner, vds = vdd / 2). The cascodes
 # M2 and M3 share a gm/Id, so gm2 = gm3 and the first zero meets the second pole. The tail M8
-# and the load M5 mirror MB3, so M5 takes M8's current density. The bias
-# devices of the cascode gates work partly in triode, so their sizes are
-# given directly and were set by simulation.
+# and the load M5 mirror MB3, so M5 takes M8's current density. The devices
+# under the cascode bias diodes (MB6, MB9) work in triode and set the drain
+# voltage of the sinks and of the load mirror, so their sizes are given
+# directly and were set by simulation.
 DESIGN = {
     "sky130": {
         "vcm": 0.25,
@@ -37,7 +38,7 @@ DESIGN = {
             "M1": (0.5, 14.0), "M2": (0.5, 15.0), "M3": (0.5, 15.0), "M4": (0.15, 14.0),
             "M6": (1, 12.5), "M7": (1, 11.0), "M8": (0.5, 10.0),
         },
-        "bias": {"MB5": (12, 0.5, 3), "MB6": (2, 2, 1), "MB8": (18, 0.5, 4), "MB9": (4, 2, 1)},
+        "bias": {"MB6": (2, 2, 1), "MB9": (4, 2, 1)},
         "units": (5, 6, 7),
     },
     "ihp-sg13g2": {
@@ -47,7 +48,7 @@ DESIGN = {
             "M1": (0.5, 15.0), "M2": (0.5, 18.0), "M3": (0.5, 18.0), "M4": (0.5, 9.5),
             "M6": (1, 16.0), "M7": (0.5, 8.0), "M8": (0.5, 10.0),
         },
-        "bias": {"MB5": (12, 0.5, 3), "MB6": (3.5, 2, 1), "MB8": (18, 0.5, 4), "MB9": (6, 2, 2)},
+        "bias": {"MB6": (3.5, 2, 1), "MB9": (6, 2, 2)},
         "units": (7, 8, 9),
     },
 }
@@ -113,6 +114,10 @@ def widths(kit, design):
         devices[name] = dict(reference_n)
     for name in ("MB3", "MB4"):
         devices[name] = dict(reference_p)
+
+    # the cascode bias diodes sit at their cascode's current density
+    devices["MB5"] = sized(REFERENCE_UA / density["M2"], design["signal"]["M2"][0], "nmos")
+    devices["MB8"] = sized(REFERENCE_UA / density["M3"], design["signal"]["M3"][0], "pmos")
     for name, (width, length, count) in design["bias"].items():
         devices[name] = {"kind": netlist.CONNECTIONS[name][0], "w": width, "l": length, "fingers": count}
     return devices, total
