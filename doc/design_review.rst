@@ -104,10 +104,10 @@ Findings
      - OTA sizing. The schematic ac bench on a copy of the sizes with M4 a
        quarter as wide, at all three corners and both loads
        (``doc/ota_sizing.md``). On sky130 the least phase margin is
-       64.0 degrees (ff_cold, 6 pF), so the fault will not fail
+       60.5 degrees (ss_hot, 6 pF), so the fault will not fail
        phase_margin at this sizing, and the miss stands in
        ``todo:ota_sky130:fault_driver_quarter`` until its ``[[fault]]`` comes
-       with the layout. On SG13G2 the margin falls to 49.8 degrees (ss_hot,
+       with the layout. On SG13G2 the margin falls to 48.6 degrees (ss_hot,
        6 pF), because the narrow driver also lifts node B and squeezes the
        PMOS cascode, so the fault is caught there. The ``poles.py``
        prediction from operating-point data is not built yet.

@@ -15,13 +15,13 @@ The OTA is a folded cascode with a PMOS input pair and an NMOS common-source sec
 | M4 | NMOS driver, gate at node B (`nb`) | |
 | MB1 to MB9 | bias from the reference current | |
 
-The cascode gate voltages come from two stacks of a diode at the cascode's current density over a device in triode (MB5 over MB6 for `vbnc`, MB8 over MB9 for `vbpc`), so the diode's source sits near the cascode's source and both see the same body effect. The triode devices set the drain-source voltage of the sinks M6 and of the mirror M7. C_A and C_C are equal arrays of 250 fF MIM units, the integrator's unit, with the bottom plate on the output, because it is the low-impedance node.
+The cascode gate voltages come from two stacks of a diode at the cascode's current density over a device in triode (MB5 over MB6 for `vbnc`, MB8 over MB9 for `vbpc`), so the diode's source sits near the cascode's source and both see the same body effect. The cascodes M2 and M3 carry one current at one gm/Id, so gm2 = gm3 and the first zero falls on the second pole. The triode devices set the drain-source voltage of the sinks M6 and of the mirror M7. C_A and C_C are equal arrays of 250 fF MIM units, the integrator's unit, with the bottom plate on the output, because it is the low-impedance node.
 
 The benches hold the output at vcm + 0.125 V, and the op bench checks every signal-path device with the output at vcm, vcm + 0.125 V and vcm + 0.25 V (R9).
 
 ## Sizing
 
-`sizing.py` takes the branch currents, the length and the gm/Id of each signal-path device from its design table, reads the current density at that gm/Id from the gm/Id table of the kit at tt and vds = vdd/2 (`tiles/ota/gmid_<kit>.csv`, made by `python -m tiles.ota.gmid`), and divides each device into fingers of at most 5 um, the width of the table's unit device. The mirror references take the density of the devices they feed. The two triode bias devices and the diodes over them are given directly in the table, because their drain-source voltages were set by simulation. The lengths are those of the gm/Id table (sky130 0.15 to 2 um, SG13G2 0.13 to 2 um).
+`sizing.py` takes the branch currents, the length and the gm/Id of each signal-path device from its design table, reads the current density at that gm/Id from the gm/Id table of the kit at tt and vds = vdd/2 (`tiles/ota/gmid_<kit>.csv`, made by `python -m tiles.ota.gmid`), and divides each device into fingers of at most 5 um, the width of the table's unit device. The mirror references take the density of the devices they feed. The cascode bias diodes take the density of their cascodes. The two triode devices under them are given directly in the table, because their drain-source voltages were set by simulation. The lengths are those of the gm/Id table (sky130 0.15 to 2 um, SG13G2 0.13 to 2 um).
 
 It then writes each candidate C_A = C_C, rebuilds the schematic and the benches, and runs `signoff sim` for the ac bench at every corner with 6 pF and 2.5 pF and for the op bench at every corner. A candidate must hold a phase margin of 65 degrees at ff_cold, 6 dB of gain margin at every corner and load, and 50 mV of saturation margin on every signal-path device at every corner. Among those that hold, the one with the largest UGBW x CL / I at tt is written. Where none holds, the one with the fewest misses is written and the misses are printed. CI does not run the sizing. `tests/test_ota.py` checks that the committed sizes and benches are what the design table and the gm/Id table give, and holds each bound just inside and just past its limit.
 
@@ -34,54 +34,55 @@ It then writes each candidate C_A = C_C, rebuilds the schematic and the benches,
 | driver M4 and load M5 | 450 uA | 600 uA |
 | bias, reference included | 80 uA | 80 uA |
 | planned supply current | 1130 uA | 1480 uA |
-| C_A = C_C | 6 units, 1.5 pF | 8 units, 2.0 pF |
+| C_A = C_C | 5 units, 1.25 pF | 7 units, 1.75 pF |
 
 | device | sky130 L (um), gm/Id, W (um) / fingers | SG13G2 L (um), gm/Id, W (um) / fingers |
 |---|---|---|
 | M1a, M1b | 0.5, 14, 132.435 / 27 | 0.5, 15, 121 / 25 |
-| M2a, M2b | 0.5, 17, 109.89 / 22 | 0.5, 22, 322.725 / 65 |
-| M3a, M3b | 0.5, 12.5, 171.325 / 35 | 0.5, 18, 536.76 / 108 |
+| M2a, M2b | 0.5, 15, 67.13 / 14 | 0.5, 18, 156.64 / 32 |
+| M3a, M3b | 0.5, 15, 372.75 / 75 | 0.5, 18, 536.76 / 108 |
 | M4 | 0.15, 14, 41.58 / 9 | 0.5, 9.5, 52.855 / 11 |
 | M5 | 0.5, (M8), 200.285 / 41 | 0.5, (M8), 230.77 / 47 |
 | M6a, M6b | 1, 12.5, 114.425 / 23 | 1, 16, 271.425 / 55 |
 | M7a, M7b | 1, 11, 222.525 / 45 | 0.5, 8, 66.5 / 14 |
 | M8 | 0.5, 10, 89.01 / 18 | 0.5, 10, 85.77 / 18 |
+| MB6, MB9 (triode) | 2/2 and 4/2 | 3.5/2 and 6/2 |
 
 The SG13G2 mirror M7 is short and narrow on purpose. In a trial with hand-set sizes, narrowing it from 160/1 um to 64/0.5 um raised the ff_cold phase margin from 60.9 to 70.4 degrees, because its gate capacitance (about 3 pF by Cox times the gate area) put a pole near 126 MHz on the mirror node. The sky130 mirror was left large, as its margins held.
 
-Sizing output of the runs that wrote the committed files (`python -m tiles.ota.sizing --kit sky130`, committed in 6bd0893, and `--kit ihp-sg13g2`, committed in 62b2597):
+Sizing output of the runs that wrote the committed files (`python -m tiles.ota.sizing --kit sky130` and `--kit ihp-sg13g2`, committed in bd48748):
 
 | kit | C_A = C_C | UGBW x CL / I (MHz pF/mA) | bounds |
 |---|---|---|---|
-| sky130 | 5 units | 408 | ff_cold 6 pF phase margin 64.7 deg, under 65 |
-| sky130 | 6 units, chosen | 348 | all held |
-| sky130 | 7 units | 304 | all held |
-| SG13G2 | 7 units | 298 | ff_cold 6 pF phase margin 63.0 deg, under 65 |
-| SG13G2 | 8 units, chosen | 262 | all held |
-| SG13G2 | 9 units | 233 | all held |
+| sky130 | 5 units, chosen | 405 | all held |
+| sky130 | 6 units | 344 | all held |
+| sky130 | 7 units | 299 | all held |
+| SG13G2 | 7 units, chosen | 295 | all held |
+| SG13G2 | 8 units | 258 | all held |
+| SG13G2 | 9 units | 230 | all held |
 
 ## Results on the schematic
 
-`signoff sim signoff/ota_<kit>.toml BENCH --schematic --corner C` (with `--at cload=2.5p` for the lighter load), for sky130 at commit 6bd0893 and for SG13G2 at commit 62b2597. The settling time is taken from the start of the transfer phase until the output last leaves a band of 0.1 % of its step around its value at the end of the 200 ns transfer phase.
+`signoff sim signoff/ota_<kit>.toml BENCH --schematic --corner C` (with `--at cload=2.5p` for the lighter load) at commit bd48748. The settling time is taken from the start of the transfer phase until the output last leaves a band of 0.1 % of its step around its value at the end of the 200 ns transfer phase.
 
 | kit | corner | gain (dB) | UGBW (MHz) | PM 6 pF (deg) | GM 6 pF (dB) | PM 2.5 pF (deg) | GM 2.5 pF (dB) | crossings | idd (mA) | settling (ns) | saturation margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130 | tt | 88.1 | 63.8 | 70.9 | 14.6 | 72.4 | 9.7 | 1 | 1.100 | 26.1 | 139.8 |
-| sky130 | ss_hot | 88.1 | 48.6 | 74.9 | 16.2 | 76.1 | 11.2 | 1 | 1.123 | 31.1 | 120.7 |
-| sky130 | ff_cold | 83.9 | 84.4 | 67.6 | 13.4 | 69.5 | 8.5 | 1 | 1.085 | 20.6 | 123.7 |
-| SG13G2 | tt | 66.7 | 68.5 | 70.1 | 13.8 | 75.2 | 15.2 | 1 | 1.571 | 26.6 | 58.0 |
-| SG13G2 | ss_hot | 61.7 | 47.6 | 71.4 | 14.7 | 76.1 | 15.7 | 1 | 1.539 | 37.7 | 52.9 |
-| SG13G2 | ff_cold | 70.4 | 96.2 | 67.1 | 12.6 | 73.1 | 14.1 | 1 | 1.647 | 19.9 | 58.5 |
+| sky130 | tt | 87.4 | 74.0 | 69.4 | 14.1 | 71.5 | 8.5 | 1 | 1.098 | 29.0 | 124.3 |
+| sky130 | ss_hot | 87.4 | 56.2 | 72.2 | 15.8 | 73.9 | 10.4 | 1 | 1.121 | 31.4 | 120.7 |
+| sky130 | ff_cold | 83.2 | 98.1 | 66.2 | 13.0 | 68.8 | 7.5 | 1 | 1.083 | 24.7 | 110.6 |
+| SG13G2 | tt | 66.6 | 77.4 | 69.9 | 12.7 | 75.4 | 14.1 | 1 | 1.572 | 25.9 | 58.6 |
+| SG13G2 | ss_hot | 61.8 | 53.7 | 71.2 | 13.7 | 76.3 | 14.6 | 1 | 1.538 | 36.1 | 52.9 |
+| SG13G2 | ff_cold | 70.1 | 108.8 | 66.7 | 11.4 | 73.2 | 13.1 | 1 | 1.648 | 19.4 | 60.3 |
 
-`signoff run signoff/ota_<kit>.toml` at the same commits ends in SIGNOFF OPEN on both kits, with dc_gain, ugbw, phase_margin, settling and supply_current met on the schematic at every corner. Their layout items stay pending, as do area, the pz rows and the va rows.
+`signoff run signoff/ota_<kit>.toml` at the same commit ends in SIGNOFF OPEN on both kits, with dc_gain, ugbw, phase_margin, settling and supply_current met on the schematic at every corner. Their layout items stay pending, as do area, the pz rows and the va rows.
 
-The settling time agrees with a one-pole estimate. With Cf = 5 pF, Cs = 2.5 pF and about 0.35 pF at the inverting input (two thirds of the M1 gate area times the sky130 Cox of 8.3 fF/um2), the feedback factor is 5 / 7.85 = 0.64, so the closed-loop time constant at the sky130 tt UGBW of 63.8 MHz is 1 / (2 pi x 0.64 x 63.8 MHz) = 3.9 ns, and 0.1 % takes 6.9 time constants, 27.1 ns. The bench gives 26.1 ns.
+The settling time agrees with a one-pole estimate. With Cf = 5 pF, Cs = 2.5 pF and about 0.35 pF at the inverting input (two thirds of the M1 gate area times the sky130 Cox of 8.3 fF/um2), the feedback factor is 5 / 7.85 = 0.64, so the closed-loop time constant at the sky130 tt UGBW of 74.0 MHz is 1 / (2 pi x 0.64 x 74.0 MHz) = 3.4 ns, and 0.1 % takes 6.9 time constants, 23.3 ns. The bench gives 29.0 ns. The one-pole estimate leaves out the slewing at the start of the step and the pole-zero doublet of C_A and C_C, which it does not model, so it can only come out lower.
 
-On SG13G2 the saturation margins are balanced around node B, where the driver's gate voltage sets the level. At ss_hot the supply is 1.08 V, and with the first sizes the four devices M7b, M3b, M2b and M6b there had saturation voltages of 0.17 to 0.27 V, so the sizing raises the gm/Id of the cascodes and the sinks and sets the triode bias devices MB6 and MB9 to share what is left. Earlier trials with narrower cascodes left M2b or M3b between -18 and 40 mV at ss_hot. The committed sizing gives the least margin, 52.9 mV, to M8 at ss_hot.
+On SG13G2 the saturation margins are balanced around node B, where the driver's gate voltage sets the level. At ss_hot the supply is 1.08 V, and with the first sizes the four devices M7b, M3b, M2b and M6b there had saturation voltages of 0.17 to 0.27 V, so the sizing raises the gm/Id of the cascodes and the sinks and sets the triode bias devices MB6 and MB9 to share what is left. Earlier trials with narrower cascodes left M2b or M3b between -18 and 40 mV at ss_hot. The committed sizing gives the least margin, 52.9 mV, to the tail M8 at ss_hot, where vcm bounds it from above.
 
 What is not met or is close:
 
-- The SG13G2 gain at ss_hot is 61.7 dB against the 60 dB limit, because the SG13G2 NMOS has an intrinsic gain gm/gds of only 18 to 40 from L = 0.13 to 2 um (gm/Id table, gm/Id = 12, vds = 0.6 V).
+- The SG13G2 gain at ss_hot is 61.8 dB against the 60 dB limit, because the SG13G2 NMOS has an intrinsic gain gm/gds of only 18 to 40 from L = 0.13 to 2 um (gm/Id table, gm/Id = 12, vds = 0.6 V).
 - The estimates of equations (22) and (33) to (36) are not yet computed from the operating point, so there are no predicted poles to set beside the simulated ones. `poles.py` holds the model, and the reading of gm and node capacitances from the operating point comes with the pz bench.
 
 ## Pole model
@@ -100,15 +101,15 @@ What is not met or is close:
 
 ## Quarter-width driver
 
-The ac bench was run on a copy of the schematic with the width of M4 divided by four and the finger count kept, at every corner and both loads, from a scratch project with the committed bench (sky130 at commit 6bd0893, SG13G2 at commit 62b2597).
+The ac bench was run on a copy of the schematic with the width of M4 divided by four and the finger count kept, at every corner and both loads, from a scratch project with the committed bench (commit bd48748).
 
 | kit | corner | PM 6 pF (deg) | PM 2.5 pF (deg) | gain (dB) | UGBW (MHz) |
 |---|---|---|---|---|---|
-| sky130 | tt | 67.4 | 70.4 | 85.9 | 65.4 |
-| sky130 | ss_hot | 68.0 | 72.1 | 78.3 | 50.0 |
-| sky130 | ff_cold | 64.0 | 67.6 | 86.0 | 86.7 |
-| SG13G2 | tt | 58.6 | 67.2 | 63.8 | 66.6 |
-| SG13G2 | ss_hot | 49.8 | 56.4 | 34.1 | 31.2 |
-| SG13G2 | ff_cold | 56.0 | 65.5 | 68.9 | 94.5 |
+| sky130 | tt | 64.9 | 69.0 | 85.5 | 75.9 |
+| sky130 | ss_hot | 60.5 | 67.3 | 77.9 | 57.1 |
+| sky130 | ff_cold | 61.5 | 66.3 | 85.5 | 101.1 |
+| SG13G2 | tt | 58.6 | 67.7 | 63.5 | 75.6 |
+| SG13G2 | ss_hot | 48.6 | 55.5 | 34.0 | 34.4 |
+| SG13G2 | ff_cold | 55.8 | 66.0 | 68.4 | 107.6 |
 
-On sky130 the phase margin falls by 3.5 to 6.9 degrees and stays above 60 degrees at every corner and load, which is what R3 expected. M5 holds the driver's current, so a quarter width lowers gm4 by at most half while Cgs4, most of CB, falls fourfold, and the pole pair scales with sqrt(gm4 / CB). The fault will therefore not fail phase_margin at this sizing, and the miss stands in `todo:ota_sky130:fault_driver_quarter` until the fault is listed with the layout. On SG13G2 the narrow driver needs a higher gate voltage, which lifts node B into the PMOS cascode's headroom, so the gain and the margin both fall and the fault fails phase_margin at all three corners. The `poles.py` prediction for this fault needs the operating-point reading above and is not built yet.
+On sky130 the phase margin falls by 2.5 to 11.7 degrees and stays above 60 degrees at every corner and load, by 0.5 degrees at ss_hot with 6 pF, which is what R3 expected. M5 holds the driver's current, so a quarter width lowers gm4 by at most half while Cgs4, most of CB, falls fourfold, and the pole pair scales with sqrt(gm4 / CB). The fault will therefore not fail phase_margin at this sizing, and the miss stands in `todo:ota_sky130:fault_driver_quarter` until the fault is listed with the layout. On SG13G2 the narrow driver needs a higher gate voltage, which lifts node B into the PMOS cascode's headroom, so the gain and the margin both fall and the fault fails phase_margin at all three corners. The `poles.py` prediction for this fault needs the operating-point reading above and is not built yet.
