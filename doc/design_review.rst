@@ -74,9 +74,10 @@ Findings
        1162 MHz, a ratio of 1.89.
      - high
      - CL, the whole output-node capacitance, replaces Cm in (34).
-     - OTA sizing. A ``poles.py`` fixture with Cm = 2 pF and CL = 6 pF is
-       checked against the sympy roots and must reject the Cm form. With the
-       OTA layout, the pz rows run on the extracted netlist.
+     - OTA sizing. ``tests/test_poles.py`` holds a case with Cm = 2 pF and
+       CL = 6 pF whose five estimates lie within 10 % of the sympy roots,
+       while the Cm form of (34) is 1.84 times the pair, over the 1.5 bound.
+       With the OTA layout, the pz rows run on the extracted netlist.
    * - R2
      - The non-dominant pair is lightly damped. The paper's Table 1 gives
        87.6 degrees of phase margin with only 4.5 dB of gain margin, and a
@@ -88,10 +89,14 @@ Findings
        crossings, the crossing count and the gain margin. Sizing holds
        65 degrees at ff_cold on the schematic and 6 dB of gain margin at
        every corner with both loads.
-     - OTA sizing. A ``poles.py`` case reproduces the Table 1 margins, an ac
-       run on a behavioural netlist of the 250 MHz case must fail, and a
-       sizing test fails when the predicted ff_cold margin is under
-       65 degrees.
+     - OTA sizing. ``tests/test_poles.py`` reproduces 87.65 degrees and
+       4.49 dB from Table 1. ``tests/test_ota_benches.py`` runs the ac bench
+       on behavioural netlists: it prints the Table 1 margins and fails the
+       phase_margin row on the 250 MHz case (three crossings, -7.2 degrees).
+       ``tests/test_ota.py`` holds the sizing bounds just inside and just
+       past 65 degrees at ff_cold, 6 dB of gain margin and 50 mV, on the
+       simulated figures. The sizing holds them on both kits
+       (``doc/ota_sizing.md``).
    * - R3
      - M5 fixes the driver current, so a quarter-width M4 at most halves gm4
        while Cgs4 falls fourfold. The pole pair moves by about 10 %, and
@@ -173,8 +178,12 @@ Findings
      - noted
      - vcm near 0.25 V on sky130, the ac bench holds the output at
        vcm + 0.125 V, and the sizing code checks M4 at vcm.
-     - OTA sizing and layout, with the op bench at ss_hot and the slow and
-       cold crossing run outside CI (``todo:crossings_sky130:*``).
+     - OTA sizing. vcm is 0.25 V on sky130 and 0.35 V on SG13G2, and the op
+       bench checks every signal-path device with the output at vcm,
+       vcm + 0.125 V and vcm + 0.25 V. On the schematic the least margin is
+       110.6 mV on sky130 and 52.9 mV on SG13G2 over the three corners
+       (``doc/ota_sizing.md``). The slow and cold crossing is not run yet
+       (``todo:crossings_sky130:*``).
 
    * - R11
      - MIM dummies with tied plates, MOS dummies whose terminals share one
