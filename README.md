@@ -128,6 +128,22 @@ The deck's results and the netlist form it needs are in `doc/kit_lvs.md`, and th
 
 All three are listed as `[[fault]]` in each primitives configuration, so every `signoff run` applies them to a copy of the project and rebuilds the cells that the patch touches.
 
+## OTA
+
+The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic and its benches, and no layout yet. `doc/ota_sizing.md` gives the circuit, the sizes and the figures at every corner.
+
+| file | what it holds |
+|---|---|
+| `tiles/ota/gmid.py`, `gmid_<kit>.csv` | gm/Id tables of a 5 um NMOS and PMOS at every corner, from ngspice DC sweeps (`python -m tiles.ota.gmid`, run outside CI) |
+| `tiles/ota/sizing.py`, `sizes_<kit>.toml` | the sizing: widths from the tables, then the bounds checked with `signoff sim` at every corner (`python -m tiles.ota.sizing`, run outside CI) |
+| `tiles/ota/netlist.py` | the schematic, written to `build/spice/ota_<kit>.spice` by `make` |
+| `tiles/ota/benches.py`, `benches/ota_{ac,settle}_<kit>.sp` | the ac and settle benches, generated from the sizes |
+| `tiles/ota/op_bench.py` | the op bench, a signoff command bench that prints the least vds - vdsat of the signal path |
+| `tiles/ota/poles.py` | the small-signal model of the paper on hybrid cascode compensation, its pole and zero estimates and margins |
+| `signoff/ota_<kit>.toml` | the sign-off configurations, with `layout = ""` until the layout exists |
+
+`signoff sim signoff/ota_sky130.toml ac --schematic --corner ff_cold` runs one bench on the schematic while designing. `signoff run` on these configurations holds the schematic to the specification rows and ends in SIGNOFF OPEN while the layout items stay pending.
+
 ## Specimens
 
 Each kit has a fixed list of specimen cells (`tiles/specimens.py`), named with the kit at the end. They are signed off in `signoff/primitives_sky130.toml` and `signoff/primitives_sg13g2.toml`.
