@@ -21,7 +21,7 @@ The benches hold the output at vcm + 0.125 V, and the op bench checks every sign
 
 ## Sizing
 
-`sizing.py` takes the branch currents, the length and the gm/Id of each signal-path device from its design table, reads the current density at that gm/Id from the gm/Id table of the kit at tt and vds = vdd/2 (`tiles/ota/gmid_<kit>.csv`, made by `python -m tiles.ota.gmid`), and divides each device into fingers of at most 5 um, the width of the table's unit device. The mirror references take the density of the devices they feed. The cascode bias diodes take the density of their cascodes. The two triode devices under them are given directly in the table, because their drain-source voltages were set by simulation. The lengths are those of the gm/Id table (sky130 0.15 to 2 um, SG13G2 0.13 to 2 um).
+`sizing.py` takes the branch currents, the length and the gm/Id of each signal-path device from its design table, reads the current density at that gm/Id from the gm/Id table of the kit at tt and vds = vdd/2 (`tiles/ota/gmid_<kit>.csv`, made by `python -m tiles.ota.gmid`), and divides each device into fingers of at most 5 um, the width of the table's unit device. The mirror references take the density of the devices they feed. The cascode bias diodes take the density of their cascodes. The two triode devices under them are given directly in the table, because their drain-source voltages were set by simulation. The lengths are those of the gm/Id table (sky130 0.15 to 2 um, SG13G2 0.13 to 2 um). vcm is set in the design table and held by the op bench. The tail M8's margin at ss_hot bounds it from above, and the driver M4's margin with the output at vcm bounds it from below.
 
 It then writes each candidate C_A = C_C, rebuilds the schematic and the benches, and runs `signoff sim` for the ac bench at every corner with 6 pF and 2.5 pF and for the op bench at every corner. A candidate must hold a phase margin of 65 degrees at ff_cold, 6 dB of gain margin at every corner and load, and 50 mV of saturation margin on every signal-path device at every corner. Among those that hold, the one with the largest UGBW x CL / I at tt is written. Where none holds, the one with the fewest misses is written and the misses are printed. CI does not run the sizing. `tests/test_ota.py` checks that the committed sizes and benches are what the design table and the gm/Id table give, and holds each bound just inside and just past its limit.
 
