@@ -6,12 +6,13 @@ def _size(tech, value):
     return um if tech.DEVICE_UNIT == "um" else um + "u"
 
 
-def device(tech, name, kind, drain, gate, source, body, width, length):
+def device(tech, name, kind, drain, gate, source, body, width, length, fingers=1):
+    """A kit MOS of total width `width` nm in `fingers` fingers."""
     model = tech.NMOS if kind == "nmos" else tech.PMOS
     if tech.DEVICE_UNIT == "um":
-        sizes = f"L={_size(tech, length)} W={_size(tech, width)} nf=1"
+        sizes = f"L={_size(tech, length)} W={_size(tech, width)} nf={fingers}"
     else:
-        sizes = f"w={_size(tech, width)} l={_size(tech, length)} ng=1"
+        sizes = f"w={_size(tech, width)} l={_size(tech, length)} ng={fingers}"
     return f"X{name} {drain} {gate} {source} {body} {model} {sizes}"
 
 

@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from tiles import tech as technology
+from tiles import netlist as primitive_netlist, tech as technology
 
 HERE = Path(__file__).parent
 PORTS = ("inp", "inn", "out", "ibias", "vdd", "vss")
@@ -60,12 +60,7 @@ def number(value):
 
 def device_line(tech, name, kind, nets, width, length, fingers):
     """A kit MOS of total width `width` um in `fingers` fingers."""
-    model = tech.NMOS if kind == "nmos" else tech.PMOS
-    if tech.DEVICE_UNIT == "um":
-        sizes = f"W={number(width)} L={number(length)} nf={fingers}"
-    else:
-        sizes = f"w={number(width)}u l={number(length)}u ng={fingers}"
-    return f"X{name} {' '.join(nets)} {model} {sizes}"
+    return primitive_netlist.device(tech, name, kind, *nets, round(width * 1000), round(length * 1000), fingers)
 
 
 def capacitor_lines(tech, name, nets, units, side):
