@@ -52,7 +52,7 @@ def vector(kit, model, path, name):
     return f"@{INSTANCE[kit].format(path=path, model=model)}[{name}]"
 
 
-def _figures(kit, values):
+def device_figures(kit, values):
     """Table figures of one device from its model's values, in SI units and whole width."""
     if kit == "sky130":
         current, gm, gds, vth, vdsat = values["id"], values["gm"], values["gds"], values["vth"], values["vdsat"]
@@ -239,7 +239,7 @@ def sweep(kit, corner, kind, folder):
         for index, length in enumerate(LENGTHS[kit]):
             block = data[:, 1 + index * len(names):1 + (index + 1) * len(names)]
             for vgs, values in zip(points, block):
-                figures = _figures(kit, dict(zip(names, values)))
+                figures = device_figures(kit, dict(zip(names, values)))
                 rows.append(_row(kind, corner["name"], length, vds, vgs, *figures))
     return rows
 

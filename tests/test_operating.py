@@ -1,0 +1,332 @@
+import math
+import subprocess
+import tomllib
+
+import pytest
+
+from tiles.ota import netlist, operating, poles
+from tiles.ota.command import BenchError
+
+from conftest import CASES, ROOT
+
+KIT = "sky130"
+CANNED = tomllib.loads((CASES / "operating_sky130.toml").read_text())["device"]
+MHZ = 1e6
+RUN = ROOT / "build" / "signoff" / "ota_sky130.sim.estimates" / "spec" / "estimates" / "tt"
+
+
+def schematic():
+    return netlist.subckt(KIT, netlist.load_sizes(KIT))
+
+
+def canned_values(devices=CANNED):
+    return {operating.vector(f"X{name}", quantity): str(value)
+            for name, read in devices.items() for quantity, value in read.items()}
+
+
+def canned_parameters(devices=CANNED):
+    found = operating.instances(schematic(), KIT)
+    return operating.parameters(operating.devices(KIT, canned_values(devices), found), 6e-12, 1.5e-12, 1.5e-12)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+# NODE VALUES
+
+def test_node_b_by_hand():
+    params = canned_parameters()
+    # below: 3 mS x 33.3k x (100k || 50k) = 3.333M, above: 2 mS x 25k x 20k = 1M
+    assert params["r_b"] == pytest.approx(769.23e3, rel=1e-3)
+    # Cdb2 16 + Cgd2 (1 + 26) + Cdb3 30 + Cgd3 (3 + 36) + Cgg4 (60 + 9 + 10 + 1) fF
+    assert params["c_b"] == pytest.approx(192e-15, rel=1e-3, abs=0)
+
+
+def test_node_a_and_output_by_hand():
+    params = canned_parameters()
+    # 100k || 50k || (1M + 33.3k) / (3 mS x 33.3k)
+    assert params["r_a"] == pytest.approx(7.8883e3, rel=1e-3)
+    # 6 pF + Cdb4 12 + Cgd4 (4 + 10) + Cdb5 45 + Cgd5 (5 + 44) fF
+    assert params["c_load"] == pytest.approx(6120e-15, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("first, second", [("M2b", "M3b"), ("M6b", "M7b"), ("M4", "M5"), ("M1b", "M6b")])
+def test_swapped_devices_move_a_parameter(first, second):
+    hand = canned_parameters()
+    swapped = canned_parameters(dict(CANNED, **{first: CANNED[second], second: CANNED[first]}))
+    assert any(swapped[name] != pytest.approx(hand[name], rel=0.05, abs=0) for name in hand)
+
+
+def test_parallel_instances_add_up():
+    text = schematic()
+    line = next(line for line in text.splitlines() if line.startswith("XM4 "))
+    found = operating.instances(text.replace(line, f"{line}\n{line.replace('XM4 ', 'XM4x ', 1)}"), KIT)
+    assert found["M4"] == ["XM4", "XM4x"]
+    values = canned_values()
+    values.update({operating.vector("XM4x", quantity): str(value) for quantity, value in CANNED["M4"].items()})
+    device = operating.devices(KIT, values, found)
+    assert device["M4"].gm == pytest.approx(12e-3)
+    assert device["M4"].cgg == pytest.approx(160e-15, rel=1e-6, abs=0)
+
+
+# NETLIST AND VALUES THAT MUST FAIL
+
+@pytest.mark.parametrize("change, missing", [
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XM4 ")), "M4"),
+    (lambda text: text.replace("XM4 out nb vss vss", "XM4 out nc vss vss"), "M4"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XCC")), "CC"),
+    (lambda text: text.replace("XM3b nb vbpc nc vdd", "XM3b nb vbpc nc"), "M3b"),
+    (lambda text: text.replace(".ends", ""), "no complete subcircuit"),
+])
+def test_missing_device_fails(change, missing):
+    with pytest.raises(BenchError, match=missing):
+        operating.instances(change(schematic()), KIT)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("xm2b_gds", "3e-5x", "not a number"),
+    ("xm3b_gm", "nan", "not finite"),
+    ("xm4_cgg", None, "missing"),
+])
+def test_garbled_or_missing_value_fails(name, value, message):
+    values = canned_values()
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(BenchError, match=message):
+        operating.devices(KIT, values, operating.instances(schematic(), KIT))
+
+
+def test_printed_values_are_read_whole():
+    values = operating.printed("v(inn) = 2.500773285500e-01\nxm4_gm = 6.2e-03\nNote: done\n")
+    assert operating.number(values, "v(inn)") == 0.25007732855
+    assert operating.number(values, "xm4_gm") == 6.2e-3
+
+
+# POLE-ZERO OUTPUT
+
+def test_pz_that_gave_up_fails():
+    roots = operating.read_roots((CASES / "pz_gave_up.txt").read_text())
+    assert len(roots.poles) == 3
+    with pytest.raises(BenchError, match="did not converge"):
+        operating.converged(roots)
+
+
+def test_pz_without_roots_fails():
+    roots = operating.read_roots((CASES / "pz_no_roots.txt").read_text())
+    with pytest.raises(BenchError, match="no poles"):
+        operating.converged(roots)
+
+
+def test_pz_without_zeros_fails():
+    text = (CASES / "pz_gave_up.txt").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(("Warning", "zero")))
+    with pytest.raises(BenchError, match="no zeros"):
+        operating.converged(operating.read_roots(text))
+
+
+POLES = (complex(-1e3, 0), complex(-100 * MHZ, 0))
+
+
+@pytest.mark.parametrize("count, passes", [(2, True), (3, False)])
+def test_more_zeros_than_poles_fails(count, passes):
+    roots = operating.Roots(POLES, tuple(complex(-50 * MHZ * (index + 1), 0) for index in range(count)), ())
+    if passes:
+        operating.converged(roots)
+    else:
+        with pytest.raises(BenchError, match="3 zeros and only 2 poles"):
+            operating.converged(roots)
+
+
+@pytest.mark.parametrize("real, passes", [(-1e-3, True), (0.0, False), (1e3, False)])
+def test_pole_on_or_right_of_the_axis_fails(real, passes):
+    roots = operating.Roots((*POLES, complex(real, 50 * MHZ), complex(real, -50 * MHZ)), (complex(-50 * MHZ, 0),), ())
+    if passes:
+        operating.converged(roots)
+    else:
+        with pytest.raises(BenchError, match="right of the imaginary axis"):
+            operating.converged(roots)
+
+
+@pytest.mark.parametrize("second, passes", [(complex(-100 * MHZ * (1 + 1e-9), 0), True), (complex(-100 * MHZ, 0), False)])
+def test_same_root_twice_fails(second, passes):
+    roots = operating.Roots((*POLES, second), (complex(-50 * MHZ, 0),), ())
+    if passes:
+        operating.converged(roots)
+    else:
+        with pytest.raises(BenchError, match="more than once"):
+            operating.converged(roots)
+
+
+def test_garbled_pz_line_fails():
+    with pytest.raises(BenchError, match="unparsed"):
+        operating.read_roots((CASES / "pz_garbled.txt").read_text())
+
+
+def test_roots_are_read_in_hz():
+    roots = operating.read_roots("pole(1) = -6.283185307e+06,1.2566370614e+07\n")
+    assert roots.poles[0] == pytest.approx(complex(-1 * MHZ, 2 * MHZ))
+
+
+# ROOT MATCHING
+
+@pytest.mark.parametrize("order", [1, -1], ids=["decoy last", "decoy first"])
+def test_decoy_root_is_flagged_in_either_order(order):
+    roots = [complex(-200 * MHZ, 0), complex(-265 * MHZ, 0)][::order]
+    match = operating.nearest(240 * MHZ, roots)
+    assert abs(match.root) == pytest.approx(265 * MHZ)
+    assert [abs(root) for root in match.close] == pytest.approx([265 * MHZ, 200 * MHZ])
+
+
+@pytest.mark.parametrize("factor, flagged", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
+def test_second_root_just_inside_and_just_past_the_factor(factor, flagged):
+    for roots in ([complex(-240 * MHZ, 0), complex(-240 * MHZ * factor, 0)],
+                  [complex(-240 * MHZ * factor, 0), complex(-240 * MHZ, 0)]):
+        match = operating.nearest(240 * MHZ, roots)
+        assert abs(match.root) == pytest.approx(240 * MHZ)
+        assert (len(match.close) > 1) == flagged
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pair_counts_once_by_its_magnitude(sign):
+    pair = complex(-300 * MHZ, 400 * MHZ)
+    roots = [pair if sign > 0 else pair.conjugate(), pair.conjugate() if sign > 0 else pair, complex(-900 * MHZ, 0)]
+    match = operating.nearest(520 * MHZ, roots)
+    assert match.root == pair
+    assert len(match.close) == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_real_zero_pair_counts_once(order):
+    roots = [complex(-1258.8 * MHZ, 0), complex(1257.7 * MHZ, 0)][::order]
+    match = operating.nearest(1258.2 * MHZ, roots)
+    assert abs(match.root) == pytest.approx(1257.7 * MHZ)
+    assert len(match.close) == 1
+
+
+@pytest.mark.parametrize("apart, counted", [(1.009, 1), (1.011, 2)])
+def test_roots_just_inside_and_just_past_one_percent(apart, counted):
+    for roots in ([complex(-100 * MHZ, 0), complex(-100 * MHZ * apart, 0)],
+                  [complex(-100 * MHZ * apart, 0), complex(-100 * MHZ, 0)]):
+        assert len(operating.nearest(100 * MHZ, roots).close) == counted
+
+
+def test_zero_at_the_origin_is_never_matched():
+    with pytest.raises(BenchError, match="no root"):
+        operating.nearest(240 * MHZ, [0j])
+
+
+def test_estimates_are_matched_to_roots_of_their_kind():
+    roots = operating.Roots(poles=(complex(-1e3, 0), complex(-100 * MHZ, 0)),
+                            zeros=(complex(-1e3 * 1.01, 0),), warnings=())
+    found = operating.matches({"p1": 1e3, "p2": 100 * MHZ, "p34": 1e9, "z1": 1e3, "z23": 1e9}, roots)
+    assert abs(found["p34"].root) == pytest.approx(100 * MHZ)
+    assert abs(found["z23"].root) == pytest.approx(1.01e3)
+
+
+# THE COMMAND WITH A STAND-IN FOR NGSPICE
+
+def operating_log(found):
+    lines = ["v(inn) = 2.500773285500e-01", "v(out) = 3.750773285500e-01", "@cload[capacitance] = 6.000000000e-12"]
+    values = canned_values()
+    for name in operating.NODE_DEVICES:
+        for instance in found[name]:
+            lines += [f"{key} = {value}" for key, value in values.items()
+                      if key.startswith(f"{instance.lower()}_")]
+    for name in netlist.CAPACITORS:
+        lines += [f"{operating.vector(instance, 'c')} = 2.5e-13" for instance in found[name]]
+    return "\n".join(lines) + "\n"
+
+
+def model_pz_log():
+    roots = poles.roots(canned_parameters())
+    lines = ["v(out) = 3.750773290000e-01"]
+    for kind in ("poles", "zeros"):
+        lines += [f"{kind[:-1]}({index + 1}) = {root.real * 2 * math.pi:.10e},{root.imag * 2 * math.pi:.10e}"
+                  for index, root in enumerate(roots[kind])]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def command(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(schematic())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CLOAD", raising=False)
+
+    def run(pz_log):
+        def fake(folder, name, deck, timeout=None):
+            (folder / f"{name}.sp").write_text(deck)
+            if isinstance(pz_log, Exception):
+                raise pz_log
+            return operating_log(operating.instances(schematic(), KIT)) if name == "operating" else pz_log
+        monkeypatch.setattr(operating, "run_ngspice", fake)
+        return operating.main(["--kit", KIT])
+    return run
+
+
+def test_command_sets_a_root_beside_each_estimate(command, capsys):
+    assert command(model_pz_log()) == 0
+    printed = figures(capsys.readouterr().out)
+    exact = [abs(root) for kind in ("poles", "zeros") for root in poles.roots(canned_parameters())[kind]]
+    for name in poles.ESTIMATES:
+        assert printed[f"{name}_est_hz"] == pytest.approx(poles.estimates(canned_parameters())[name], rel=1e-4)
+        assert min(abs(printed[f"{name}_pz_hz"] / root - 1) for root in exact) < 1e-4
+    assert {"pm_model_deg", "gm_model_db", "ugbw_model_mhz", "gain_model_db"} <= set(printed)
+
+
+@pytest.mark.parametrize("pz_log, message", [
+    ((CASES / "pz_gave_up.txt").read_text(), "did not converge"),
+    ((CASES / "pz_no_roots.txt").read_text(), "no poles"),
+    ("v(out) = 0.5\npole(1) = -1e4,0\nzero(1) = -1e9,0\n", "rests at"),
+    (BenchError("ngspice failed (exit 1)"), "ngspice failed"),
+])
+def test_command_fails_without_converged_roots(command, capsys, pz_log, message):
+    assert command(pz_log) == 1
+    output = capsys.readouterr()
+    assert message in output.err
+    assert "_pz_hz" not in output.out
+
+
+def test_command_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert operating.main(["--kit", KIT]) == 2
+
+
+# ONE REAL RUN THROUGH SIGNOFF
+
+@pytest.fixture(scope="module")
+def real_run():
+    run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "estimates", "--schematic", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return run, (RUN / "command.log").read_text()
+
+
+def test_real_run_prints_the_estimates_and_margins(real_run):
+    _, log = real_run
+    printed = figures(log)
+    for name in poles.ESTIMATES:
+        assert 0 < printed[f"{name}_est_hz"] < 1e11
+    assert 0 < printed["pm_model_deg"] < 180
+    assert 6000 < printed["c_load_ff"] < 6500
+    assert 6 * 240 < printed["cm_a_ff"] == printed["cm_c_ff"] < 6 * 260
+    assert (RUN / "pz.log").is_file()
+
+
+@pytest.mark.xfail(strict=True, reason="ngspice-45 .pz stops at its iteration limit on the OTA schematic, "
+                                       "before it reaches the roots above 100 MHz")
+def test_real_run_sets_a_pz_root_beside_each_estimate(real_run):
+    run, log = real_run
+    assert run.returncode == 0, run.stdout + run.stderr
+    printed = figures(log)
+    assert all(f"{name}_pz_hz" in printed for name in poles.ESTIMATES)
