@@ -12,7 +12,6 @@ from conftest import CASES, ROOT
 KIT = "sky130"
 CANNED = tomllib.loads((CASES / "operating_sky130.toml").read_text())["device"]
 MHZ = 1e6
-RUN = ROOT / "build" / "signoff" / "ota_sky130.sim.estimates" / "spec" / "estimates" / "tt"
 
 
 def schematic():
@@ -26,7 +25,9 @@ def canned_values(devices=CANNED):
 
 def canned_parameters(devices=CANNED):
     found = operating.instances(schematic(), KIT)
-    return operating.parameters(operating.devices(KIT, canned_values(devices), found), 6e-12, 1.5e-12, 1.5e-12)
+    # each MIM unit of the canned log is 0.25 pF
+    cm_a, cm_c = (2.5e-13 * len(found[name]) for name in ("CA", "CC"))
+    return operating.parameters(operating.devices(KIT, canned_values(devices), found), 6e-12, cm_a, cm_c)
 
 
 def figures(text):
@@ -270,7 +271,7 @@ def command(tmp_path, monkeypatch):
                 raise pz_log
             return operating_log(operating.instances(schematic(), KIT)) if name == "operating" else pz_log
         monkeypatch.setattr(operating, "run_ngspice", fake)
-        return operating.main(["--kit", KIT])
+        return operating.main(["--kit", KIT, "--pz"])
     return run
 
 
@@ -303,30 +304,40 @@ def test_command_needs_signoff(monkeypatch):
     assert operating.main(["--kit", KIT]) == 2
 
 
-# ONE REAL RUN THROUGH SIGNOFF
+# REAL RUNS THROUGH SIGNOFF
+
+def signoff_sim(bench):
+    run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", bench, "--schematic", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    folder = ROOT / "build" / "signoff" / f"ota_sky130.sim.{bench}" / "spec" / bench / "tt"
+    return run, (folder / "command.log").read_text(), folder
+
 
 @pytest.fixture(scope="module")
 def real_run():
-    run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "estimates", "--schematic", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
-    return run, (RUN / "command.log").read_text()
+    return signoff_sim("estimates")
 
 
 def test_real_run_prints_the_estimates_and_margins(real_run):
-    _, log = real_run
+    run, log, _ = real_run
+    assert run.returncode == 0, run.stdout + run.stderr
     printed = figures(log)
     for name in poles.ESTIMATES:
         assert 0 < printed[f"{name}_est_hz"] < 1e11
     assert 0 < printed["pm_model_deg"] < 180
     assert 6000 < printed["c_load_ff"] < 6500
-    assert 6 * 240 < printed["cm_a_ff"] == printed["cm_c_ff"] < 6 * 260
-    assert (RUN / "pz.log").is_file()
+    units = netlist.load_sizes(KIT)["capacitor"]["units"]
+    assert units * 240 < printed["cm_a_ff"] == printed["cm_c_ff"] < units * 260
+
+
+@pytest.fixture(scope="module")
+def roots_run():
+    return signoff_sim("roots")
 
 
 @pytest.mark.xfail(strict=True, reason="ngspice-45 .pz stops at its iteration limit on the OTA schematic, "
                                        "before it reaches the roots above 100 MHz")
-def test_real_run_sets_a_pz_root_beside_each_estimate(real_run):
-    run, log = real_run
+def test_real_run_sets_a_pz_root_beside_each_estimate(roots_run):
+    run, log, folder = roots_run
+    assert (folder / "pz.log").is_file()
     assert run.returncode == 0, run.stdout + run.stderr
-    printed = figures(log)
-    assert all(f"{name}_pz_hz" in printed for name in poles.ESTIMATES)

@@ -386,6 +386,7 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--load", default=os.environ.get("SIGNOFF_CLOAD", LOAD),
                         help="load capacitance as ngspice reads it (default $SIGNOFF_CLOAD, else 6p)")
+    parser.add_argument("--pz", action="store_true", help="also run ngspice .pz and set its roots beside the estimates")
     args = parser.parse_args(argv)
     if args.kit not in SOURCE_JUNCTION:
         print(f"estimates bench: unknown kit '{args.kit}'", file=sys.stderr)
@@ -408,6 +409,8 @@ def main(argv=None):
         print_parameters(params)
         print_model(params)
         estimates = poles.estimates(params)
+        if not args.pz:
+            return 0
 
         # poles and zeros
         log = run_ngspice(folder, "pz", pz_deck(args.kit, header, netlist, vcm, args.load, number(values, "v(inn)")))
