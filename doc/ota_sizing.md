@@ -83,7 +83,23 @@ On SG13G2 the saturation margins are balanced around node B, where the driver's 
 What is not met or is close:
 
 - The SG13G2 gain at ss_hot is 61.8 dB against the 60 dB limit, because the SG13G2 NMOS has an intrinsic gain gm/gds of only 18 to 40 from L = 0.13 to 2 um (gm/Id table, gm/Id = 12, vds = 0.6 V).
-- The estimates of equations (22) and (33) to (36) are not yet computed from the operating point, so there are no predicted poles to set beside the simulated ones. `poles.py` holds the model, and the reading of gm and node capacitances from the operating point comes with the pz bench.
+
+## Predicted poles and margins
+
+The estimates bench (`tiles/ota/operating.py`, a signoff command bench) runs the operating point of the schematic in the ac bench's set-up, finds M1b, M2b, M3b, M4, M5, M6b, M7b and the MIM units by their nets, and builds the parameters of `poles.py` as the paper's equations (5) to (12) define them. It reads each device's gm, gds and terminal capacitances, and C_A and C_C from the kit's MIM model at the corner. It prints the five estimates and the model's margins. Results of `signoff sim signoff/ota_<kit>.toml estimates --schematic --corner C` at commit a615c26, with the 6 pF load, beside the ac bench of the table above (the sizes are those of bd48748):
+
+| kit | corner | p1 (kHz) | p2 (MHz) | p34 (MHz) | z1 (MHz) | z23 (MHz) | PM model / ac (deg) | GM model / ac (dB) | UGBW model / ac (MHz) | gain model / ac (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130 | tt | 4.30 | 375.7 | 984.6 | 378.5 | 1529 | 89.8 / 69.4 | 9.6 / 14.1 | 86.3 / 74.0 | 85.6 / 87.4 |
+| sky130 | ss_hot | 3.16 | 283.7 | 817.4 | 283.5 | 1197 | 89.9 / 72.2 | 10.2 / 15.8 | 62.8 / 56.2 | 85.5 / 87.4 |
+| sky130 | ff_cold | 9.57 | 494.8 | 1173 | 507.8 | 1929 | 89.3 / 66.2 | 8.9 / 13.0 | 119.7 / 98.1 | 81.4 / 83.2 |
+| SG13G2 | tt | 45.6 | 424.7 | 638.8 | 423.8 | 848.2 | 80.4 / 69.9 | 11.1 / 12.7 | 92.7 / 77.4 | 64.6 / 66.6 |
+| SG13G2 | ss_hot | 56.5 | 323.9 | 494.1 | 328.8 | 620.6 | 81.8 / 71.2 | 12.2 / 13.7 | 62.3 / 53.7 | 59.7 / 61.8 |
+| SG13G2 | ff_cold | 42.2 | 537.7 | 773.4 | 533.8 | 1085 | 78.4 / 66.7 | 9.8 / 11.4 | 132.6 / 108.8 | 68.2 / 70.1 |
+
+With one gm/Id for both cascodes, gm2 and gm3 agree within 6 % at every corner, and the second pole and the first zero lie within 3 % of each other. The model puts the phase margin 10 to 23 degrees above the ac bench and the UGBW 12 to 22 % above it. It leaves out the pole of the load mirror on node `nm` (gm7a over the gate capacitance of M7a and M7b) and its zero at twice that frequency. A one-node estimate from the operating point, run once and not part of the bench, put that pole near 144 MHz on sky130 and 409 MHz on SG13G2 at tt for the first sizes. The sizing therefore holds its bounds on the simulated margins and not on the model's. The mirror pole also sits close to the estimates of p2 and z1 (R10), so the pz bench must tell the roots apart by more than their distance.
+
+ngspice `.pz` (the roots bench, `--pz`) stops at its iteration limit on the schematic of both kits at every corner, before it reaches the roots above 100 MHz, so no simulated root stands beside the estimates. The case stays in `tests/test_operating.py` as an expected failure and in `signoff/pending` as `miss:ota_<kit>:pz_iteration_limit`.
 
 ## Pole model
 
@@ -101,15 +117,15 @@ What is not met or is close:
 
 ## Quarter-width driver
 
-The ac bench was run on a copy of the schematic with the width of M4 divided by four and the finger count kept, at every corner and both loads, from a scratch project with the committed bench (commit bd48748).
+The ac bench was run on a copy of the schematic with the width of M4 divided by four and the finger count kept, at every corner and both loads, from a scratch project with the committed bench (commit bd48748, the model's column at commit a615c26 with the same sizes).
 
-| kit | corner | PM 6 pF (deg) | PM 2.5 pF (deg) | gain (dB) | UGBW (MHz) |
-|---|---|---|---|---|---|
-| sky130 | tt | 64.9 | 69.0 | 85.5 | 75.9 |
-| sky130 | ss_hot | 60.5 | 67.3 | 77.9 | 57.1 |
-| sky130 | ff_cold | 61.5 | 66.3 | 85.5 | 101.1 |
-| SG13G2 | tt | 58.6 | 67.7 | 63.5 | 75.6 |
-| SG13G2 | ss_hot | 48.6 | 55.5 | 34.0 | 34.4 |
-| SG13G2 | ff_cold | 55.8 | 66.0 | 68.4 | 107.6 |
+| kit | corner | PM 6 pF (deg) | PM 2.5 pF (deg) | gain (dB) | UGBW (MHz) | PM of the model, 6 pF (deg) |
+|---|---|---|---|---|---|---|
+| sky130 | tt | 64.9 | 69.0 | 85.5 | 75.9 | 88.3 |
+| sky130 | ss_hot | 60.5 | 67.3 | 77.9 | 57.1 | 87.1 |
+| sky130 | ff_cold | 61.5 | 66.3 | 85.5 | 101.1 | 87.9 |
+| SG13G2 | tt | 58.6 | 67.7 | 63.5 | 75.6 | 78.2 |
+| SG13G2 | ss_hot | 48.6 | 55.5 | 34.0 | 34.4 | 98.2 |
+| SG13G2 | ff_cold | 55.8 | 66.0 | 68.4 | 107.6 | 74.8 |
 
-On sky130 the phase margin falls by 2.5 to 11.7 degrees and stays above 60 degrees at every corner and load, by 0.5 degrees at ss_hot with 6 pF, which is what R3 expected. M5 holds the driver's current, so a quarter width lowers gm4 by at most half while Cgs4, most of CB, falls fourfold, and the pole pair scales with sqrt(gm4 / CB). The fault will therefore not fail phase_margin at this sizing, and the miss stands in `todo:ota_sky130:fault_driver_quarter` until the fault is listed with the layout. On SG13G2 the narrow driver needs a higher gate voltage, which lifts node B into the PMOS cascode's headroom, so the gain and the margin both fall and the fault fails phase_margin at all three corners. The `poles.py` prediction for this fault needs the operating-point reading above and is not built yet.
+On sky130 the phase margin falls by 2.5 to 11.7 degrees and stays above 60 degrees at every corner and load, by 0.5 degrees at ss_hot with 6 pF, which is what R3 expected. M5 holds the driver's current, so a quarter width lowers gm4 by at most half while Cgs4, most of CB, falls fourfold, and the pole pair scales with sqrt(gm4 / CB). The fault will therefore not fail phase_margin at this sizing, and the miss stands in `todo:ota_sky130:fault_driver_quarter` until the fault is listed with the layout. On SG13G2 the narrow driver needs a higher gate voltage, which lifts node B into the PMOS cascode's headroom, so the gain and the margin both fall and the fault fails phase_margin at all three corners. The estimates bench on the same copies (last column) puts the margin within 3.6 degrees of the unfaulted model on both kits, except at SG13G2 ss_hot, where the operating point is broken (the model's gain falls to 13 dB) and its figures mean nothing. The model leaves out the mirror pole and the lift of node B, so it does not predict this fault.
