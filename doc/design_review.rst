@@ -114,8 +114,10 @@ Findings
        ``todo:ota_sky130:fault_driver_quarter`` until its ``[[fault]]`` comes
        with the layout. On SG13G2 the margin falls to 48.6 degrees (ss_hot,
        6 pF), because the narrow driver also lifts node B and squeezes the
-       PMOS cascode, so the fault is caught there. The ``poles.py``
-       prediction from operating-point data is not built yet.
+       PMOS cascode, so the fault is caught there. The estimates bench
+       (``poles.py`` on the operating point) keeps 87 to 88 degrees on
+       sky130 with the fault, because the model leaves out the load
+       mirror's pole, so it does not predict the fault.
    * - R4
      - Extraction renumbers devices, so a plain pz deck cannot read gm of M2,
        M3 and M4. An AC fit standing in for a failed .pz could print a ratio
