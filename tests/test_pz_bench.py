@@ -1,0 +1,144 @@
+import json
+import math
+import sys
+import subprocess
+import tomllib
+
+import pytest
+
+from tiles.ota import operating, poles, pz_bench
+from tiles.ota.command import BenchError
+from tiles.ota.pz_bench import Entry
+
+from conftest import ROOT
+
+PAPER = tomllib.loads((ROOT / "tests" / "fixtures" / "hybrid_cascode_tables.toml").read_text())["parameters"]
+CELL = "dut"
+
+
+def pz_run(folder, netlist, name):
+    """ngspice .pz from inp to out of a behavioural stand-in, its roots in Hz."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* poles and zeros of {name}", netlist,
+        "Vin inp 0 dc 0 ac 1", "Vinn inn 0 0", "Vdd vdd 0 0", "Iref 0 ibias 0",
+        f"Xdut inp inn out ibias vdd 0 {CELL}",
+        ".control", "set numdgt=12", "pz inp 0 out 0 vol pz", "print all", ".endc", ".end", ""]))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return operating.read_roots(run.stdout + run.stderr)
+
+
+def identified(folder, netlist, params):
+    base = pz_bench.checked_roots(pz_run(folder, netlist, "base"))
+    moved = {name: pz_bench.checked_roots(pz_run(folder, pz_bench.perturbed_netlist(netlist, CELL, name, params),
+                                                 name))
+             for name in pz_bench.PERTURBATIONS}
+    return pz_bench.identify(pz_bench.model_shifts(params), pz_bench.tracked(base, moved))
+
+
+# IDENTIFICATION ON THE MODEL'S OWN CIRCUIT
+
+def test_each_root_of_table1_is_found_by_its_shifts(tmp_path):
+    found = identified(tmp_path, poles.behavioural_netlist(PAPER, CELL), PAPER)
+    for name, magnitude in poles.magnitudes(PAPER).items():
+        assert found[name].magnitude == pytest.approx(magnitude, rel=1e-3)
+
+
+def with_decoy(netlist, frequency_hz):
+    """The stand-in with an RC pole on its input, which no perturbation moves."""
+    capacitance = 1 / (2 * math.pi * 1e3 * frequency_hz)
+    changed = netlist.replace("G1 na vss inp inn", "G1 na vss decoy inn")
+    assert changed != netlist
+    return changed.replace(f".ends {CELL}", f"Rdecoy inp decoy 1k\nCdecoy decoy vss {capacitance:.9g}\n.ends {CELL}")
+
+
+@pytest.mark.parametrize("estimate, factor", [("p1", 0.92), ("p1", 1.08), ("p34", 1.05), ("p34", 1.08)])
+def test_decoy_pole_within_10_percent_is_not_taken(tmp_path, estimate, factor):
+    near = factor * poles.estimates(PAPER)[estimate]
+    netlist = with_decoy(poles.behavioural_netlist(PAPER, CELL), near)
+    decoys = [entry for entry in pz_bench.entries(pz_run(tmp_path, netlist, "decoy"))
+              if entry.kind == "pole" and abs(entry.magnitude / near - 1) < 1e-3]
+    assert len(decoys) == 1
+    found = identified(tmp_path, netlist, PAPER)
+    for name, magnitude in poles.magnitudes(PAPER).items():
+        assert found[name].magnitude == pytest.approx(magnitude, rel=1e-3)
+
+
+@pytest.mark.parametrize("estimate, factor", [("p2", 0.92), ("p2", 1.08), ("p34", 0.92)])
+def test_decoy_too_close_to_tell_apart_fails_the_run(tmp_path, estimate, factor):
+    # beside p2 the decoy joins z1 and p2 within 8 %, and .pz gives up; 8 % under
+    # the pair it follows the pair's root when c_b is raised
+    netlist = with_decoy(poles.behavioural_netlist(PAPER, CELL), factor * poles.estimates(PAPER)[estimate])
+    with pytest.raises(BenchError, match="did not converge|follow one root"):
+        identified(tmp_path, netlist, PAPER)
+
+
+# CANNED ENTRIES
+
+P2_SHIFTS = (-0.5, -0.5, 0.0, 0.0, 0.0)
+ROOTS = {"true": Entry(complex(-190e6, 0), "pole", P2_SHIFTS),
+         "decoy": Entry(complex(-200e6, 0), "pole", (0.0, 0.0, 0.0, 0.0, 0.0)),
+         "twin": Entry(complex(-210e6, 0), "pole", (-0.45, -0.55, 0.0, 0.05, 0.0))}
+
+
+@pytest.mark.parametrize("order", [("true", "decoy"), ("decoy", "true")])
+def test_two_close_roots_in_either_order(order):
+    found = pz_bench.identify({"p2": P2_SHIFTS}, [ROOTS[name] for name in order])
+    assert found["p2"] is ROOTS["true"]
+
+
+@pytest.mark.parametrize("order", [("true", "twin"), ("twin", "true")])
+def test_two_roots_that_shift_alike_are_ambiguous(order):
+    with pytest.raises(BenchError, match="ambiguous"):
+        pz_bench.identify({"p2": P2_SHIFTS}, [ROOTS[name] for name in order])
+
+
+def test_a_root_just_inside_and_just_past_the_acceptance():
+    inside = Entry(complex(-1e8, 0), "pole", (-0.5 + pz_bench.ACCEPT - 0.01, -0.5, 0, 0, 0))
+    past = Entry(complex(-1e8, 0), "pole", (-0.5 + pz_bench.ACCEPT + 0.01, -0.5, 0, 0, 0))
+    assert pz_bench.identify({"p2": P2_SHIFTS}, [inside])["p2"] is inside
+    with pytest.raises(BenchError, match="no pole shifts"):
+        pz_bench.identify({"p2": P2_SHIFTS}, [past])
+
+
+def test_no_root_of_the_kind_fails():
+    with pytest.raises(BenchError, match="no zero"):
+        pz_bench.identify({"z1": (0, -1, 0, 0, 0)}, [ROOTS["true"]])
+
+
+def test_one_root_for_two_estimates_fails():
+    shifts = {"p1": P2_SHIFTS, "p2": P2_SHIFTS}
+    with pytest.raises(BenchError, match="both identified"):
+        pz_bench.identify(shifts, [ROOTS["true"], ROOTS["decoy"]])
+
+
+def test_pz_log_without_roots_fails():
+    with pytest.raises(BenchError, match="no poles"):
+        pz_bench.checked_roots(operating.read_roots("v(out) = 0.37\n"))
+
+
+def test_mirrored_real_zeros_form_one_pair():
+    found = pz_bench.grouped([complex(1.0e9, 0), complex(-1.05e9, 0), complex(-3e8, 0)], "zero")
+    assert [entry.magnitude for entry in found] == pytest.approx([3e8, math.sqrt(1.05e18)])
+
+
+# PLANTED FAULT
+
+def test_doubled_p2_estimate_lands_outside_the_row(tmp_path):
+    found = identified(tmp_path, poles.behavioural_netlist(PAPER, CELL), PAPER)
+    right = pz_bench.ratios(poles.estimates(PAPER), found)
+    assert pz_bench.failing(right) == []
+
+    copy = tmp_path / "copy"
+    subprocess.run(["cp", "-r", str(ROOT / "tiles"), str(copy / "tiles")], check=True, capture_output=True) \
+        if copy.mkdir() is None else None
+    patch = ROOT / "tests" / "faults" / "poles_p2_doubled.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    script = ("import json, sys, tomllib; from tiles.ota import poles; "
+              "p = tomllib.load(open(sys.argv[1], 'rb'))['parameters']; print(json.dumps(poles.estimates(p)))")
+    run = subprocess.run([sys.executable, "-c", script, str(ROOT / "tests" / "fixtures" / "hybrid_cascode_tables.toml")],
+                         cwd=copy, capture_output=True, text=True, check=True)
+    doubled = pz_bench.ratios(json.loads(run.stdout), found)
+    assert doubled["p2"] == pytest.approx(2 * right["p2"], rel=1e-6)
+    assert pz_bench.failing(doubled) == ["p2"]

@@ -1,0 +1,166 @@
+import math
+import re
+from dataclasses import dataclass
+
+from tiles.ota import poles
+from tiles.ota.command import BenchError
+from tiles.ota.operating import ESTIMATE_KIND, converged
+
+STEP = 0.05                 # each perturbation raises its element by 5 %
+ACCEPT = 0.25               # largest sensitivity distance of an identified root
+GAP = 0.15                  # the runner-up must be this much farther, or the match is ambiguous
+LOWER, UPPER = 0.67, 1.5    # the specification's bounds on estimate over root
+
+# model parameter, element added inside the OTA subcircuit, its nodes
+PERTURBATIONS = {
+    "cm_a": ("C", "na", "out"),
+    "cm_c": ("C", "nc", "out"),
+    "c_b": ("C", "nb", "vss"),
+    "c_load": ("C", "out", "vss"),
+    "r_b": ("R", "nb", "vss"),
+}
+
+
+@dataclass(frozen=True)
+class Entry:
+    root: complex           # Hz, one root of a conjugate pair or of a near-symmetric real pair
+    kind: str               # "pole" or "zero"
+    shifts: tuple = ()      # d ln|root| / d ln(element), in PERTURBATIONS order
+
+    @property
+    def magnitude(self):
+        return abs(self.root)
+
+
+# PERTURBED NETLISTS
+
+def perturbed_netlist(text, cell, name, params):
+    """The netlist with one element added inside `cell`, raising a model parameter by STEP."""
+    element, first, second = PERTURBATIONS[name]
+    if element == "C":
+        value = STEP * params[name]
+    else:
+        value = params[name] / STEP     # a conductance of STEP / r_b beside node B
+    line = f"{element}perturb_{name} {first} {second} {value:.9g}"
+    pattern = re.compile(rf"^\.ends\s+{re.escape(cell)}\s*$|^\.ends\s*$", re.I | re.M)
+    start = re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M)
+    if not start:
+        raise BenchError(f"no subcircuit {cell} to perturb")
+    end = pattern.search(text, start.end())
+    if not end:
+        raise BenchError(f"subcircuit {cell} has no .ends")
+    return text[:end.start()] + line + "\n" + text[end.start():]
+
+
+def perturbed_parameters(params, name):
+    changed = dict(params)
+    if PERTURBATIONS[name][0] == "C":
+        changed[name] = params[name] * (1 + STEP)
+    else:
+        changed[name] = params[name] / (1 + STEP)
+    return changed
+
+
+# SENSITIVITIES
+
+def model_shifts(params):
+    """For each estimate, d ln|root| / d ln(element) of the model's own root."""
+    base = poles.magnitudes(params)
+    moved = {name: poles.magnitudes(perturbed_parameters(params, name)) for name in PERTURBATIONS}
+    scale = math.log(1 + STEP)
+    return {estimate: tuple(math.log(moved[name][estimate] / base[estimate]) / scale for name in PERTURBATIONS)
+            for estimate in poles.ESTIMATES}
+
+
+MIRROR_PAIR = 0.1          # two real roots of opposite sign this close in magnitude form one pair
+
+
+def grouped(roots, kind):
+    """One entry for each complex pair, each real pair mirrored about the origin, and each lone real root.
+
+    The zero pair of (36) can be two real zeros of opposite sign, so it is
+    grouped by magnitude like a complex pair, and its magnitude is the
+    geometric mean of the two.
+    """
+    found = [Entry(root, kind) for root in roots if root.imag > 0]
+    real = sorted((root.real for root in roots if root.imag == 0), key=abs)
+    while real:
+        first = real.pop(0)
+        partner = next((other for other in real if other * first < 0
+                        and abs(abs(other) / abs(first) - 1) <= MIRROR_PAIR), None)
+        if partner is None:
+            found.append(Entry(complex(first, 0), kind))
+        else:
+            real.remove(partner)
+            found.append(Entry(complex(math.sqrt(abs(first * partner)), 0), f"{kind}"))
+    return sorted(found, key=lambda entry: entry.magnitude)
+
+
+def entries(roots):
+    """Distinct poles and zeros, one entry for each pair."""
+    return grouped(roots.poles, "pole") + grouped(roots.zeros, "zero")
+
+
+def tracked(base, perturbed):
+    """Each base entry with its shift under every perturbation.
+
+    A root is followed to the nearest root of its kind in each perturbed run.
+    Two base roots that follow to one perturbed root cannot be told apart, so
+    that fails the run.
+    """
+    scale = math.log(1 + STEP)
+    shifts = {id(entry): [] for entry in base}
+    for name in PERTURBATIONS:
+        moved = perturbed[name]
+        taken = {}
+        for entry in base:
+            same = [other for other in moved if other.kind == entry.kind]
+            if not same:
+                raise BenchError(f"the run with {name} raised gave no {entry.kind}s")
+            nearest = min(same, key=lambda other: abs(math.log(other.magnitude / entry.magnitude)))
+            if id(nearest) in taken:
+                raise BenchError(f"two {entry.kind}s, at {taken[id(nearest)].magnitude:.4g} Hz and "
+                                 f"{entry.magnitude:.4g} Hz, follow one root when {name} is raised")
+            taken[id(nearest)] = entry
+            shifts[id(entry)].append(math.log(nearest.magnitude / entry.magnitude) / scale)
+    return [Entry(entry.root, entry.kind, tuple(shifts[id(entry)])) for entry in base]
+
+
+def distance(first, second):
+    return max(abs(one - other) for one, other in zip(first, second))
+
+
+def identify(expected, found):
+    """The simulated root of each estimate, chosen by its shifts alone and never by its value."""
+    identified = {}
+    for estimate, shifts in expected.items():
+        kind = ESTIMATE_KIND[estimate]
+        ranked = sorted((entry for entry in found if entry.kind == kind), key=lambda entry: distance(entry.shifts, shifts))
+        if not ranked or distance(ranked[0].shifts, shifts) > ACCEPT:
+            best = f", the nearest {distance(ranked[0].shifts, shifts):.2f} away" if ranked else ""
+            raise BenchError(f"no {kind} shifts as the model's {estimate} does{best}")
+        if len(ranked) > 1 and distance(ranked[1].shifts, shifts) - distance(ranked[0].shifts, shifts) < GAP:
+            raise BenchError(f"{estimate} is ambiguous: the {kind}s at {ranked[0].magnitude:.4g} Hz and "
+                             f"{ranked[1].magnitude:.4g} Hz both shift as the model's does")
+        identified[estimate] = ranked[0]
+    used = {}
+    for estimate, entry in identified.items():
+        if id(entry) in used:
+            raise BenchError(f"{used[id(entry)]} and {estimate} were both identified as the {entry.kind} at "
+                             f"{entry.magnitude:.4g} Hz")
+        used[id(entry)] = estimate
+    return identified
+
+
+def ratios(estimates, identified):
+    return {estimate: estimates[estimate] / identified[estimate].magnitude for estimate in poles.ESTIMATES}
+
+
+def checked_roots(roots):
+    converged(roots)
+    return entries(roots)
+
+
+def failing(found):
+    """Estimates whose ratio lies outside the specification's bounds."""
+    return [name for name in poles.ESTIMATES if not LOWER <= found[name] <= UPPER]
