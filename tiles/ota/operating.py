@@ -63,16 +63,16 @@ def subcircuit_lines(text, cell):
     raise BenchError(f"no complete subcircuit {cell} in the netlist")
 
 
-def instances(text, kit):
-    """Instance names of each device in NODE_DEVICES and of the MIM units of CA and CC, found by their nets.
+def instances(text, kit, names=NODE_DEVICES):
+    """Instance names of each named MOS and of the MIM units of CA and CC, found by their nets.
 
     Parallel instances are all kept, so their values add up.
     """
     tech = technology.load(kit)
     kinds = {tech.NMOS: "nmos", tech.PMOS: "pmos"}
-    devices = {CONNECTIONS[name]: name for name in NODE_DEVICES}
+    devices = {CONNECTIONS[name]: name for name in names}
     capacitors = {nets: name for name, nets in CAPACITORS.items()}
-    found = {name: [] for name in (*NODE_DEVICES, *CAPACITORS)}
+    found = {name: [] for name in (*names, *CAPACITORS)}
     for line in subcircuit_lines(text, cell_name(kit)):
         words = line.split()
         if not words[0].lower().startswith("x"):
@@ -101,21 +101,23 @@ def vector(instance, quantity):
     return f"{instance.lower()}_{quantity}"
 
 
-def operating_deck(kit, header, netlist, vcm, load, found):
-    lines = ["* OTA operating point in the ac bench set-up, for the pole estimates"]
+def operating_deck(kit, header, netlist, vcm, load, found, read=None,
+                   title="OTA operating point in the ac bench set-up, for the pole estimates", analyses=()):
+    """The operating point with `read` (default quantities(kit)) of every MOS in `found`, then `analyses`."""
+    lines = [f"* {title}"]
     lines += circuit(kit, header, netlist, vcm, SHIFT, load)
     lines += [".control", "set numdgt=12", "op", "print v(inn)", "print v(out)", "print @cload[capacitance]"]
-    for name in NODE_DEVICES:
+    for name in (name for name in found if name in CONNECTIONS):
         for instance in found[name]:
             device = model_device(kit, instance, CONNECTIONS[name][0])
-            for quantity in quantities(kit):
+            for quantity in read or quantities(kit):
                 lines += [f"let {vector(instance, quantity)} = @{device}[{quantity}]",
                           f"print {vector(instance, quantity)}"]
     for name in CAPACITORS:
         for instance in found[name]:
             element = MIM_ELEMENT.format(instance=instance.lower())
             lines += [f"let {vector(instance, 'c')} = @{element}[capacitance]", f"print {vector(instance, 'c')}"]
-    lines += [".endc", ".end", ""]
+    lines += [*analyses, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
