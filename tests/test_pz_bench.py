@@ -142,3 +142,32 @@ def test_doubled_p2_estimate_lands_outside_the_row(tmp_path):
     doubled = pz_bench.ratios(json.loads(run.stdout), found)
     assert doubled["p2"] == pytest.approx(2 * right["p2"], rel=1e-6)
     assert pz_bench.failing(doubled) == ["p2"]
+
+
+# THE BENCH ON THE OTA
+
+def test_netlist_without_m4_fails(tmp_path, monkeypatch, capsys):
+    from tiles.ota import netlist as ota_netlist
+    text = ota_netlist.subckt("sky130", ota_netlist.load_sizes("sky130"))
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("XM4 "))
+    (tmp_path / "cells.spice").write_text(cut)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pz_bench.main(["--kit", "sky130"]) == 1
+    assert "M4" in capsys.readouterr().err
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert pz_bench.main(["--kit", "sky130"]) == 2
+    assert pz_bench.main(["--kit", "nokit"]) == 2
+
+
+@pytest.mark.xfail(strict=True, reason="ngspice .pz stops at its iteration limit on the OTA schematic")
+def test_bench_prints_five_ratios_on_the_schematic():
+    run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "pz", "--schematic", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+    for name in poles.ESTIMATES:
+        assert f"{name}_ratio=" in run.stdout

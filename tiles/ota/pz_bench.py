@@ -1,10 +1,15 @@
+import argparse
 import math
 import re
+import sys
 from dataclasses import dataclass
 
+from tiles import tech as technology
 from tiles.ota import poles
-from tiles.ota.command import BenchError
-from tiles.ota.operating import ESTIMATE_KIND, converged
+from tiles.ota.command import BenchError, run_ngspice, signoff_paths
+from tiles.ota.netlist import cell_name, load_sizes
+from tiles.ota.operating import (ESTIMATE_KIND, LOAD, capacitance, converged, devices, instances, number,
+                                 operating_deck, parameters, printed, pz_deck, read_roots)
 
 STEP = 0.05                 # each perturbation raises its element by 5 %
 ACCEPT = 0.25               # largest sensitivity distance of an identified root
@@ -164,3 +169,77 @@ def checked_roots(roots):
 def failing(found):
     """Estimates whose ratio lies outside the specification's bounds."""
     return [name for name in poles.ESTIMATES if not LOWER <= found[name] <= UPPER]
+
+
+# BENCH
+
+def print_ratios(estimates, identified, found, suffix):
+    for name in poles.ESTIMATES:
+        print(f"{name}_est_hz = {estimates[name]:.6g}")
+        print(f"{name}{suffix}_hz = {identified[name].magnitude:.6g}")
+        print(f"{name}{suffix}_ratio = {found[name]:.6g}")
+
+
+def print_shifts(expected, identified):
+    for name in poles.ESTIMATES:
+        model = " ".join(f"{value:+.2f}" for value in expected[name])
+        simulated = " ".join(f"{value:+.2f}" for value in identified[name].shifts)
+        print(f"{name} shifts under {', '.join(PERTURBATIONS)}: model {model}, root {simulated}")
+
+
+def pz_roots(kit, header, netlist_text, cell, params, folder, vcm, load, inverting, name):
+    """Roots of one variant of the full netlist by ngspice .pz; a failed search raises."""
+    path = folder / f"{name}.spice"
+    path.write_text(netlist_text)
+    log = run_ngspice(folder, f"pz_{name}", pz_deck(kit, header, path, vcm, load, inverting))
+    roots = read_roots(log)
+    try:
+        converged(roots)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return entries(roots)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The OTA's pole and zero estimates over the roots that ngspice .pz "
+                                                 "finds for them, a signoff command bench")
+    parser.add_argument("--kit", required=True)
+    args = parser.parse_args(argv)
+    if args.kit not in technology.KITS:
+        print(f"pz bench: unknown kit '{args.kit}'", file=sys.stderr)
+        return 2
+    try:
+        header, netlist, folder = signoff_paths()
+    except BenchError as error:
+        print(f"pz bench: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        vcm = load_sizes(args.kit)["vcm"]
+        text = netlist.read_text()
+        found = instances(text, args.kit)
+        log = run_ngspice(folder, "operating", operating_deck(args.kit, header, netlist, vcm, LOAD, found))
+        values = printed(log)
+        params = parameters(devices(args.kit, values, found), number(values, "@cload[capacitance]"),
+                            capacitance(values, found, "CA"), capacitance(values, found, "CC"))
+        estimates = poles.estimates(params)
+        expected = model_shifts(params)
+
+        # the netlist as it is, then each element raised by STEP
+        cell = cell_name(args.kit)
+        inverting = number(values, "v(inn)")
+        base = pz_roots(args.kit, header, text, cell, params, folder, vcm, LOAD, inverting, "base")
+        moved = {name: pz_roots(args.kit, header, perturbed_netlist(text, cell, name, params), cell, params, folder,
+                                vcm, LOAD, inverting, name)
+                 for name in PERTURBATIONS}
+        identified = identify(expected, tracked(base, moved))
+    except (BenchError, OSError, ValueError) as error:
+        print(f"pz bench: {error}", file=sys.stderr)
+        return 1
+    print_shifts(expected, identified)
+    print_ratios(estimates, identified, ratios(estimates, identified), "")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
