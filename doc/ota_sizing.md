@@ -101,6 +101,49 @@ With one gm/Id for both cascodes, gm2 and gm3 agree within 6 % at every corner, 
 
 ngspice `.pz` (the roots bench, `--pz`) stops at its iteration limit on the schematic of both kits at every corner, before it reaches the roots above 100 MHz, so no simulated root stands beside the estimates. The case stays in `tests/test_operating.py` as an expected failure and in `signoff/pending` as `miss:ota_<kit>:pz_iteration_limit`.
 
+## Pole and zero bench
+
+The pz bench (`tiles/ota/pz_bench.py`, a signoff command bench) takes the estimates from the operating point as the estimates bench does, then runs ngspice `.pz` from `inp` to `out` on the netlist and on five copies, each with one element added inside the OTA's subcircuit: 5 % more C_A, C_C, CB or CL, or a conductance of 5 % of 1/RB beside node B. Each simulated root is followed through the five runs, and its five shifts (d ln|root| / d ln of the element) are set against the shifts of the model's own roots. An estimate takes the root whose shifts lie within 0.25 of the model's on every perturbation, and the runner-up must be 0.15 farther, so the value of the estimate never enters the match. For the paper's Table 1 the model's shifts are:
+
+| estimate | C_A | C_C | CB | CL | 1/RB |
+|---|---|---|---|---|---|
+| p1 | -0.52 | -0.48 | 0.00 | 0.00 | +0.99 |
+| p2 | -0.43 | -0.47 | 0.00 | 0.00 | 0.00 |
+| p34 | +0.02 | +0.01 | -0.50 | -0.46 | 0.00 |
+| z1 | 0.00 | -0.93 | 0.00 | 0.00 | 0.00 |
+| z23 | -0.50 | 0.00 | -0.50 | 0.00 | 0.00 |
+
+The bench prints each estimate, its root and their ratio (`p1_ratio` to `z23_ratio`), which the pz rows hold between 0.67 and 1.5. It exits non-zero on a missing device, a `.pz` that gives no converged roots, a root that no estimate's shifts fit, two roots that fit one estimate, or one root taken for two estimates. `tests/test_pz_bench.py` runs it on the behavioural netlist of Table 1, where every root is found, and with an RC pole on the input as a decoy 8 % from the p1 estimate and 5 % and 8 % above the p34 estimate, where the decoy is never taken. A decoy 8 % from p2 makes `.pz` give up, and one 8 % under the pair follows the pair's root, and both fail the run. With the patch `tests/faults/poles_p2_doubled.patch` applied to a copy of the package, the p2 ratio comes out twice the right one, outside the row. `tests/test_ota_cross.py` holds two second simulations: the dominant pole of `.pz` on the behavioural netlist equals the -3 dB frequency of an ac sweep within 1 %, and the gm4 that the operating point reports lies within 10 % of a finite difference of M4's drain current at the OTA's bias (6.22 mS against 5.79 mS at sky130 tt, so BSIM4's reported gm runs 7 % above the terminal slope).
+
+### ngspice .pz on the OTA
+
+On the OTA schematic `.pz` gives no usable roots, on either kit, at any corner. On sky130 it stops at its iteration limit, a constant of 200 trials for each root in ngspice. On SG13G2 it either stops there too or returns roots that fail the bench's checks (more zeros than poles, or poles right of the axis) without a warning. Each attempt below changed one thing in the deck and was run at tt (one-off runs, not in CI):
+
+| attempt | sky130 | SG13G2 |
+|---|---|---|
+| `.pz inp 0 out 0 vol pz`, the bench | iteration limit, 7 poles and 5 zeros | 166 poles (114 on or right of the axis) and 232 zeros, no warning |
+| poles only (`vol pol`) | iteration limit | 166 poles, 114 on or right of the axis |
+| zeros only (`vol zer`) | iteration limit | 166 zeros, no warning |
+| input at `inn` | iteration limit | iteration limit |
+| current input into node A | iteration limit, a pole right of the axis | iteration limit |
+| `.options pivtol=1e-30 pivrel=0.5`, and `pivrel=1e-6` | iteration limit | iteration limit, or the same roots as the bench |
+| `.options klu` | refused for pole-zero analysis | refused |
+| `.options reltol=1e-6 abstol=1e-15 vntol=1e-9 gmin=1e-15` | iteration limit | iteration limit |
+| body resistance network off (`altermod ... rbodymod=0` on every device) | iteration limit | |
+
+We then wrote the OTA's linear equivalent at its operating point (`tiles/ota/linear.py`, the `linear_roots` bench). Every MOS becomes its gm, gmb and gds, its five capacitances with the overlaps, and three transcapacitances for the non-reciprocal part of the charge model. Every MIM unit becomes its capacitance at the corner. Every run checks the equivalent against the full netlist's ac sweep up to where the gain has fallen 20 dB under unity and fails beyond 0.5 dB or 3 degrees. `.pz` stops on the equivalent too, although it holds only linear elements:
+
+| kit, corner | gain error (dB) | phase error (deg) | compared up to (MHz) | `.pz` on the equivalent |
+|---|---|---|---|---|
+| sky130 tt | 0.27 | 1.56 | 996 | iteration limit |
+| sky130 ss_hot | 0.24 | 1.32 | 810 | a pole pair repeated |
+| sky130 ff_cold | 0.31 | 1.84 | 1226 | iteration limit |
+| SG13G2 tt | 0.004 | 0.03 | 547 | a pole pair repeated |
+| SG13G2 ss_hot | 0.03 | 0.09 | 405 | 21 zeros against 17 poles |
+| SG13G2 ff_cold | 0.005 | 0.04 | 705 | 23 zeros against 20 poles |
+
+These are the runs of `signoff sim signoff/ota_<kit>.toml linear_roots --schematic --corner C` at commit 518bf18, with the sizes of bd48748. The pz rows therefore stay pending (`ota_<kit>:spec:pz_*`), and the failing cases stay in the tests as expected failures (`miss:ota_<kit>:pz_iteration_limit`). No fit stands in for a root.
+
 ## Pole model
 
 `tiles/ota/poles.py` derives the transfer function of the node equations (1) to (4) of the paper on hybrid cascode compensation (section 2.1) with sympy and evaluates the estimates of equations (22) and (33) to (36) with CL, the whole output-node capacitance, in (34) (R1). Results of `pytest tests/test_poles.py` at commit 67a0767:
