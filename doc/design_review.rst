@@ -126,9 +126,13 @@ Findings
      - pz and op are command benches that find devices by the nets na, nb,
        nc and out, sum parallel instances and exit non-zero on a missing
        device or an unconverged .pz. A fit is printed under other names only.
-     - OTA sizing. A garbled netlist, a missing M4 and a .pz log with no
-       roots must each make the bench exit non-zero. With the OTA layout,
-       ``signoff sim`` of pz without ``--schematic`` prints all five ratios.
+     - OTA sizing and the pz bench. ``tiles/ota/pz_bench.py``,
+       ``operating.py`` and ``op_bench.py`` are command benches that find
+       the devices by their nets. A netlist without M4, a garbled or
+       truncated netlist, a .pz log with no roots and a search that gave up
+       each make them exit non-zero (``tests/test_pz_bench.py``,
+       ``tests/test_operating.py``). ngspice .pz gives no converged roots on
+       the OTA, so the pz rows stay pending (``doc/ota_sizing.md``).
    * - R5
      - A first OTA layout with 66 dB of gain keeps ``ota_sky130:*``, and a
        later fall to 57 dB still reads SIGNOFF OPEN with CI green.
@@ -187,6 +191,20 @@ Findings
        (``doc/ota_sizing.md``). The slow and cold crossing is not run yet
        (``todo:crossings_sky130:*``).
 
+   * - R10
+     - A doubled p2 estimate of 240 MHz is matched to an unmodelled
+       load-mirror pole at 265 MHz and reads 0.90.
+     - high
+     - The pz bench identifies each root by its shifts under small
+       perturbations of C_A, C_C, CB, CL and RB, never by its value, and
+       fails an ambiguous match.
+     - pz bench. ``tests/test_pz_bench.py`` finds every root of the
+       paper's Table 1 by its shifts, keeps an RC decoy 5 to 8 % from an
+       estimate out of the match, fails two roots that shift alike in either
+       order, and sees the doubled p2 of
+       ``tests/faults/poles_p2_doubled.patch`` land at twice the ratio,
+       outside the row. On the OTA the mirror pole is real: the estimates
+       bench finds it near the p2 and z1 estimates (``doc/ota_sizing.md``).
    * - R11
      - MIM dummies with tied plates, MOS dummies whose terminals share one
        net, and one NMOS ring among several are invisible to LVS.
