@@ -203,8 +203,9 @@ Findings
        estimate out of the match, fails two roots that shift alike in either
        order, and sees the doubled p2 of
        ``tests/faults/poles_p2_doubled.patch`` land at twice the ratio,
-       outside the row. On the OTA the mirror pole is real: the estimates
-       bench finds it near the p2 and z1 estimates (``doc/ota_sizing.md``).
+       outside the row. On the OTA the case is real: for the first sizes a
+       one-off estimate put the load mirror's pole or zero within 10 % of
+       the p2 or z1 estimate on each kit (``doc/ota_sizing.md``).
    * - R11
      - MIM dummies with tied plates, MOS dummies whose terminals share one
        net, and one NMOS ring among several are invisible to LVS.

@@ -97,7 +97,7 @@ The estimates bench (`tiles/ota/operating.py`, a signoff command bench) runs the
 | SG13G2 | ss_hot | 56.5 | 323.9 | 494.1 | 328.8 | 620.6 | 81.8 / 71.2 | 12.2 / 13.7 | 62.3 / 53.7 | 59.7 / 61.8 |
 | SG13G2 | ff_cold | 42.2 | 537.7 | 773.4 | 533.8 | 1085 | 78.4 / 66.7 | 9.8 / 11.4 | 132.6 / 108.8 | 68.2 / 70.1 |
 
-With one gm/Id for both cascodes, gm2 and gm3 agree within 6 % at every corner, and the second pole and the first zero lie within 3 % of each other. The model puts the phase margin 10 to 23 degrees above the ac bench and the UGBW 12 to 22 % above it. It leaves out the pole of the load mirror on node `nm` (gm7a over the gate capacitance of M7a and M7b) and its zero at twice that frequency. A one-node estimate from the operating point, run once and not part of the bench, put that pole near 144 MHz on sky130 and 409 MHz on SG13G2 at tt for the first sizes. The sizing therefore holds its bounds on the simulated margins and not on the model's. The mirror pole also sits close to the estimates of p2 and z1 (R10), so the pz bench must tell the roots apart by more than their distance.
+With one gm/Id for both cascodes, gm2 and gm3 agree within 6 % at every corner, and the second pole and the first zero lie within 3 % of each other. The model puts the phase margin 10 to 23 degrees above the ac bench and the UGBW 12 to 22 % above it. It leaves out the pole of the load mirror on node `nm` (gm7a over the gate capacitance of M7a and M7b) and its zero at twice that frequency. A one-node estimate from the operating point, run once and not part of the bench, put that pole near 144 MHz on sky130 and 409 MHz on SG13G2 at tt for the first sizes. The sizing therefore holds its bounds on the simulated margins and not on the model's. For those sizes the mirror's pole (SG13G2) or zero (sky130) also lay within 10 % of the p2 or z1 estimate (R10), so the pz bench tells the roots apart by their shifts and not by their distance.
 
 ngspice `.pz` (the roots bench, `--pz`) stops at its iteration limit on the schematic of both kits at every corner, before it reaches the roots above 100 MHz, so no simulated root stands beside the estimates. The case stays in `tests/test_operating.py` as an expected failure and in `signoff/pending` as `miss:ota_<kit>:pz_iteration_limit`.
 
