@@ -140,6 +140,9 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic and its benches, 
 | `tiles/ota/benches.py`, `benches/ota_{ac,settle}_<kit>.sp` | the ac and settle benches, generated from the sizes |
 | `tiles/ota/op_bench.py` | the op bench, a signoff command bench that prints the least vds - vdsat of the signal path |
 | `tiles/ota/poles.py` | the small-signal model of the paper on hybrid cascode compensation, its pole and zero estimates and margins |
+| `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the schematic's operating point (`roots` adds ngspice .pz) |
+| `tiles/ota/linear.py` | the linear equivalent at the operating point, checked against the full netlist's ac sweep (`linear_roots` bench) |
+| `tiles/ota/pz_bench.py` | the pz bench: each estimate over the .pz root whose shifts under small perturbations match the model's |
 | `signoff/ota_<kit>.toml` | the sign-off configurations, with `layout = ""` until the layout exists |
 
 `signoff sim signoff/ota_sky130.toml ac --schematic --corner ff_cold` runs one bench on the schematic while designing. `signoff run` on these configurations holds the schematic to the specification rows and ends in SIGNOFF OPEN while the layout items stay pending.
