@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 import subprocess
 import tomllib
@@ -171,3 +172,23 @@ def test_bench_prints_five_ratios_on_the_schematic():
                          cwd=ROOT, capture_output=True, text=True, timeout=900)
     for name in poles.ESTIMATES:
         assert f"{name}_ratio=" in run.stdout
+
+
+def test_each_estimate_is_judged_on_its_own():
+    found = [ROOTS["true"], ROOTS["twin"], Entry(complex(-5e3, 0), "pole", (-0.5, -0.5, 0, 0, 1.0))]
+    identified, problems = pz_bench.identify_each({"p1": (-0.5, -0.5, 0, 0, 1.0), "p2": P2_SHIFTS}, found)
+    assert list(identified) == ["p1"] and identified["p1"] is found[2]
+    assert list(problems) == ["p2"] and "ambiguous" in problems["p2"]
+
+
+def test_eigen_study_on_the_schematic():
+    run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "pz_eigen", "--schematic", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+    log = (ROOT / "build" / "signoff" / "ota_sky130.sim.pz_eigen" / "spec" / "pz_eigen" / "tt" /
+           "command.log").read_text()
+    assert "linear_gain_error_db" in log
+    for name in ("p1", "p34"):
+        match = re.search(rf"^{name}_eigen_ratio = (\S+)", log, re.M)
+        assert match and pz_bench.LOWER <= float(match[1]) <= pz_bench.UPPER
+    # the paper's second pole is split between two roots at this sizing, and its zero pair is not found
+    assert "p2 is ambiguous" in log or "p2 is ambiguous" in run.stdout

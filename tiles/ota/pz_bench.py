@@ -5,9 +5,9 @@ import sys
 from dataclasses import dataclass
 
 from tiles import tech as technology
-from tiles.ota import poles
+from tiles.ota import eigen, linear, poles
 from tiles.ota.command import BenchError, run_ngspice, signoff_paths
-from tiles.ota.netlist import cell_name, load_sizes
+from tiles.ota.netlist import CONNECTIONS, cell_name, load_sizes
 from tiles.ota.operating import (ESTIMATE_KIND, LOAD, capacitance, converged, devices, instances, number,
                                  operating_deck, parameters, printed, pz_deck, read_roots)
 
@@ -135,25 +135,39 @@ def distance(first, second):
     return max(abs(one - other) for one, other in zip(first, second))
 
 
-def identify(expected, found):
-    """The simulated root of each estimate, chosen by its shifts alone and never by its value."""
-    identified = {}
+def identify_each(expected, found):
+    """The simulated root of each estimate, chosen by its shifts alone and never by its value.
+
+    Returns the roots found and, for every estimate without one, the reason.
+    """
+    identified, problems = {}, {}
     for estimate, shifts in expected.items():
         kind = ESTIMATE_KIND[estimate]
         ranked = sorted((entry for entry in found if entry.kind == kind), key=lambda entry: distance(entry.shifts, shifts))
         if not ranked or distance(ranked[0].shifts, shifts) > ACCEPT:
             best = f", the nearest {distance(ranked[0].shifts, shifts):.2f} away" if ranked else ""
-            raise BenchError(f"no {kind} shifts as the model's {estimate} does{best}")
-        if len(ranked) > 1 and distance(ranked[1].shifts, shifts) - distance(ranked[0].shifts, shifts) < GAP:
-            raise BenchError(f"{estimate} is ambiguous: the {kind}s at {ranked[0].magnitude:.4g} Hz and "
-                             f"{ranked[1].magnitude:.4g} Hz both shift as the model's does")
-        identified[estimate] = ranked[0]
+            problems[estimate] = f"no {kind} shifts as the model's {estimate} does{best}"
+        elif len(ranked) > 1 and distance(ranked[1].shifts, shifts) - distance(ranked[0].shifts, shifts) < GAP:
+            problems[estimate] = (f"{estimate} is ambiguous: the {kind}s at {ranked[0].magnitude:.4g} Hz and "
+                                  f"{ranked[1].magnitude:.4g} Hz both shift as the model's does")
+        else:
+            identified[estimate] = ranked[0]
     used = {}
-    for estimate, entry in identified.items():
+    for estimate, entry in list(identified.items()):
         if id(entry) in used:
-            raise BenchError(f"{used[id(entry)]} and {estimate} were both identified as the {entry.kind} at "
-                             f"{entry.magnitude:.4g} Hz")
+            problems[estimate] = (f"{used[id(entry)]} and {estimate} were both identified as the {entry.kind} at "
+                                  f"{entry.magnitude:.4g} Hz")
+            problems.setdefault(used[id(entry)], problems[estimate])
         used[id(entry)] = estimate
+    for estimate in problems:
+        identified.pop(estimate, None)
+    return identified, problems
+
+
+def identify(expected, found):
+    identified, problems = identify_each(expected, found)
+    if problems:
+        raise BenchError("; ".join(problems[name] for name in expected if name in problems))
     return identified
 
 
@@ -173,18 +187,28 @@ def failing(found):
 
 # BENCH
 
-def print_ratios(estimates, identified, found, suffix):
+def print_ratios(estimates, identified, suffix):
     for name in poles.ESTIMATES:
         print(f"{name}_est_hz = {estimates[name]:.6g}")
-        print(f"{name}{suffix}_hz = {identified[name].magnitude:.6g}")
-        print(f"{name}{suffix}_ratio = {found[name]:.6g}")
+        if name in identified:
+            print(f"{name}{suffix}_hz = {identified[name].magnitude:.6g}")
+            print(f"{name}{suffix}_ratio = {estimates[name] / identified[name].magnitude:.6g}")
+
+
+def shifts_text(values):
+    return " ".join(f"{value:+.2f}" for value in values)
 
 
 def print_shifts(expected, identified):
     for name in poles.ESTIMATES:
-        model = " ".join(f"{value:+.2f}" for value in expected[name])
-        simulated = " ".join(f"{value:+.2f}" for value in identified[name].shifts)
-        print(f"{name} shifts under {', '.join(PERTURBATIONS)}: model {model}, root {simulated}")
+        root = shifts_text(identified[name].shifts) if name in identified else "none identified"
+        print(f"{name} shifts under {', '.join(PERTURBATIONS)}: model {shifts_text(expected[name])}, root {root}")
+
+
+def print_found(found):
+    for entry in found:
+        shape = "pair" if entry.root.imag else "real"
+        print(f"{entry.kind} {entry.magnitude:.6g} Hz ({shape}) shifts {shifts_text(entry.shifts)}")
 
 
 def pz_roots(kit, header, netlist_text, cell, params, folder, vcm, load, inverting, name):
@@ -200,10 +224,59 @@ def pz_roots(kit, header, netlist_text, cell, params, folder, vcm, load, inverti
     return entries(roots)
 
 
+def eigen_roots(kit, linear_text, folder, load, name):
+    """Roots of one variant of the linear equivalent by the eigenvalue solve."""
+    path = folder / f"linear_{name}.spice"
+    path.write_text(linear_text)
+    deck = folder / f"linear_{name}.sp"
+    deck.write_text(linear.linear_deck(kit, f"{linear.linear_cell(kit)} {name}", path, load, []))
+    roots = eigen.roots(eigen.read_deck(deck))
+    try:
+        converged(roots)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return entries(roots)
+
+
+def study(kit, header, netlist, folder, vcm):
+    """The estimates over the roots of the checked linear equivalent, found by the eigenvalue solve.
+
+    This is a study beside the pz rows and never stands in for .pz: its
+    figures carry other names.
+    """
+    text = netlist.read_text()
+    found = instances(text, kit, tuple(CONNECTIONS))
+    for name in ("full_ac.txt", "linear_ac.txt"):
+        (folder / name).unlink(missing_ok=True)
+    values = printed(run_ngspice(folder, "full", linear.full_deck(kit, header, netlist, vcm, LOAD, found,
+                                                                  "full_ac.txt")))
+    load = number(values, "@cload[capacitance]")
+    params = parameters(devices(kit, values, found), load, capacitance(values, found, "CA"),
+                        capacitance(values, found, "CC"))
+    linear_text = linear.subcircuit(kit, linear.device_values(kit, values, found), linear.mim_units(values, found))
+    (folder / "linear.spice").write_text(linear_text)
+    title = f"{linear.linear_cell(kit)} ac sweep"
+    run_ngspice(folder, "linear_ac", linear.linear_deck(kit, title, folder / "linear.spice", load,
+                                                        linear.sweep_lines("linear_ac.txt")))
+    validation = linear.compare(linear.read_sweep(folder / "full_ac.txt"), linear.read_sweep(folder / "linear_ac.txt"))
+    linear.print_validation(validation)
+    linear.check(validation)
+
+    cell = linear.linear_cell(kit)
+    base = eigen_roots(kit, linear_text, folder, load, "base")
+    moved = {name: eigen_roots(kit, perturbed_netlist(linear_text, cell, name, params), folder, load, name)
+             for name in PERTURBATIONS}
+    expected = model_shifts(params)
+    return params, expected, tracked(base, moved)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The OTA's pole and zero estimates over the roots that ngspice .pz "
                                                  "finds for them, a signoff command bench")
     parser.add_argument("--kit", required=True)
+    parser.add_argument("--eigen", action="store_true",
+                        help="a study: the roots of the linear equivalent by an eigenvalue solve instead of .pz, "
+                             "printed under other names")
     args = parser.parse_args(argv)
     if args.kit not in technology.KITS:
         print(f"pz bench: unknown kit '{args.kit}'", file=sys.stderr)
@@ -213,6 +286,21 @@ def main(argv=None):
     except BenchError as error:
         print(f"pz bench: {error}", file=sys.stderr)
         return 2
+
+    if args.eigen:
+        try:
+            params, expected, found = study(args.kit, header, netlist, folder, load_sizes(args.kit)["vcm"])
+        except (BenchError, OSError, ValueError) as error:
+            print(f"pz bench: {error}", file=sys.stderr)
+            return 1
+        identified, problems = identify_each(expected, found)
+        print_found(found)
+        print_shifts(expected, identified)
+        print_ratios(poles.estimates(params), identified, "_eigen")
+        for name in poles.ESTIMATES:
+            if name in problems:
+                print(f"pz bench: {problems[name]}", file=sys.stderr)
+        return 1 if problems else 0
 
     try:
         vcm = load_sizes(args.kit)["vcm"]
@@ -232,13 +320,18 @@ def main(argv=None):
         moved = {name: pz_roots(args.kit, header, perturbed_netlist(text, cell, name, params), cell, params, folder,
                                 vcm, LOAD, inverting, name)
                  for name in PERTURBATIONS}
-        identified = identify(expected, tracked(base, moved))
+        found = tracked(base, moved)
     except (BenchError, OSError, ValueError) as error:
         print(f"pz bench: {error}", file=sys.stderr)
         return 1
+    identified, problems = identify_each(expected, found)
+    print_found(found)
     print_shifts(expected, identified)
-    print_ratios(estimates, identified, ratios(estimates, identified), "")
-    return 0
+    print_ratios(estimates, identified, "")
+    for name in poles.ESTIMATES:
+        if name in problems:
+            print(f"pz bench: {problems[name]}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
