@@ -144,6 +144,29 @@ We then wrote the OTA's linear equivalent at its operating point (`tiles/ota/lin
 
 These are the runs of `signoff sim signoff/ota_<kit>.toml linear_roots --schematic --corner C` at commit 518bf18, with the sizes of bd48748. The pz rows therefore stay pending (`ota_<kit>:spec:pz_*`), and the failing cases stay in the tests as expected failures (`miss:ota_<kit>:pz_iteration_limit`). No fit stands in for a root.
 
+### The roots of the linear equivalent, a study
+
+Since `.pz` gives none, we found the roots of the checked linear equivalent by a generalized eigenvalue solve of its nodal matrices (`tiles/ota/eigen.py`). Each solve rebuilds the response from its roots and requires it to equal a direct solve within 1e-6. On sky130 tt that response matches ngspice's own ac sweep of the same equivalent within 1.3e-9 dB. The `pz_eigen` bench applies the pz bench's identification to these roots and prints its ratios under other names (`p1_eigen_ratio` and so on), so no spec row reads them and they never stand in for `.pz`. Results of `signoff sim signoff/ota_<kit>.toml pz_eigen --schematic --corner C` at commit 612c8fd (estimate over identified root, or the reason none was taken):
+
+| kit, corner | p1 | p2 | p34 | z1 | z23 |
+|---|---|---|---|---|---|
+| sky130 tt | 4.30 kHz / 3.51 kHz = 1.22 | ambiguous (356 MHz real, 247 MHz pair) | 985 / 709 MHz = 1.39 | 378 / 281 MHz = 1.35 | none |
+| sky130 ss_hot | 3.16 / 2.58 kHz = 1.22 | none | 817 / 604 MHz = 1.35 | none | none |
+| sky130 ff_cold | 9.57 / 7.77 kHz = 1.23 | ambiguous (424 MHz real, 284 MHz pair) | 1173 / 829 MHz = 1.42 | 508 / 318 MHz = 1.60 | none |
+| SG13G2 tt | 45.6 / 37.1 kHz = 1.23 | 425 / 252 MHz = 1.68 | 639 / 430 MHz = 1.49 | none | ambiguous |
+| SG13G2 ss_hot | none (0.25 away) | 324 / 205 MHz = 1.58 | 494 / 353 MHz = 1.40 | none | none |
+| SG13G2 ff_cold | 42.2 / 34.7 kHz = 1.21 | 538 / 301 MHz = 1.79 | ambiguous (485 and 602 MHz pairs) | none | none |
+
+What the shifts say about the paper's approximations at this sizing:
+
+- p1 comes out 21 to 23 % high at every corner. Its root shifts by 1.22 where the model's shifts by 1.00 when the conductance beside node B is raised, so the circuit's RB is 22 % above the model's reading of equation (6), which leaves out the body effect of the cascodes.
+- p2 is the paper's real pole at 4 gm2 gm3 / (Cm (gm2 + gm3)). On sky130 its shift to C_A and C_C is shared between a real pole and a complex pair below it, so the second pole has split, and no root is p2. On SG13G2 one root takes it, 58 to 79 % under the estimate, which is past the 1.5 bound.
+- p34 comes out 35 to 49 % high, inside the bound but near it. The model's CB and CL are the device capacitances at those nodes, and the pair's shifts to CB and CL agree with the model's within 0.07, so the error sits in the gm terms of equation (34).
+- z1 is found only on sky130 at tt and ff_cold, 35 and 60 % high. z23 is never found. The circuit's zero pair near it is a complex pair in the right half-plane (1.75 GHz on sky130 at tt), whose shift to C_A is 0.1 where the model's is 0.5.
+- The load mirror and the cascode bias stacks add pole-zero pairs between 20 and 100 MHz that the fourth-order model does not hold. They are the roots that share p2's shifts.
+
+The pz rows therefore could not be met at this sizing even with converged roots. p2 on SG13G2 and z1 on sky130 at ff_cold fall outside 0.67 to 1.5, and p2, z1 and z23 are not single roots on several corners. Mending the model (the body effect in RB, the mirror pole) is the next step for the pz bench. The bounds stay as they are.
+
 ## Pole model
 
 `tiles/ota/poles.py` derives the transfer function of the node equations (1) to (4) of the paper on hybrid cascode compensation (section 2.1) with sympy and evaluates the estimates of equations (22) and (33) to (36) with CL, the whole output-node capacitance, in (34) (R1). Results of `pytest tests/test_poles.py` at commit 67a0767:
