@@ -159,11 +159,11 @@ Since `.pz` gives none, we found the roots of the checked linear equivalent by a
 
 What the shifts say about the paper's approximations at this sizing:
 
-- p1 comes out 21 to 23 % high at every corner. Its root shifts by 1.22 where the model's shifts by 1.00 when the conductance beside node B is raised, so the circuit's RB is 22 % above the model's reading of equation (6), which leaves out the body effect of the cascodes.
-- p2 is the paper's real pole at 4 gm2 gm3 / (Cm (gm2 + gm3)). On sky130 its shift to C_A and C_C is shared between a real pole and a complex pair below it, so the second pole has split, and no root is p2. On SG13G2 one root takes it, 58 to 79 % under the estimate, which is past the 1.5 bound.
-- p34 comes out 35 to 49 % high, inside the bound but near it. The model's CB and CL are the device capacitances at those nodes, and the pair's shifts to CB and CL agree with the model's within 0.07, so the error sits in the gm terms of equation (34).
+- p1 comes out 21 to 23 % high at every corner where it was found. Its root shifts by 1.22 where the model's shifts by 1.00 when the conductance beside node B is raised, so the circuit's RB is 22 % above the model's reading of equation (6). One term that reading leaves out is the body effect of the cascodes.
+- p2 is the paper's real pole at 4 gm2 gm3 / (Cm (gm2 + gm3)). On sky130 its shift to C_A and C_C is shared between a real pole and a complex pair below it, so the second pole has split, and no root is p2. On SG13G2 one root takes it, and the estimate is 1.58 to 1.79 times that root, past the 1.5 bound.
+- p34 comes out 35 to 49 % high, inside the bound but near it. The model's CB and CL are the device capacitances at those nodes, and the pair's shifts to CB and CL agree with the model's within 0.07, so the error is more likely in the gm terms of equation (34) than in the capacitances.
 - z1 is found only on sky130 at tt and ff_cold, 35 and 60 % high. z23 is never found. The circuit's zero pair near it is a complex pair in the right half-plane (1.75 GHz on sky130 at tt), whose shift to C_A is 0.1 where the model's is 0.5.
-- The load mirror and the cascode bias stacks add pole-zero pairs between 20 and 100 MHz that the fourth-order model does not hold. They are the roots that share p2's shifts.
+- Pole-zero doublets between 20 and 100 MHz, from the bias network and the load mirror, are not in the fourth-order model and barely move under any of the five perturbations. The roots that share p2's shifts lie above them, at 247 to 424 MHz on sky130.
 
 The pz rows therefore could not be met at this sizing even with converged roots. p2 on SG13G2 and z1 on sky130 at ff_cold fall outside 0.67 to 1.5, and p2, z1 and z23 are not single roots on several corners. Mending the model (the body effect in RB, the mirror pole) is the next step for the pz bench. The bounds stay as they are.
 
