@@ -45,3 +45,13 @@ def write_gds(tmp_path):
         library.write_gds(str(path))
         return path
     return write
+
+
+def printed_figures(text):
+    """Every `name = value` line of a bench's output as a number."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found

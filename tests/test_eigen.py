@@ -10,7 +10,7 @@ import pytest
 from tiles.ota import eigen, linear, operating, poles, pz_bench
 from tiles.ota.command import BenchError, run_ngspice
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, printed_figures
 
 PAPER = tomllib.loads((ROOT / "tests" / "fixtures" / "hybrid_cascode_tables.toml").read_text())["parameters"]
 TWO_PI = 2 * math.pi
@@ -20,13 +20,7 @@ def case(name):
     return eigen.read_deck(CASES / name)
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
+figures = printed_figures
 
 
 # RC LADDER

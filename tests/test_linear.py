@@ -11,7 +11,7 @@ from tiles.ota import linear, netlist, operating
 from tiles.ota.command import BenchError
 from tiles.ota.netlist import CAPACITORS, CONNECTIONS
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, printed_figures
 
 KIT = "sky130"
 CANNED = {kit: tomllib.loads((CASES / f"linear_{tag}.toml").read_text())["device"]["M2b"]
@@ -20,13 +20,7 @@ M2B_NETS = ("nb", "vbnc", "na", "vss")
 UNIT_F = 2.5e-13
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
+figures = printed_figures
 
 
 def schematic():

@@ -7,7 +7,7 @@ import pytest
 from tiles.ota import netlist, operating, poles
 from tiles.ota.command import BenchError
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, printed_figures
 
 KIT = "sky130"
 CANNED = tomllib.loads((CASES / "operating_sky130.toml").read_text())["device"]
@@ -30,13 +30,7 @@ def canned_parameters(devices=CANNED):
     return operating.parameters(operating.devices(KIT, canned_values(devices), found), 6e-12, cm_a, cm_c)
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
+figures = printed_figures
 
 
 # NODE VALUES

@@ -211,17 +211,20 @@ def print_found(found):
         print(f"{entry.kind} {entry.magnitude:.6g} Hz ({shape}) shifts {shifts_text(entry.shifts)}")
 
 
-def pz_roots(kit, header, netlist_text, cell, params, folder, vcm, load, inverting, name):
-    """Roots of one variant of the full netlist by ngspice .pz; a failed search raises."""
-    path = folder / f"{name}.spice"
-    path.write_text(netlist_text)
-    log = run_ngspice(folder, f"pz_{name}", pz_deck(kit, header, path, vcm, load, inverting))
-    roots = read_roots(log)
+def checked_variant(roots, name):
     try:
         converged(roots)
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from None
     return entries(roots)
+
+
+def pz_roots(kit, header, netlist_text, cell, params, folder, vcm, load, inverting, name):
+    """Roots of one variant of the full netlist by ngspice .pz; a failed search raises."""
+    path = folder / f"{name}.spice"
+    path.write_text(netlist_text)
+    log = run_ngspice(folder, f"pz_{name}", pz_deck(kit, header, path, vcm, load, inverting))
+    return checked_variant(read_roots(log), name)
 
 
 def eigen_roots(kit, linear_text, folder, load, name):
@@ -230,12 +233,7 @@ def eigen_roots(kit, linear_text, folder, load, name):
     path.write_text(linear_text)
     deck = folder / f"linear_{name}.sp"
     deck.write_text(linear.linear_deck(kit, f"{linear.linear_cell(kit)} {name}", path, load, []))
-    roots = eigen.roots(eigen.read_deck(deck))
-    try:
-        converged(roots)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
-    return entries(roots)
+    return checked_variant(eigen.roots(eigen.read_deck(deck)), name)
 
 
 def study(kit, header, netlist, folder, vcm):
@@ -270,6 +268,18 @@ def study(kit, header, netlist, folder, vcm):
     return params, expected, tracked(base, moved)
 
 
+def report(estimates, expected, found, suffix):
+    """Prints the roots, their shifts and the ratios; non-zero when an estimate found no root."""
+    identified, problems = identify_each(expected, found)
+    print_found(found)
+    print_shifts(expected, identified)
+    print_ratios(estimates, identified, suffix)
+    for name in poles.ESTIMATES:
+        if name in problems:
+            print(f"pz bench: {problems[name]}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The OTA's pole and zero estimates over the roots that ngspice .pz "
                                                  "finds for them, a signoff command bench")
@@ -293,14 +303,7 @@ def main(argv=None):
         except (BenchError, OSError, ValueError) as error:
             print(f"pz bench: {error}", file=sys.stderr)
             return 1
-        identified, problems = identify_each(expected, found)
-        print_found(found)
-        print_shifts(expected, identified)
-        print_ratios(poles.estimates(params), identified, "_eigen")
-        for name in poles.ESTIMATES:
-            if name in problems:
-                print(f"pz bench: {problems[name]}", file=sys.stderr)
-        return 1 if problems else 0
+        return report(poles.estimates(params), expected, found, "_eigen")
 
     try:
         vcm = load_sizes(args.kit)["vcm"]
@@ -324,14 +327,7 @@ def main(argv=None):
     except (BenchError, OSError, ValueError) as error:
         print(f"pz bench: {error}", file=sys.stderr)
         return 1
-    identified, problems = identify_each(expected, found)
-    print_found(found)
-    print_shifts(expected, identified)
-    print_ratios(estimates, identified, "")
-    for name in poles.ESTIMATES:
-        if name in problems:
-            print(f"pz bench: {problems[name]}", file=sys.stderr)
-    return 1 if problems else 0
+    return report(estimates, expected, found, "")
 
 
 if __name__ == "__main__":
