@@ -139,6 +139,7 @@ RULES = {
     "implant_width": _rule("pSD_a"),
     "implant_space": _rule("pSD_b"),
     "nwell_width": _rule("NW_a"),
+    "nwell_space": _rule("NW_b1"),   # wells on different nets
     "nwell_pdiff_enclosure": _rule("NW_c"),
     "nwell_ntap_enclosure": _rule("NW_e"),
     "nwell_ndiff_space": _rule("NW_d"),

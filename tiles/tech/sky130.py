@@ -75,6 +75,7 @@ RULES = {
     "implant_width": Rule("nsdm.2", 380),
     "implant_space": Rule("nsdm.1", 380),
     "nwell_width": Rule("nwell.1", 840),
+    "nwell_space": Rule("nwell.2a", 1270),
 
     # MAGIC FULL RULES, NOT IN THE KLAYOUT DECK
     "gate_width": Rule("difftap.2", 420),   # Magic: transistor width, diff/tap.2

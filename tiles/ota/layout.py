@@ -1,0 +1,603 @@
+import argparse
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tiles import netlist as primitive_netlist, tech as technology
+from tiles.ota import netlist
+from tiles.primitives import cascode, guard_ring, mim_array
+from tiles.primitives import current as rating
+from tiles.primitives.draw import Box, Drawing, Port, cut_positions, new_library, snap_down, snap_up
+from tiles.primitives.mos import metal_space, row
+from tiles.primitives.pair import diff_pair, pair_schematic, riser, riser_fit, riser_width
+from tiles.primitives.via_stack import cut_between
+from tiles.tech import RuleError
+
+# nets labelled on metal in the top cell, the ports first
+LABELLED = netlist.PORTS + ("na", "nb", "nc")
+PAIR_ROWS = 2
+DUMMIES = 1
+LOAD_PARTS = 2
+
+
+@dataclass
+class Block:
+    name: str
+    kind: str                 # nmos, pmos or mim
+    drawing: Drawing
+    amps: dict                # net -> mA that one strap of the block carries
+    rings: list = field(default_factory=list)      # (tap, outer box)
+    dummies: list = field(default_factory=list)    # (kind, gate box)
+    units: list = field(default_factory=list)      # (role, MIM box)
+    lines: list = field(default_factory=list)      # dummy devices of the schematic
+    side: str = "left"
+
+    def straps(self):
+        return [(port.name, port.box) for port in self.drawing.ports if port.layer == "metal2"]
+
+    def mirror(self):
+        self.drawing.mirror_x()
+        self.rings = [(tap, box.mirror_x()) for tap, box in self.rings]
+        self.dummies = [(kind, box.mirror_x()) for kind, box in self.dummies]
+        self.units = [(role, box.mirror_x()) for role, box in self.units]
+
+    def shift(self, dx, dy):
+        moved = Drawing(self.drawing.tech, self.drawing.name)
+        moved.place(self.drawing, dx, dy)
+        self.drawing = moved
+        self.rings = [(tap, box.shift(dx, dy)) for tap, box in self.rings]
+        self.dummies = [(kind, box.shift(dx, dy)) for kind, box in self.dummies]
+        self.units = [(role, box.shift(dx, dy)) for role, box in self.units]
+
+
+# SIZES
+
+class SizesError(RuleError):
+    pass
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def finger(tech, sizes, name):
+    """Finger width and length in nm of a device of the sizes file."""
+    device = sizes["device"][name]
+    width = nm(device["w"])
+    if width % device["fingers"] or (width // device["fingers"]) % tech.GRID.nm:
+        raise SizesError(f"{name}: {device['w']:g} um in {device['fingers']} fingers puts a finger off the "
+                         f"{tech.GRID.nm} nm grid")
+    return width // device["fingers"], nm(device["l"])
+
+
+def check_sizes(tech, sizes):
+    """Refuse a sizes file that the layout forms cannot draw (R16)."""
+    device = sizes["device"]
+    form = sizes.get("layout", {}).get("cascode")
+    if form not in ("two_row", "contacted"):
+        raise SizesError(f"the sizes give cascode form {form!r}, and the layout draws two_row or contacted")
+    for side in "ab":
+        for lower, upper in (("M6", "M2"), ("M7", "M3")):
+            low, high = device[lower + side], device[upper + side]
+            if low["fingers"] != high["fingers"]:
+                raise SizesError(f"{lower}{side} has {low['fingers']} fingers and {upper}{side} "
+                                 f"{high['fingers']}, and a cascode's two devices share one finger count")
+            if form == "contacted" and finger(tech, sizes, lower + side) != finger(tech, sizes, upper + side):
+                raise SizesError(f"the contacted cascode draws {lower}{side} and {upper}{side} in one strip, so "
+                                 f"their fingers must be equal (R16); the sizes give "
+                                 f"{low['w']:g}/{low['l']:g} and {high['w']:g}/{high['l']:g} um")
+    for name in ("M1a", "M1b"):
+        if device[name]["fingers"] % (2 * PAIR_ROWS):
+            raise SizesError(f"{name} has {device[name]['fingers']} fingers, and the common-centroid pair needs "
+                             f"a multiple of {2 * PAIR_ROWS}")
+    for group in (("M1a", "M1b"), ("M2a", "M2b"), ("M3a", "M3b"), ("M6a", "M6b"), ("M7a", "M7b")):
+        if device[group[0]] != device[group[1]]:
+            raise SizesError(f"{group[0]} and {group[1]} differ, and the layout draws them as mirror images")
+    for name in device:
+        finger(tech, sizes, name)
+    return form
+
+
+# GEOMETRY OF A DRAWN BLOCK
+
+def gate_boxes(drawing):
+    """Poly over diffusion, each gate once, by diffusion box."""
+    rows = []
+    for diff in drawing.shapes.get("diff", []):
+        found = []
+        for poly in drawing.shapes.get("poly", []):
+            x0, x1 = max(diff.x0, poly.x0), min(diff.x1, poly.x1)
+            y0, y1 = max(diff.y0, poly.y0), min(diff.y1, poly.y1)
+            if x0 < x1 and y0 < y1:
+                found.append(Box(x0, y0, x1, y1))
+        if found:
+            rows.append(sorted(set(found), key=lambda box: box.x0))
+    return rows
+
+
+def end_gates(drawing, count):
+    """The outermost count gates of every row, which are its dummies."""
+    found = []
+    for gates in gate_boxes(drawing):
+        if len(gates) <= 2 * count:
+            raise RuleError(f"a row of {len(gates)} gates has no room for {count} dummies at each end")
+        found += gates[:count] + gates[-count:]
+    return found
+
+
+def ring_box(drawing):
+    return drawing.bbox([drawing.tech.TAP_LAYER])
+
+
+# STRAPS ADDED TO A BLOCK
+
+def covers(cut):
+    """Cut enclosure across a vertical line and along a horizontal strap that crosses it."""
+    across = max(cut["below_enclosure"].nm, cut["above_enclosure"].nm)
+    along = max(across, cut["below_enclosure_end"].nm, cut["above_enclosure_end"].nm)
+    return across, along
+
+
+def via_fill(drawing, cut, box, amps):
+    """A cut array where a vertical line crosses a strap, holding the cuts for amps."""
+    grid = drawing.tech.GRID.nm
+    size = cut["size"].nm
+    space = cut["space"].nm
+    across, along = covers(cut)
+    columns = cut_positions(box.x0, box.x1, size, space, across, grid)
+    rows = cut_positions(box.y0, box.y1, size, space, along, grid)
+    needed = rating.cuts_needed(drawing.tech, cut["name"], amps)
+    if len(columns) * len(rows) < needed:
+        raise RuleError(f"{box} holds {len(columns)} x {len(rows)} {cut['name']} cuts, under the {needed} that "
+                        f"{amps:.3g} mA needs")
+    for x in columns:
+        for y in rows:
+            drawing.rect(cut["name"], Box(x, y, x + size, y + size))
+
+
+def join_height(tech, cut, width, amps, least):
+    """Height of a strap whose crossing with a line of this width holds the cuts for amps."""
+    size = cut["size"].nm
+    space = cut["space"].nm
+    across, along = covers(cut)
+    columns = len(cut_positions(0, width, size, space, across, tech.GRID.nm))
+    if not columns:
+        raise RuleError(f"a {width / 1000:g} um line holds no {cut['name']} cut")
+    rows = -(-rating.cuts_needed(tech, cut["name"], amps) // columns)
+    return snap_up(max(least, rows * size + (rows - 1) * space + 2 * along), tech.GRID.nm)
+
+
+def body_strap(block, net):
+    """A metal2 strap under the block, joined to the lowest body tie by a metal1 stub."""
+    drawing = block.drawing
+    tech = drawing.tech
+    grid = tech.GRID.nm
+    via = cut_between(tech, "metal1", "metal2")
+    ties = [port.box for port in drawing.ports if port.name == "b" and port.layer == "metal1"]
+    tie = min(ties, key=lambda box: (box.y0, -box.width))
+    edges = drawing.bbox()
+    lowest = min(box.y0 for layer in ("metal1", "metal2") for box in drawing.shapes.get(layer, []))
+    space = max(metal_space(tech, "metal1", 0), metal_space(tech, "metal2", 0))
+    height = join_height(tech, via, 2 * via["size"].nm + via["space"].nm + 2 * via["below_enclosure_end"].nm,
+                         0.0, max(tech.METALS["metal2"]["width"].nm, 2 * via["size"].nm + via["space"].nm
+                                  + 2 * via["below_enclosure_end"].nm))
+    top = snap_down(min(tie.y0, lowest - space if lowest < tie.y0 else tie.y0), grid)
+    strap = Box(edges.x0, top - height, edges.x1, top)
+    stub_width = height
+    stub = Box(snap_down(tie.x1 - stub_width, grid), strap.y0, snap_down(tie.x1, grid), tie.y1)
+    drawing.rect("metal1", stub)
+    drawing.rect("metal2", strap)
+    via_fill(drawing, via, Box(stub.x0, strap.y0, stub.x1, strap.y1), 0.0)
+    drawing.ports = [port for port in drawing.ports if port.name != "b"]
+    drawing.port(net, "metal2", strap)
+
+
+def rename(drawing, names):
+    drawing.ports = [Port(names.get(port.name, port.name), port.layer, port.box) for port in drawing.ports]
+
+
+def renamed_lines(lines, names, prefix):
+    result = []
+    for line in lines:
+        words = line.split()
+        words[0] = f"X{prefix}_{words[0][1:]}"
+        words[1:5] = [names.get(word, word) for word in words[1:5]]
+        result.append(" ".join(words))
+    return result
+
+
+def dummy_lines(lines):
+    return [line for line in lines if line.split()[0][1:].split("M")[-1].startswith("D")]
+
+
+# BLOCKS
+
+def mos_block(tech, name, kind, pattern, devices, sizes, names, amps, tie="row"):
+    """One row of the devices named by the pattern's letters, with its tie."""
+    width, length = finger(tech, sizes, devices["A"])
+    for letter, device in devices.items():
+        if finger(tech, sizes, device) != (width, length):
+            raise SizesError(f"{device} and {devices['A']} share the row {name} and must have equal fingers")
+        if pattern.count(letter) != sizes["device"][device]["fingers"]:
+            raise SizesError(f"{device} has {sizes['device'][device]['fingers']} fingers, the row {name} draws "
+                             f"{pattern.count(letter)}")
+    gates = {letter: "g" for letter in devices}
+    currents = {letter: amps.get(names["d" + letter.lower()] if len(devices) > 1 else names["d"], 0.0)
+                for letter in devices}
+    layout = row(tech, name, kind, width, length, pattern, DUMMIES, gates=gates, gate_ends={"g": "top"},
+                 current=currents)
+    dummies = end_gates(layout.drawing, DUMMIES)
+    drawing = guard_ring.with_tie(tech, layout, kind, tie)
+    block = Block(name, kind, drawing, amps)
+    block.dummies = [(kind, box) for box in dummies]
+    if tie == "ring":
+        block.rings = [("p" if kind == "nmos" else "n", ring_box(drawing))]
+    lines = primitive_netlist.row(tech, kind, width, length, pattern, DUMMIES, gates)
+    block.lines = renamed_lines(dummy_lines(lines), names, name)
+    body_strap(block, names["b"])
+    rename(drawing, names)
+    return block
+
+
+def pair_block(tech, sizes, amps):
+    width, length = finger(tech, sizes, "M1a")
+    fingers = sizes["device"]["M1a"]["fingers"] // PAIR_ROWS
+    names = {"da": "naa", "db": "na", "ga": "inn", "gb": "inp", "s": "tail", "b": "tail"}
+    current = amps["naa"]
+    layout = diff_pair(tech, "pair", "pmos", width, length, fingers, PAIR_ROWS, DUMMIES, current)
+    drawing = layout.drawing
+    block = Block("pair", "pmos", drawing, amps)
+    block.rings = [("n", ring_box(drawing))]
+    block.dummies = [("pmos", box) for box in end_gates(drawing, DUMMIES)]
+    lines = pair_schematic(tech, "pmos", width, length, fingers, PAIR_ROWS, DUMMIES)
+    block.lines = renamed_lines(dummy_lines(lines), names, "pair")
+    pair_exits(block, names)
+    body_strap(block, "tail")
+    rename(drawing, names)
+    return block
+
+
+def pair_exits(block, names):
+    """Metal2 straps above the ring from each riser, the rightmost riser's lowest, so no riser crosses another's."""
+    drawing = block.drawing
+    tech = drawing.tech
+    via = cut_between(tech, "metal2", "metal3")
+    risers = [port for port in drawing.ports if port.layer == "metal3"]
+    chosen = {}
+    for port in risers:
+        if port.name not in chosen or port.box.x0 > chosen[port.name].box.x0:
+            chosen[port.name] = port
+    edges = drawing.bbox()
+    space = metal_space(tech, "metal2", 0)
+    y = max(box.y1 for layer in ("metal1", "metal2") for box in drawing.shapes[layer]) + space
+    least = max(tech.METALS["metal2"]["width"].nm, via["size"].nm + 2 * via["below_enclosure"].nm)
+    drawing.ports = [port for port in drawing.ports if port.layer != "metal3"]
+    for port in sorted(chosen.values(), key=lambda port: -port.box.x0):
+        amps = block.amps.get(names[port.name], 0.0)
+        height = join_height(tech, via, port.box.width, amps, least)
+        strap = Box(port.box.x0 - via["below_enclosure_end"].nm, y, edges.x1, y + height)
+        drawing.rect("metal2", strap)
+        drawing.rect("metal3", Box(port.box.x0, port.box.y0, port.box.x1, strap.y1))
+        via_fill(drawing, via, Box(port.box.x0, strap.y0, port.box.x1, strap.y1), amps)
+        drawing.port(port.name, "metal2", strap)
+        y = strap.y1 + metal_space(tech, "metal2", height)
+
+
+def cascode_block(tech, sizes, name, kind, lower, upper, names, amps, fingers=None):
+    widths, lengths = zip(finger(tech, sizes, lower), finger(tech, sizes, upper))
+    fingers = fingers or sizes["device"][lower]["fingers"]
+    currents = (amps[names["mid"]], amps[names["d"]])
+    drawing = cascode.two_rows(tech, name, kind, widths, lengths, fingers, DUMMIES, currents)
+    block = Block(name, kind, drawing, amps)
+    block.rings = [("p" if kind == "nmos" else "n", ring_box(drawing))]
+    block.dummies = [(kind, box) for box in end_gates(drawing, DUMMIES)]
+    specimen = {"kind": kind, "form": "two_row", "width": widths[0], "length": lengths[0],
+                "upper_width": widths[1], "upper_length": lengths[1], "fingers": fingers, "dummies": DUMMIES,
+                "tie": "ring"}
+    block.lines = renamed_lines(dummy_lines(cascode.schematic(tech, specimen)), names, name)
+    body_strap(block, names["b"])
+    rename(drawing, names)
+    return block
+
+
+def capacitor_block(tech, sizes, name, top_net, bottom_net, amps):
+    units = sizes["capacitor"]["units"]
+    specimen = {"rows": 1, "columns": units, "ring": 0, "counts": {"A": units},
+                "side": nm(sizes["capacitor"]["side"]), "spacing": mim_array.LEAST}
+    drawing = mim_array.layout(tech, name, specimen)
+    block = Block(name, "mim", drawing, amps)
+    block.units = [("capacitor" if letter != mim_array.DUMMY else "dummy", box) for letter, box in drawing.units]
+
+    # both plates come out on metal2 at the right
+    via = cut_between(tech, "metal2", "metal3")
+    edges = drawing.bbox()
+    ports = {port.name: port.box for port in drawing.ports}
+    spine = ports["a_top"]
+    least = max(tech.METALS["metal2"]["width"].nm, via["size"].nm + 2 * via["below_enclosure"].nm)
+    height = join_height(tech, via, spine.width, amps[top_net], least)
+    middle = snap_down((spine.y0 + spine.y1 - height) // 2, tech.GRID.nm)
+    top = Box(spine.x0 - via["below_enclosure_end"].nm, middle, edges.x1, middle + height)
+    drawing.rect("metal2", top)
+    via_fill(drawing, via, Box(spine.x0, top.y0, spine.x1, top.y1), amps[top_net])
+    bottom_spine = ports["a_bot"]
+    tracks = [box for box in drawing.shapes[tech.MIM_LAYERS["lower"]] if box.y0 <= bottom_spine.y0]
+    last = max(tracks, key=lambda box: box.x1)
+    bottom = Box(last.x0, bottom_spine.y0, edges.x1, bottom_spine.y1)
+    drawing.rect("metal2", bottom)
+    drawing.ports = []
+    drawing.port(top_net, "metal2", top)
+    drawing.port(bottom_net, "metal2", bottom)
+    return block
+
+
+def blocks(tech, sizes, amps):
+    """Every block of the OTA, by name."""
+    found = {"pair": pair_block(tech, sizes, amps)}
+    for side in "ab":
+        mid_n, drain = {"a": ("naa", "nm"), "b": ("na", "nb")}[side]
+        mid_p = {"a": "nca", "b": "nc"}[side]
+        found["sink_" + side] = cascode_block(
+            tech, sizes, f"sink_{side}", "nmos", "M6" + side, "M2" + side,
+            {"d": drain, "g1": "ibias", "g2": "vbnc", "s": "vss", "mid": mid_n, "b": "vss"}, amps)
+        # the load is two blocks in parallel, to keep it as narrow as the other blocks
+        fingers = sizes["device"]["M7" + side]["fingers"]
+        for part, count in enumerate((fingers - fingers // LOAD_PARTS * (LOAD_PARTS - 1),)
+                                     + (fingers // LOAD_PARTS,) * (LOAD_PARTS - 1)):
+            name = f"load_{side}{part + 1}"
+            found[name] = cascode_block(
+                tech, sizes, name, "pmos", "M7" + side, "M3" + side,
+                {"d": drain, "g1": "nm", "g2": "vbpc", "s": "vdd", "mid": mid_p, "b": "vdd"}, amps, count)
+
+    singles = {"M4": ("nmos", {"d": "out", "g": "nb", "s": "vss", "b": "vss"}),
+               "M5": ("pmos", {"d": "out", "g": "vbp", "s": "vdd", "b": "vdd"}),
+               "M8": ("pmos", {"d": "tail", "g": "vbp", "s": "vdd", "b": "vdd"}),
+               "MB5": ("nmos", {"d": "vbnc", "g": "vbnc", "s": "nbn", "b": "vss"}),
+               "MB6": ("nmos", {"d": "nbn", "g": "vbnc", "s": "vss", "b": "vss"}),
+               "MB8": ("pmos", {"d": "vbpc", "g": "vbpc", "s": "nbp", "b": "vdd"}),
+               "MB9": ("pmos", {"d": "nbp", "g": "vbpc", "s": "vdd", "b": "vdd"})}
+    for name, (kind, names) in singles.items():
+        fingers = sizes["device"][name]["fingers"]
+        found[name] = mos_block(tech, name, kind, "A" * fingers, {"A": name}, sizes, names, amps)
+
+    # bias devices of one size, gate and source share a row
+    groups = {"MB127": ("nmos", {"A": "MB1", "B": "MB2", "C": "MB7"},
+                        {"da": "ibias", "db": "vbp", "dc": "vbpc", "g": "ibias", "s": "vss", "b": "vss"}),
+              "MB34": ("pmos", {"A": "MB3", "B": "MB4"},
+                       {"da": "vbp", "db": "vbnc", "g": "vbp", "s": "vdd", "b": "vdd"})}
+    for name, (kind, devices, names) in groups.items():
+        pattern = "".join(letter * sizes["device"][device]["fingers"] for letter, device in devices.items())
+        found[name] = mos_block(tech, name, kind, pattern, devices, sizes, names, amps)
+
+    found["CA"] = capacitor_block(tech, sizes, "CA", "na", "out", amps)
+    found["CC"] = capacitor_block(tech, sizes, "CC", "nc", "out", amps)
+    return found
+
+
+# FLOORPLAN
+# Tiers from the bottom, each a stack of blocks left of the routing channel and
+# one right of it. The a half of the folded branch sits left and the b half is
+# its mirror image on the right, with the output side's capacitors above it.
+TIERS = [
+    (["MB6", "MB5", "MB127"], ["M4"]),
+    (["sink_a"], ["sink_b"]),
+    (["pair"], ["M8"]),
+    (["load_a1"], ["load_b1"]),
+    (["load_a2"], ["load_b2"]),
+    (["MB9", "MB8", "MB34"], ["M5", "CA", "CC"]),
+]
+
+
+def currents(sizes_path_design):
+    """Largest current in mA that one strap of each net carries, from the sizing's branch currents."""
+    from tiles.ota import sizing
+    flows, total = sizing.currents(sizes_path_design)
+    branch = flows["M2"] / 1000
+    sink = flows["M6"] / 1000
+    driver = flows["M4"] / 1000
+    tail = flows["M8"] / 1000
+    reference = sizing.REFERENCE_UA / 1000
+    amps = {"vdd": total / 1000, "vss": total / 1000, "tail": tail, "naa": sink, "na": sink, "nm": branch,
+            "nb": branch, "nca": branch, "nc": branch, "out": driver, "inn": 0.0, "inp": 0.0}
+    for net in ("ibias", "vbp", "vbnc", "vbpc", "nbn", "nbp"):
+        amps[net] = reference
+    return amps
+
+
+def gap(tech):
+    """Space between blocks, enough for two wells on different nets and every metal's wide-line space."""
+    spaces = [tech.RULES["nwell_space"].nm]
+    for metal in ("metal1", "metal2", "metal3"):
+        spaces.append(metal_space(tech, metal, 10 ** 9))
+    return snap_up(max(spaces), tech.GRID.nm)
+
+
+def before_of(placed, tech):
+    """For each net, the nets whose trunks must lie left of its own, so no left strap meets a right strap."""
+    left = [(net, box) for block in placed if block.side == "left" for net, box in block.straps()]
+    right = [(net, box) for block in placed if block.side == "right" for net, box in block.straps()]
+    before = {net: set() for net, _ in left + right}
+    for net_left, box_left in left:
+        for net_right, box_right in right:
+            reach = metal_space(tech, "metal2", box_left.height, box_right.height)
+            if net_left != net_right and box_left.y0 - reach < box_right.y1 and box_right.y0 - reach < box_left.y1:
+                before[net_right].add(net_left)
+    return before
+
+
+def trunk_order(placed, tech):
+    """Left to right order of the trunks: nets of the left blocks first, then shared ones, then the right's."""
+    before = before_of(placed, tech)
+    straps = [(block.side, net, box) for block in placed for net, box in block.straps()]
+    nets = []
+    for _, net, _ in sorted(straps, key=lambda item: item[2].y0):
+        if net not in nets:
+            nets.append(net)
+    left_nets = {net for side, net, _ in straps if side == "left"}
+    right_nets = {net for side, net, _ in straps if side == "right"}
+
+    def rank(net):
+        group = 0 if net not in right_nets else 2 if net not in left_nets else 1
+        return group, nets.index(net)
+
+    order = []
+    waiting = set(nets)
+    while waiting:
+        ready = [net for net in waiting if not before[net] & waiting]
+        if not ready:
+            raise RuleError(f"the straps of {', '.join(sorted(waiting))} cross in the channel whatever the trunk "
+                            f"order; move a block to another tier")
+        chosen = min(ready, key=rank)
+        order.append(chosen)
+        waiting.remove(chosen)
+    return order
+
+
+def share_tracks(tech, order, spans, before):
+    """Trunks in channel tracks, nets whose trunks do not overlap sharing one, the order kept."""
+    space = metal_space(tech, "metal3", 10 ** 9)
+    tracks = []
+    placed = {}
+    for net in order:
+        low, high = spans[net]
+        first = max((placed[other] + 1 for other in before[net] if other in placed), default=0)
+        for index in range(first, len(tracks) + 1):
+            if index == len(tracks):
+                tracks.append([])
+            if all(high + space <= spans[other][0] or spans[other][1] + space <= low for other in tracks[index]):
+                tracks[index].append(net)
+                placed[net] = index
+                break
+    return tracks
+
+
+def draw(kit, sizes=None):
+    """The OTA cell, and what it was meant to hold for the ring, dummy and MIM unit count."""
+    from tiles.ota import sizing
+    tech = technology.load(kit)
+    sizes = sizes or netlist.load_sizes(kit)
+    check_sizes(tech, sizes)
+    amps = currents(sizing.DESIGN[kit])
+    found = blocks(tech, sizes, amps)
+    grid = tech.GRID.nm
+    space = gap(tech)
+
+    # TIERS
+    placed = []
+    y = 0
+    for left, right in TIERS:
+        top = y
+        for side, names in (("left", left), ("right", right)):
+            level = y
+            for name in names:
+                block = found.pop(name)
+                block.side = side
+                if side == "right":
+                    block.mirror()
+                edges = block.drawing.bbox()
+                x = -edges.x1 if side == "left" else -edges.x0
+                block.shift(x, level - edges.y0)
+                placed.append(block)
+                level += edges.height + space
+            top = max(top, level)
+        y = top
+    if found:
+        raise RuleError(f"blocks {', '.join(sorted(found))} are in no tier")
+
+    # CHANNEL
+    via = cut_between(tech, "metal2", "metal3")
+    end = via["below_enclosure_end"].nm
+    order = trunk_order(placed, tech)
+    straps = {net: [] for net in order}
+    for block in placed:
+        for net, box in block.straps():
+            straps[net].append((block, box))
+    widths = {}
+    spans = {}
+    for net in order:
+        boxes = [box for _, box in straps[net]]
+        each = max(block.amps.get(net, 0.0) for block, _ in straps[net])
+        widths[net] = riser_fit(tech, riser_width(tech, amps.get(net, 0.0)), boxes, each)
+        spans[net] = (min(box.y0 for box in boxes), max(box.y1 for box in boxes))
+    tracks = share_tracks(tech, order, spans, before_of(placed, tech))
+    between = snap_up(max(metal_space(tech, "metal3", max(widths.values())),
+                          2 * end + metal_space(tech, "metal2", 10 ** 9)), grid)
+    x = space
+    trunks = {}
+    for track in tracks:
+        for net in track:
+            trunks[net] = x
+        x += max(widths[net] for net in track) + between
+    channel = x - between + space
+
+    top = Drawing(tech, netlist.cell_name(kit))
+    for block in placed:
+        if block.side == "right":
+            block.shift(channel, 0)
+        top.place(block.drawing, ports=False)
+
+    # STRAPS TO THE TRUNKS
+    extended = {net: [] for net in order}
+    for block in placed:
+        for net, box in block.straps():
+            if block.side == "left":
+                piece = Box(box.x1 - grid, box.y0, trunks[net] + widths[net] + end, box.y1)
+            else:
+                piece = Box(trunks[net] - end, box.y0, box.x0 + grid, box.y1)
+            extended[net].append(top.rect("metal2", piece))
+    for net in order:
+        each = max(block.amps.get(net, 0.0) for block, _ in straps[net])
+        riser(top, net, trunks[net], widths[net], extended[net], each)
+    top.ports = [port for port in top.ports if port.name in LABELLED]
+    missing = [net for net in LABELLED if net not in trunks]
+    if missing:
+        raise RuleError(f"nets {', '.join(missing)} have no trunk")
+
+    manifest = {"cell": top.name, "kit": kit,
+                "rings": [{"block": block.name, "tap": tap, "box": list(_box(box))}
+                          for block in placed for tap, box in block.rings],
+                "dummies": [{"block": block.name, "kind": kind, "box": list(_box(box))}
+                            for block in placed for kind, box in block.dummies],
+                "mim_units": [{"block": block.name, "role": role, "box": list(_box(box))}
+                              for block in placed for role, box in block.units]}
+    return top, manifest, placed
+
+
+def _box(box):
+    return box.x0, box.y0, box.x1, box.y1
+
+
+def schematic_dummies(kit, sizes=None):
+    """The dummy devices that the layout draws, as schematic lines on the OTA's nets."""
+    from tiles.ota import sizing
+    tech = technology.load(kit)
+    sizes = sizes or netlist.load_sizes(kit)
+    check_sizes(tech, sizes)
+    found = blocks(tech, sizes, currents(sizing.DESIGN[kit]))
+    return [line for block in found.values() for line in block.lines]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the OTA of each kit from its sizes file")
+    parser.add_argument("--kit", action="append", help="sky130 (default); the SG13G2 layout is not drawn yet")
+    parser.add_argument("--out", default="build", type=Path)
+    args = parser.parse_args(argv)
+    (args.out / "gds").mkdir(parents=True, exist_ok=True)
+    try:
+        for kit in args.kit or ["sky130"]:
+            top, manifest, _ = draw(kit)
+            library = new_library()
+            top.to_cell(library)
+            library.write_gds(str(args.out / "gds" / f"{top.name}.gds"))
+            (args.out / "gds" / f"{top.name}.counts.json").write_text(json.dumps(manifest, indent=1) + "\n")
+            box = top.bbox()
+            print(f"wrote {top.name}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, "
+                  f"{box.width * box.height / 1e6:.0f} um2")
+    except (RuleError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
