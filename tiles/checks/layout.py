@@ -118,20 +118,23 @@ def gates(layout, tech):
     return (diff & poly).merged()
 
 
-def closed_rings(layout, tech, kind):
-    """Rings of tap that close around at least one gate, counted once each."""
+def ring_boxes(layout, tech, kind):
+    """Outer box of every ring of tap that closes around at least one gate, one box a merged piece."""
     taps = tap_region(layout, tech, kind).merged()
     channel = gates(layout, tech)
-    count = 0
+    boxes = []
     for polygon in taps.each():
-        if polygon.holes() == 0:
-            continue
         for hole in range(polygon.holes()):
             inside = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole))))
             if not channel.inside(inside).is_empty():
-                count += 1
+                boxes.append(polygon.bbox())
                 break
-    return count
+    return boxes
+
+
+def closed_rings(layout, tech, kind):
+    """Rings of tap that close around at least one gate, counted once each."""
+    return len(ring_boxes(layout, tech, kind))
 
 
 # DEVICES

@@ -106,6 +106,24 @@ Ports are `a_top a_bot` (and `b_top b_bot`, `c_top c_bot`) and `dummy`, on the b
 
 `tiles/checks/matched.py` extracts the nets of a built GDS with klayout.db (diffusion, poly, contacts and metals up to the top port metal, named by the port labels) and reads, for every gate, its poly net and the nets of the diffusion on both sides. For a pair or mirror it takes the gates on each drain net (`da`/`db`, `ref`/`out`), leaves out the dummies (gate on `b`) and requires the two area-weighted centroids to lie within one 5 nm grid step. For every MOS specimen it requires exactly the specimen's dummy count at each end of each row and none inside. For a MIM array it finds every unit on the MIM layer, places it on the grid of distinct unit centres and requires a full array with every place of the dummy ring taken. `tiles/checks/run.py` runs these with the ring and tap counts and the device count against the schematic on every specimen (`--only PATTERN` for a subset).
 
+### Own counts of a block
+
+LVS cannot see a removed MOS dummy with all its terminals on one net, one NMOS guard ring removed from several on a shared substrate, or a removed MIM dummy unit with both plates on one net. A block's generator therefore writes a manifest beside the GDS, and `tiles/checks/counts.py` compares the drawn rings, dummies and MIM units with it by kind and by position:
+
+```
+python -m tiles.checks.counts --gds build/gds/ota_sky130.gds --manifest build/gds/ota_sky130.counts.json
+```
+
+The manifest is a JSON object with the keys `cell` (the GDS top cell), `kit`, `rings`, `dummies` and `mim_units`. Every list entry has a `block` name and a `box` of four integers in nm (`[x0, y0, x1, y1]` in the top cell), and the lists may be empty:
+
+| list | field | box | the check |
+|---|---|---|---|
+| `rings` | `tap`: `p` or `n` | outer box of a closed tap ring | one for one with every tap ring that closes around a gate, by type |
+| `dummies` | `kind`: `nmos` or `pmos` | the dummy's gate (poly over diffusion) | a gate of that kind with exactly this box, where other gates are left alone |
+| `mim_units` | `role`: `capacitor` or `dummy` | the unit on the kit's MIM layer | one for one with the merged pieces of the MIM layer |
+
+The check prints `pass <cell>` with the counts, or `FAIL <cell>` with one line for each missing ring, dummy or unit and each ring or MIM piece not in the manifest, and exits with 1. An unreadable GDS or manifest, a missing key, a malformed entry, an unknown kit and a manifest for another cell all fail. Note that rings which share tap merge into one piece, so abutting rings must be listed as the one ring they form.
+
 ### SG13G2 checks with the kit's decks
 
 `make kit-checks`, which `make check` runs after `make test`, judges the SG13G2 cells with the kit's own KLayout LVS deck and our rule measurements:
