@@ -21,6 +21,7 @@ $(VENV)/.installed: pyproject.toml
 build/.built: $(VENV)/.installed $(shell find tiles -name '*.py' -o -name 'sizes_*.toml')
 	$(PY) -m tiles.build --out build
 	$(PY) -m tiles.ota.netlist --out build
+	$(PY) -m tiles.ota.layout --out build
 	touch $@
 
 check: test kit-checks signoff

@@ -16,6 +16,7 @@ from tiles.tech import RuleError
 
 # nets labelled on metal in the top cell, the ports first
 LABELLED = netlist.PORTS + ("na", "nb", "nc")
+KITS = ("sky130",)   # kits whose OTA is drawn
 PAIR_ROWS = 2
 DUMMIES = 1
 LOAD_PARTS = 2
@@ -276,7 +277,8 @@ def pair_exits(block, names):
     for port in sorted(chosen.values(), key=lambda port: -port.box.x0):
         amps = block.amps.get(names[port.name], 0.0)
         height = join_height(tech, via, port.box.width, amps, least)
-        strap = Box(port.box.x0 - via["below_enclosure_end"].nm, y, edges.x1, y + height)
+        strap = Box(port.box.x0 - via["below_enclosure_end"].nm, y, port.box.x1 + via["below_enclosure_end"].nm,
+                    y + height)
         drawing.rect("metal2", strap)
         drawing.rect("metal3", Box(port.box.x0, port.box.y0, port.box.x1, strap.y1))
         via_fill(drawing, via, Box(port.box.x0, strap.y0, port.box.x1, strap.y1), amps)
@@ -302,29 +304,31 @@ def cascode_block(tech, sizes, name, kind, lower, upper, names, amps, fingers=No
 
 
 def capacitor_block(tech, sizes, name, top_net, bottom_net, amps):
+    """One capacitor as a column of MIM units, both plates brought out on metal2 below it."""
     units = sizes["capacitor"]["units"]
-    specimen = {"rows": 1, "columns": units, "ring": 0, "counts": {"A": units},
+    specimen = {"rows": units, "columns": 1, "ring": 0, "counts": {"A": units},
                 "side": nm(sizes["capacitor"]["side"]), "spacing": mim_array.LEAST}
     drawing = mim_array.layout(tech, name, specimen)
     block = Block(name, "mim", drawing, amps)
     block.units = [("capacitor" if letter != mim_array.DUMMY else "dummy", box) for letter, box in drawing.units]
 
-    # both plates come out on metal2 at the right
+    # the bottom plate's strap lies on its spine, the top plate's below that, reached by its riser
     via = cut_between(tech, "metal2", "metal3")
-    edges = drawing.bbox()
+    end = via["below_enclosure_end"].nm
     ports = {port.name: port.box for port in drawing.ports}
     spine = ports["a_top"]
-    least = max(tech.METALS["metal2"]["width"].nm, via["size"].nm + 2 * via["below_enclosure"].nm)
-    height = join_height(tech, via, spine.width, amps[top_net], least)
-    middle = snap_down((spine.y0 + spine.y1 - height) // 2, tech.GRID.nm)
-    top = Box(spine.x0 - via["below_enclosure_end"].nm, middle, edges.x1, middle + height)
-    drawing.rect("metal2", top)
-    via_fill(drawing, via, Box(spine.x0, top.y0, spine.x1, top.y1), amps[top_net])
     bottom_spine = ports["a_bot"]
     tracks = [box for box in drawing.shapes[tech.MIM_LAYERS["lower"]] if box.y0 <= bottom_spine.y0]
     last = max(tracks, key=lambda box: box.x1)
-    bottom = Box(last.x0, bottom_spine.y0, edges.x1, bottom_spine.y1)
+    bottom = Box(last.x0, bottom_spine.y0, last.x1, bottom_spine.y1)
+    least = max(tech.METALS["metal2"]["width"].nm, via["size"].nm + 2 * via["below_enclosure"].nm)
+    height = join_height(tech, via, spine.width, amps[top_net], least)
+    below = bottom.y0 - max(metal_space(tech, "metal2", 10 ** 9), metal_space(tech, "metal3", 10 ** 9))
+    top = Box(spine.x0 - end, below - height, spine.x1 + end, below)
+    drawing.rect("metal3", Box(spine.x0, top.y0, spine.x1, spine.y0 + spine.width))
+    drawing.rect("metal2", top)
     drawing.rect("metal2", bottom)
+    via_fill(drawing, via, Box(spine.x0, top.y0, spine.x1, top.y1), amps[top_net])
     drawing.ports = []
     drawing.port(top_net, "metal2", top)
     drawing.port(bottom_net, "metal2", bottom)
@@ -375,23 +379,23 @@ def blocks(tech, sizes, amps):
 
 
 # FLOORPLAN
-# Tiers from the bottom, each a stack of blocks left of the routing channel and
-# one right of it. The a half of the folded branch sits left and the b half is
-# its mirror image on the right, with the output side's capacitors above it.
-TIERS = [
-    (["MB6", "MB5", "MB127"], ["M4"]),
-    (["sink_a"], ["sink_b"]),
-    (["pair"], ["M8"]),
-    (["load_a1"], ["load_b1"]),
-    (["load_a2"], ["load_b2"]),
-    (["MB9", "MB8", "MB34"], ["M5", "CA", "CC"]),
-]
+# One stack of blocks from the bottom, the NMOS bias and driver, the folding
+# sinks, the input pair and tail, the PMOS loads, the output load and the PMOS
+# bias. The trunks run up over the blocks on metal3, the a half's nets left of
+# the middle and the b half's mirror images right of it. The two capacitors sit
+# side by side on top, with their plates brought out below them, each on the
+# side of its top plate's trunk.
+STACK = ["MB6", "MB5", "MB127", "M4", "sink_a", "sink_b", "pair", "M8", "load_a1", "load_a2", "load_b1", "load_b2",
+         "M5", "MB9", "MB8", "MB34"]
+CAPACITORS = ("CC", "CA")   # left, right
+TRUNKS = ["vss", "ibias", "nbn", "vbnc", "nm", "nc", "naa", "inn", "tail", "out", "inp", "na", "nca", "nb", "vbp",
+          "vbpc", "nbp", "vdd"]
 
 
-def currents(sizes_path_design):
+def currents(design):
     """Largest current in mA that one strap of each net carries, from the sizing's branch currents."""
     from tiles.ota import sizing
-    flows, total = sizing.currents(sizes_path_design)
+    flows, total = sizing.currents(design)
     branch = flows["M2"] / 1000
     sink = flows["M6"] / 1000
     driver = flows["M4"] / 1000
@@ -412,63 +416,18 @@ def gap(tech):
     return snap_up(max(spaces), tech.GRID.nm)
 
 
-def before_of(placed, tech):
-    """For each net, the nets whose trunks must lie left of its own, so no left strap meets a right strap."""
-    left = [(net, box) for block in placed if block.side == "left" for net, box in block.straps()]
-    right = [(net, box) for block in placed if block.side == "right" for net, box in block.straps()]
-    before = {net: set() for net, _ in left + right}
-    for net_left, box_left in left:
-        for net_right, box_right in right:
-            reach = metal_space(tech, "metal2", box_left.height, box_right.height)
-            if net_left != net_right and box_left.y0 - reach < box_right.y1 and box_right.y0 - reach < box_left.y1:
-                before[net_right].add(net_left)
-    return before
-
-
-def trunk_order(placed, tech):
-    """Left to right order of the trunks: nets of the left blocks first, then shared ones, then the right's."""
-    before = before_of(placed, tech)
-    straps = [(block.side, net, box) for block in placed for net, box in block.straps()]
-    nets = []
-    for _, net, _ in sorted(straps, key=lambda item: item[2].y0):
-        if net not in nets:
-            nets.append(net)
-    left_nets = {net for side, net, _ in straps if side == "left"}
-    right_nets = {net for side, net, _ in straps if side == "right"}
-
-    def rank(net):
-        group = 0 if net not in right_nets else 2 if net not in left_nets else 1
-        return group, nets.index(net)
-
-    order = []
-    waiting = set(nets)
-    while waiting:
-        ready = [net for net in waiting if not before[net] & waiting]
-        if not ready:
-            raise RuleError(f"the straps of {', '.join(sorted(waiting))} cross in the channel whatever the trunk "
-                            f"order; move a block to another tier")
-        chosen = min(ready, key=rank)
-        order.append(chosen)
-        waiting.remove(chosen)
-    return order
-
-
-def share_tracks(tech, order, spans, before):
-    """Trunks in channel tracks, nets whose trunks do not overlap sharing one, the order kept."""
-    space = metal_space(tech, "metal3", 10 ** 9)
-    tracks = []
-    placed = {}
-    for net in order:
-        low, high = spans[net]
-        first = max((placed[other] + 1 for other in before[net] if other in placed), default=0)
-        for index in range(first, len(tracks) + 1):
-            if index == len(tracks):
-                tracks.append([])
-            if all(high + space <= spans[other][0] or spans[other][1] + space <= low for other in tracks[index]):
-                tracks[index].append(net)
-                placed[net] = index
-                break
-    return tracks
+def crossings(tech, pieces):
+    """Pairs of metal2 pieces of different nets closer than the metal2 space."""
+    found = []
+    for index, (net, box) in enumerate(pieces):
+        for other, near in pieces[index + 1:]:
+            if net == other:
+                continue
+            space = metal_space(tech, "metal2", box.height, near.height)
+            if (box.x0 - space < near.x1 and near.x0 - space < box.x1
+                    and box.y0 - space < near.y1 and near.y0 - space < box.y1):
+                found.append((net, other, box))
+    return found
 
 
 def draw(kit, sizes=None):
@@ -482,72 +441,85 @@ def draw(kit, sizes=None):
     grid = tech.GRID.nm
     space = gap(tech)
 
-    # TIERS
+    # STACK
     placed = []
     y = 0
-    for left, right in TIERS:
-        top = y
-        for side, names in (("left", left), ("right", right)):
-            level = y
-            for name in names:
-                block = found.pop(name)
-                block.side = side
-                if side == "right":
-                    block.mirror()
-                edges = block.drawing.bbox()
-                x = -edges.x1 if side == "left" else -edges.x0
-                block.shift(x, level - edges.y0)
-                placed.append(block)
-                level += edges.height + space
-            top = max(top, level)
-        y = top
+    for name in STACK:
+        block = found.pop(name)
+        edges = block.drawing.bbox()
+        block.shift(-snap_down((edges.x0 + edges.x1) // 2, grid), y - edges.y0)
+        placed.append(block)
+        y += edges.height + space
+    left, right = (found.pop(name) for name in CAPACITORS)
+    right.mirror()
     if found:
-        raise RuleError(f"blocks {', '.join(sorted(found))} are in no tier")
+        raise RuleError(f"blocks {', '.join(sorted(found))} are placed nowhere")
 
-    # CHANNEL
+    # TRUNKS
     via = cut_between(tech, "metal2", "metal3")
     end = via["below_enclosure_end"].nm
-    order = trunk_order(placed, tech)
-    straps = {net: [] for net in order}
-    for block in placed:
+    straps = {net: [] for net in TRUNKS}
+    for block in placed + [left, right]:
         for net, box in block.straps():
+            if net not in straps:
+                raise RuleError(f"net {net} of block {block.name} has no trunk")
             straps[net].append((block, box))
+    order = [net for net in TRUNKS if straps[net]]
     widths = {}
-    spans = {}
     for net in order:
         boxes = [box for _, box in straps[net]]
         each = max(block.amps.get(net, 0.0) for block, _ in straps[net])
         widths[net] = riser_fit(tech, riser_width(tech, amps.get(net, 0.0)), boxes, each)
-        spans[net] = (min(box.y0 for box in boxes), max(box.y1 for box in boxes))
-    tracks = share_tracks(tech, order, spans, before_of(placed, tech))
     between = snap_up(max(metal_space(tech, "metal3", max(widths.values())),
                           2 * end + metal_space(tech, "metal2", 10 ** 9)), grid)
-    x = space
+    total = sum(widths.values()) + between * (len(order) - 1)
+    x = -snap_down(total // 2, grid)
     trunks = {}
-    for track in tracks:
-        for net in track:
-            trunks[net] = x
-        x += max(widths[net] for net in track) + between
-    channel = x - between + space
+    for net in order:
+        trunks[net] = x
+        x += widths[net] + between
+
+    # The capacitors stand either side of the output trunk, which rises between
+    # their top plate risers to the bottom plate straps, and their bottom plate
+    # straps lie on one level.
+    pair = ((left, -1), (right, 1))
+    middle = trunks["out"] + widths["out"] // 2
+    half = snap_up(widths["out"] // 2 + metal_space(tech, "metal3", 10 ** 9), grid) + grid
+    level = y + max(block.straps()[-1][1].y0 - block.drawing.bbox().y0 for block, _ in pair)
+    for block, sense in pair:
+        edges = block.drawing.bbox()
+        x = middle - half - edges.x1 if sense < 0 else middle + half - edges.x0
+        block.shift(snap_down(x, grid), level - block.straps()[-1][1].y0)
+        placed.append(block)
 
     top = Drawing(tech, netlist.cell_name(kit))
     for block in placed:
-        if block.side == "right":
-            block.shift(channel, 0)
         top.place(block.drawing, ports=False)
 
-    # STRAPS TO THE TRUNKS
+    # STRAPS OUT TO THEIR TRUNKS
     extended = {net: [] for net in order}
+    pieces = []
     for block in placed:
         for net, box in block.straps():
-            if block.side == "left":
-                piece = Box(box.x1 - grid, box.y0, trunks[net] + widths[net] + end, box.y1)
-            else:
-                piece = Box(trunks[net] - end, box.y0, box.x0 + grid, box.y1)
+            piece = Box(min(box.x0, trunks[net] - end), box.y0, max(box.x1, trunks[net] + widths[net] + end), box.y1)
             extended[net].append(top.rect("metal2", piece))
+            pieces.append((net, piece))
+    clashes = crossings(tech, pieces)
+    if clashes:
+        net, other, box = clashes[0]
+        raise RuleError(f"straps of {net} and {other} meet at {box}; reorder the trunks")
     for net in order:
         each = max(block.amps.get(net, 0.0) for block, _ in straps[net])
         riser(top, net, trunks[net], widths[net], extended[net], each)
+
+    # a capacitor's top plate riser and its trunk are one piece of metal3 at their strap
+    for block in (left, right):
+        net, strap = block.straps()[0]
+        riser_box = min(block.drawing.shapes["metal3"], key=lambda box: box.y0)
+        low = min(riser_box.x0, trunks[net])
+        high = max(riser_box.x1, trunks[net] + widths[net])
+        top.rect("metal3", Box(low, strap.y0, high, strap.y1))
+    clear_of_blocks(tech, top, placed, order)
     top.ports = [port for port in top.ports if port.name in LABELLED]
     missing = [net for net in LABELLED if net not in trunks]
     if missing:
@@ -561,6 +533,26 @@ def draw(kit, sizes=None):
                 "mim_units": [{"block": block.name, "role": role, "box": list(_box(box))}
                               for block in placed for role, box in block.units]}
     return top, manifest, placed
+
+
+def clear_of_blocks(tech, top, placed, order):
+    """No trunk comes within the metal3 space of a block's own metal3 (the pair's risers, the capacitors)."""
+    trunks = [port for port in top.ports if port.layer == "metal3" and port.name in order]
+    for block in placed:
+        for box in block.drawing.shapes.get("metal3", []):
+            for trunk in trunks:
+                space = metal_space(tech, "metal3", box.width, trunk.box.width)
+                near = (box.x0 - space < trunk.box.x1 and trunk.box.x0 - space < box.x1
+                        and box.y0 - space < trunk.box.y1 and trunk.box.y0 - space < box.y1)
+                if near and not touches_own(block, trunk.name, box):
+                    raise RuleError(f"trunk {trunk.name} comes within {space} nm of metal3 of block {block.name} "
+                                    f"at {box}")
+
+
+def touches_own(block, net, box):
+    """A block's metal3 on the trunk's own net, which the trunk may touch."""
+    return any(name == net and box.x0 <= strap.x1 and strap.x0 <= box.x1 and box.y0 <= strap.y1
+               and strap.y0 <= box.y1 for name, strap in block.straps())
 
 
 def _box(box):
@@ -579,12 +571,12 @@ def schematic_dummies(kit, sizes=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the OTA of each kit from its sizes file")
-    parser.add_argument("--kit", action="append", help="sky130 (default); the SG13G2 layout is not drawn yet")
+    parser.add_argument("--kit", action="append", help=f"kit to draw (default {', '.join(KITS)})")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
     (args.out / "gds").mkdir(parents=True, exist_ok=True)
     try:
-        for kit in args.kit or ["sky130"]:
+        for kit in args.kit or KITS:
             top, manifest, _ = draw(kit)
             library = new_library()
             top.to_cell(library)

@@ -81,6 +81,11 @@ def subckt(kit, sizes):
     capacitor = sizes["capacitor"]
     for name, nets in CAPACITORS.items():
         lines += capacitor_lines(tech, name, nets, capacitor["units"], capacitor["side"])
+
+    # the dummies that the layout draws, where the kit has a layout
+    from tiles.ota import layout
+    if kit in layout.KITS:
+        lines += layout.schematic_dummies(kit, sizes)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

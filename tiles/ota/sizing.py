@@ -50,6 +50,7 @@ DESIGN = {
         },
         "bias": {"MB6": (2, 2, 1), "MB9": (4, 2, 1)},
         "units": (5, 6, 7),
+        "stack_fingers": min,
     },
     "ihp-sg13g2": {
         "vcm": 0.35,
@@ -60,6 +61,7 @@ DESIGN = {
         },
         "bias": {"MB6": (3.5, 2, 1), "MB9": (6, 2, 2)},
         "units": (7, 8, 9),
+        "stack_fingers": max,
     },
 }
 
@@ -99,7 +101,7 @@ def sized(width, length, kind, count=None):
     return {"kind": kind, "w": total, "l": length, "fingers": count}
 
 
-def drawable(kit, devices):
+def drawable(kit, devices, choose=min):
     """Finger counts that the layout forms can draw, at the same total widths."""
     widest = min(mos.max_finger_width(technology.load(kit)) / 1000, 2 * FINGER_UM)
     for name in ("M1a", "M1b"):
@@ -107,11 +109,12 @@ def drawable(kit, devices):
         count = -(-device["fingers"] // PAIR_FINGERS) * PAIR_FINGERS
         devices[name] = sized(device["w"], device["l"], device["kind"], count)
 
-    # the fewer fingers of the two, unless a finger of the wider device passes twice the table's finger
+    # The kit's design picks the fewer or the more fingers of the two, and a
+    # finger of the wider device never passes twice the table's finger.
     for lower, upper in STACKS:
         for side in ("a", "b"):
             pair = (lower + side, upper + side)
-            count = min(devices[name]["fingers"] for name in pair)
+            count = choose(devices[name]["fingers"] for name in pair)
             while max(devices[name]["w"] / count for name in pair) > widest:
                 count += 1
             for name in pair:
@@ -154,7 +157,7 @@ def widths(kit, design):
     devices["MB8"] = sized(REFERENCE_UA / density["M3"], design["signal"]["M3"][0], "pmos")
     for name, (width, length, count) in design["bias"].items():
         devices[name] = {"kind": netlist.CONNECTIONS[name][0], "w": width, "l": length, "fingers": count}
-    return drawable(kit, devices), total
+    return drawable(kit, devices, design["stack_fingers"]), total
 
 
 def sizes_text(kit, design, devices, units):
