@@ -4,11 +4,12 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
 KIT_JOBS ?= $(shell nproc)
+BLOCKS := ota_sky130
 
 # the SG13G2 back end reads the kit's rule files when it is imported
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all check test kit-checks signoff draw clean
+.PHONY: all check test kit-checks signoff area draw clean
 
 all: build/.built
 
@@ -24,11 +25,14 @@ build/.built: $(VENV)/.installed $(shell find tiles -name '*.py' -o -name 'sizes
 	$(PY) -m tiles.ota.layout --out build
 	touch $@
 
-check: test kit-checks signoff
+check: test kit-checks signoff area
 
 test: build/.built
 	$(PY) -m pytest -q
 	$(PY) -m tiles.checks.run --build build
+	@for block in $(BLOCKS); do \
+		$(PY) -m tiles.checks.counts --gds build/gds/$$block.gds --manifest build/gds/$$block.counts.json || exit 1; \
+	done
 
 # the SG13G2 checks with the kit's own KLayout decks, and our LU.b and wide-line space measurement
 kit-checks: build/.built
@@ -41,6 +45,13 @@ signoff: build/.built
 	@printf '%s\n' $(CONFIGS) | xargs -P $(JOBS) -I{} sh -c \
 		'signoff run {} > build/$$(basename {} .toml).signoff.txt 2>&1; status=$$?; \
 		 cat build/$$(basename {} .toml).signoff.txt; exit $$status'
+
+# our bounding box of each block against the area that its last sign-off run reports
+area:
+	@for block in $(BLOCKS); do \
+		$(PY) -m tiles.checks.area --gds build/gds/$$block.gds --report build/signoff/$$block/report.json \
+			--cell $$block || exit 1; \
+	done
 
 # a random draw judged by signoff, a score and not a gate: make draw SEED=1 COUNT=20 FAMILY=mos (KIT=sky130)
 draw: $(VENV)/.installed

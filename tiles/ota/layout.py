@@ -19,7 +19,7 @@ LABELLED = netlist.PORTS + ("na", "nb", "nc")
 KITS = ("sky130",)   # kits whose OTA is drawn
 PAIR_ROWS = 2
 DUMMIES = 1
-LOAD_PARTS = 2
+PARTS = 2   # blocks in parallel for each half of a cascode
 
 
 @dataclass
@@ -32,7 +32,8 @@ class Block:
     dummies: list = field(default_factory=list)    # (kind, gate box)
     units: list = field(default_factory=list)      # (role, MIM box)
     lines: list = field(default_factory=list)      # dummy devices of the schematic
-    side: str = "left"
+    riser: Box = None                              # a capacitor's top plate riser at its strap
+    body: str = None                               # net of the body tie
 
     def straps(self):
         return [(port.name, port.box) for port in self.drawing.ports if port.layer == "metal2"]
@@ -42,6 +43,7 @@ class Block:
         self.rings = [(tap, box.mirror_x()) for tap, box in self.rings]
         self.dummies = [(kind, box.mirror_x()) for kind, box in self.dummies]
         self.units = [(role, box.mirror_x()) for role, box in self.units]
+        self.riser = self.riser.mirror_x() if self.riser else None
 
     def shift(self, dx, dy):
         moved = Drawing(self.drawing.tech, self.drawing.name)
@@ -50,6 +52,7 @@ class Block:
         self.rings = [(tap, box.shift(dx, dy)) for tap, box in self.rings]
         self.dummies = [(kind, box.shift(dx, dy)) for kind, box in self.dummies]
         self.units = [(role, box.shift(dx, dy)) for role, box in self.units]
+        self.riser = self.riser.shift(dx, dy) if self.riser else None
 
 
 # SIZES
@@ -171,6 +174,7 @@ def join_height(tech, cut, width, amps, least):
 
 def body_strap(block, net):
     """A metal2 strap under the block, joined to the lowest body tie by a metal1 stub."""
+    block.body = net
     drawing = block.drawing
     tech = drawing.tech
     grid = tech.GRID.nm
@@ -287,16 +291,18 @@ def pair_exits(block, names):
 
 
 def cascode_block(tech, sizes, name, kind, lower, upper, names, amps, fingers=None):
+    """The lower device under the upper one, in the form that the sizes ask for, in a ring."""
     widths, lengths = zip(finger(tech, sizes, lower), finger(tech, sizes, upper))
     fingers = fingers or sizes["device"][lower]["fingers"]
     currents = (amps[names["mid"]], amps[names["d"]])
-    drawing = cascode.two_rows(tech, name, kind, widths, lengths, fingers, DUMMIES, currents)
+    form = sizes["layout"]["cascode"]
+    specimen = {"kind": kind, "form": form, "width": widths[0], "length": lengths[0],
+                "upper_width": widths[1], "upper_length": lengths[1], "fingers": fingers, "dummies": DUMMIES,
+                "tie": "ring", "current": currents[0], "upper_current": currents[1]}
+    drawing = cascode.layout(tech, name, specimen)
     block = Block(name, kind, drawing, amps)
     block.rings = [("p" if kind == "nmos" else "n", ring_box(drawing))]
     block.dummies = [(kind, box) for box in end_gates(drawing, DUMMIES)]
-    specimen = {"kind": kind, "form": "two_row", "width": widths[0], "length": lengths[0],
-                "upper_width": widths[1], "upper_length": lengths[1], "fingers": fingers, "dummies": DUMMIES,
-                "tie": "ring"}
     block.lines = renamed_lines(dummy_lines(cascode.schematic(tech, specimen)), names, name)
     body_strap(block, names["b"])
     rename(drawing, names)
@@ -325,6 +331,7 @@ def capacitor_block(tech, sizes, name, top_net, bottom_net, amps):
     height = join_height(tech, via, spine.width, amps[top_net], least)
     below = bottom.y0 - max(metal_space(tech, "metal2", 10 ** 9), metal_space(tech, "metal3", 10 ** 9))
     top = Box(spine.x0 - end, below - height, spine.x1 + end, below)
+    block.riser = Box(spine.x0, top.y0, spine.x1, top.y1)
     drawing.rect("metal3", Box(spine.x0, top.y0, spine.x1, spine.y0 + spine.width))
     drawing.rect("metal2", top)
     drawing.rect("metal2", bottom)
@@ -335,23 +342,28 @@ def capacitor_block(tech, sizes, name, top_net, bottom_net, amps):
     return block
 
 
+def split(fingers, parts):
+    """Finger counts of parts in parallel, the larger first."""
+    if fingers < parts:
+        raise SizesError(f"{fingers} fingers do not split into {parts} blocks")
+    return [fingers // parts + (index < fingers % parts) for index in range(parts)]
+
+
 def blocks(tech, sizes, amps):
     """Every block of the OTA, by name."""
     found = {"pair": pair_block(tech, sizes, amps)}
+    # Each half of the folded branch is two blocks in parallel, and the four of
+    # each kind stand a, b, b, a in the stack, so both halves share a centroid.
     for side in "ab":
         mid_n, drain = {"a": ("naa", "nm"), "b": ("na", "nb")}[side]
         mid_p = {"a": "nca", "b": "nc"}[side]
-        found["sink_" + side] = cascode_block(
-            tech, sizes, f"sink_{side}", "nmos", "M6" + side, "M2" + side,
-            {"d": drain, "g1": "ibias", "g2": "vbnc", "s": "vss", "mid": mid_n, "b": "vss"}, amps)
-        # the load is two blocks in parallel, to keep it as narrow as the other blocks
-        fingers = sizes["device"]["M7" + side]["fingers"]
-        for part, count in enumerate((fingers - fingers // LOAD_PARTS * (LOAD_PARTS - 1),)
-                                     + (fingers // LOAD_PARTS,) * (LOAD_PARTS - 1)):
-            name = f"load_{side}{part + 1}"
-            found[name] = cascode_block(
-                tech, sizes, name, "pmos", "M7" + side, "M3" + side,
-                {"d": drain, "g1": "nm", "g2": "vbpc", "s": "vdd", "mid": mid_p, "b": "vdd"}, amps, count)
+        for kind, lower, upper, names in (
+                ("nmos", "M6", "M2", {"d": drain, "g1": "ibias", "g2": "vbnc", "s": "vss", "mid": mid_n, "b": "vss"}),
+                ("pmos", "M7", "M3", {"d": drain, "g1": "nm", "g2": "vbpc", "s": "vdd", "mid": mid_p, "b": "vdd"})):
+            role = "sink" if kind == "nmos" else "load"
+            for part, count in enumerate(split(sizes["device"][lower + side]["fingers"], PARTS)):
+                name = f"{role}_{side}{part + 1}"
+                found[name] = cascode_block(tech, sizes, name, kind, lower + side, upper + side, names, amps, count)
 
     singles = {"M4": ("nmos", {"d": "out", "g": "nb", "s": "vss", "b": "vss"}),
                "M5": ("pmos", {"d": "out", "g": "vbp", "s": "vdd", "b": "vdd"}),
@@ -380,16 +392,18 @@ def blocks(tech, sizes, amps):
 
 # FLOORPLAN
 # One stack of blocks from the bottom, the NMOS bias and driver, the folding
-# sinks, the input pair and tail, the PMOS loads, the output load and the PMOS
-# bias. The trunks run up over the blocks on metal3, the a half's nets left of
-# the middle and the b half's mirror images right of it. The two capacitors sit
-# side by side on top, with their plates brought out below them, each on the
-# side of its top plate's trunk.
-STACK = ["MB6", "MB5", "MB127", "M4", "sink_a", "sink_b", "pair", "M8", "load_a1", "load_a2", "load_b1", "load_b2",
-         "M5", "MB9", "MB8", "MB34"]
+# sinks with their cascodes, the input pair and tail, the PMOS loads with their
+# cascodes, the output load and the PMOS bias. The trunks run up over the blocks on metal3 with the output in the
+# middle, and each net of the a half mirrors its b half twin about it (inn and
+# inp, naa and na, nca and nc, nm and nb). The two capacitors sit side by side
+# on top, each on the side of its top plate's trunk, with their plates brought
+# out below them.
+STACK = ["MB6", "MB5", "MB127", "M4", "sink_a1", "sink_b1", "sink_b2", "sink_a2", "pair", "M8", "load_a1", "load_b1",
+         "load_b2", "load_a2", "M5", "MB9", "MB8", "MB34"]
 CAPACITORS = ("CC", "CA")   # left, right
-TRUNKS = ["vss", "ibias", "nbn", "vbnc", "nm", "nc", "naa", "inn", "tail", "out", "inp", "na", "nca", "nb", "vbp",
+TRUNKS = ["vss", "ibias", "nbn", "vbnc", "tail", "nm", "nc", "naa", "inn", "out", "inp", "na", "nca", "nb", "vbp",
           "vbpc", "nbp", "vdd"]
+TWINS = (("inn", "inp"), ("naa", "na"), ("nca", "nc"), ("nm", "nb"))
 
 
 def currents(design):
@@ -408,12 +422,24 @@ def currents(design):
     return amps
 
 
-def gap(tech):
-    """Space between blocks, enough for two wells on different nets and every metal's wide-line space."""
-    spaces = [tech.RULES["nwell_space"].nm]
+def gap(tech, lower=None, upper=None):
+    """Space between two blocks of the stack.
+
+    Blocks without a well, or two blocks whose wells are on one net and are
+    joined, keep the metals' wide-line space and the diffusion space. Any other
+    pair keeps the space between wells on different nets."""
+    spaces = [tech.RULES["diff_space"].nm]
     for metal in ("metal1", "metal2", "metal3"):
         spaces.append(metal_space(tech, metal, 10 ** 9))
+    wells = [block is None or "nwell" in block.drawing.shapes for block in (lower, upper)]
+    if any(wells) and not joined_wells(lower, upper):
+        spaces.append(tech.RULES["nwell_space"].nm)
     return snap_up(max(spaces), tech.GRID.nm)
+
+
+def joined_wells(lower, upper):
+    return (lower is not None and upper is not None and lower.kind == upper.kind == "pmos"
+            and lower.body == upper.body)
 
 
 def crossings(tech, pieces):
@@ -447,9 +473,12 @@ def draw(kit, sizes=None):
     for name in STACK:
         block = found.pop(name)
         edges = block.drawing.bbox()
+        if placed:
+            y += gap(tech, placed[-1], block)
         block.shift(-snap_down((edges.x0 + edges.x1) // 2, grid), y - edges.y0)
         placed.append(block)
-        y += edges.height + space
+        y += edges.height
+    y += space
     left, right = (found.pop(name) for name in CAPACITORS)
     right.mirror()
     if found:
@@ -496,6 +525,12 @@ def draw(kit, sizes=None):
     for block in placed:
         top.place(block.drawing, ports=False)
 
+    # neighbouring wells on one net are joined, where the rule would otherwise keep them apart
+    for lower, upper in zip(placed, placed[1:]):
+        if joined_wells(lower, upper):
+            below, above = lower.drawing.bbox(["nwell"]), upper.drawing.bbox(["nwell"])
+            top.rect("nwell", Box(max(below.x0, above.x0), below.y1 - grid, min(below.x1, above.x1), above.y0 + grid))
+
     # STRAPS OUT TO THEIR TRUNKS
     extended = {net: [] for net in order}
     pieces = []
@@ -508,16 +543,16 @@ def draw(kit, sizes=None):
     if clashes:
         net, other, box = clashes[0]
         raise RuleError(f"straps of {net} and {other} meet at {box}; reorder the trunks")
+    top.trunks = {}
     for net in order:
         each = max(block.amps.get(net, 0.0) for block, _ in straps[net])
-        riser(top, net, trunks[net], widths[net], extended[net], each)
+        top.trunks[net] = riser(top, net, trunks[net], widths[net], extended[net], each)
 
     # a capacitor's top plate riser and its trunk are one piece of metal3 at their strap
     for block in (left, right):
         net, strap = block.straps()[0]
-        riser_box = min(block.drawing.shapes["metal3"], key=lambda box: box.y0)
-        low = min(riser_box.x0, trunks[net])
-        high = max(riser_box.x1, trunks[net] + widths[net])
+        low = min(block.riser.x0, trunks[net])
+        high = max(block.riser.x1, trunks[net] + widths[net])
         top.rect("metal3", Box(low, strap.y0, high, strap.y1))
     clear_of_blocks(tech, top, placed, order)
     top.ports = [port for port in top.ports if port.name in LABELLED]
