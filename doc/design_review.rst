@@ -117,7 +117,13 @@ Findings
        PMOS cascode, so the fault is caught there. The estimates bench
        (``poles.py`` on the operating point) keeps 87 to 88 degrees on
        sky130 with the fault, because the model leaves out the load
-       mirror's pole, so it does not predict the fault.
+       mirror's pole, so it does not predict the fault. OTA layout on
+       sky130: the ``[[fault]]`` ``ota_driver_quarter`` of
+       ``signoff/ota_sky130.toml`` runs the ac bench on the extracted
+       netlist, where the wiring on nodes B and out takes the margin to
+       55.4 degrees at ff_cold and under 60 degrees at every corner, so the
+       fault is caught there (``doc/ota_layout.md``). The design was not
+       changed for it.
    * - R4
      - Extraction renumbers devices, so a plain pz deck cannot read gm of M2,
        M3 and M4. An AC fit standing in for a failed .pz could print a ratio
@@ -144,7 +150,11 @@ Findings
        ``tiles/checks/pending.py``) fails when a configuration with layouts
        keeps a ``NAME:*`` row. ``primitives_sky130:*`` and
        ``primitives_sg13g2:*`` were narrowed to the ``mirror_ratio`` row,
-       which was removed once the mirror bench passed.
+       which was removed once the mirror bench passed. The OTA layout on
+       sky130 removed the rows of ``ota_sky130`` that the extracted netlist
+       meets (dc_gain, ugbw, phase_margin, settling, supply_current, area)
+       in the landing that brought the layout, and only the pz and va rows
+       stay, with their reasons.
    * - R6
      - A dummy at the source end of an ABBA row, with its gate on the source
        rail, has every terminal on s. LVS drops it as a shorted device, so
@@ -176,7 +186,11 @@ Findings
        ``mid`` on a metal2 strap. The contacted specimens at minimum length
        with one and four fingers, a PMOS one, an odd size and an 8-finger one
        pass DRC, LVS and extraction on both kits, and a test requires ``mid``
-       on metal (``tests/test_cascode.py``). LVS of the OTA layout follows.
+       on metal (``tests/test_cascode.py``). OTA layout on sky130: the two-row
+       form of the folding sinks and loads brings nodes A and C out at
+       ``mid`` to the trunks na, naa, nc and nca, and LVS of ``ota_sky130``
+       passes in ``signoff run signoff/ota_sky130.toml``, where the fault
+       ``ota_node_a_cap_open`` is caught by LVS.
    * - R9
      - At ss, -40 C and 1.62 V an 80/0.5 input pfet needs 1.2 V of
        source-gate voltage at 100 uA. That leaves vcm at 0.2 to 0.29 V and
@@ -219,7 +233,14 @@ Findings
        MIM dummy unit from copies of built GDS files
        (``tests/test_matched.py``), and the fault ``mim_dummy_removed``
        is caught by the count on both kits while LVS of the faulted arrays
-       passes. The ring fault of the OTA comes with its layout.
+       passes. OTA layout on sky130: ``tiles/checks/counts.py`` counts the
+       block's rings, MOS dummies and MIM units by kind and position against
+       the manifest that ``tiles/ota/layout.py`` writes, in ``make test``.
+       Tests remove one NMOS ring, one MOS dummy and one MIM unit from copies
+       of the block's GDS (``tests/test_ota_layout.py``), and the command
+       fault ``ota_nmos_ring_removed`` is caught by the count. The block has
+       no MIM dummy units (``doc/ota_layout.md``), so its MIM case removes a
+       capacitor unit.
    * - R14
      - In an ABBA row a poly bar joining fingers 0 and 3 runs over the ends
        of fingers 1 and 2, so a second bar at the same end would be crossed
@@ -257,7 +278,13 @@ Findings
        or lengths naming R16, and the ``two_row`` form joins a lower and an
        upper row of their own sizes on metal2 at ``mid``. Two two-row
        specimens (2/1 under 1/0.25, 3/0.5 under 1.5/0.5) pass DRC, LVS and
-       extraction on both kits. The sizes-file test comes with the OTA sizing.
+       extraction on both kits. OTA layout on sky130: the sizing asks for the
+       two-row form in the sizes file and gives each lower and upper device
+       one finger count. ``tests/test_ota_layout.py`` holds the refusals of
+       unequal finger counts, of the one-strip form with unequal devices,
+       of an unknown or missing form and of pair fingers that are no
+       multiple of four, and draws the one-strip form when the devices are
+       equal.
    * - R17
      - The sky130A technology LEF rates a via1 cut at 0.29 mA at 90 C and
        SG13G2 at 0.4 mA at 105 C, so one table for both kits would judge a

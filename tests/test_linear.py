@@ -308,6 +308,11 @@ def test_sweeps_on_other_frequencies_fail():
 def full_log(found):
     lines = ["v(inn) = 2.500773285500e-01", "v(out) = 3.750773285500e-01", "@cload[capacitance] = 6.000000000e-12"]
     lines += [f"{name} = {value}" for name, value in canned_values(found).items()]
+
+    # the layout's dummies print the canned values too
+    others = operating.other_devices(schematic(), KIT, found)
+    lines += [f"{operating.vector(instance, quantity)} = {value}" for instance in others
+              for quantity, value in CANNED[KIT].items()]
     return "\n".join(lines) + "\n"
 
 

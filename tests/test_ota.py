@@ -16,7 +16,8 @@ def test_schematic_holds_only_kit_devices(kit):
     assert lines[0] == f".subckt ota_{netlist.kit_tag(kit)} inp inn out ibias vdd vss"
     assert lines[-1] == ".ends"
     body = lines[1:-1]
-    models = {line.split()[5] if line.split()[0][1] == "M" else line.split()[3] for line in body}
+    known = {tech.NMOS, tech.PMOS, tech.MIM}
+    models = {next(word for word in line.split()[1:] if word in known or "=" in word) for line in body}
     assert models <= {tech.NMOS, tech.PMOS, tech.MIM}
     assert all(line.startswith("X") and " m=" not in line for line in body)
     assert sum(tech.MIM in line for line in body) == 2 * sizes["capacitor"]["units"]

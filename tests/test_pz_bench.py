@@ -190,5 +190,6 @@ def test_eigen_study_on_the_schematic():
     for name in ("p1", "p34"):
         match = re.search(rf"^{name}_eigen_ratio = (\S+)", log, re.M)
         assert match and pz_bench.LOWER <= float(match[1]) <= pz_bench.UPPER
-    # the paper's second pole is split between two roots at this sizing, and its zero pair is not found
-    assert "p2 is ambiguous" in log or "p2 is ambiguous" in run.stdout
+    # no root shifts as the paper's second pole does at this sizing, and its zero pair is not found
+    assert "no pole shifts as the model's p2 does" in log
+    assert "no zero shifts as the model's z23 does" in log

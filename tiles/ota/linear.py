@@ -72,18 +72,24 @@ def small_signal(kit, read):
         cm=c("d", "g") - c("g", "d"), cmb=c("d", "b") - c("b", "d"), cmx=c("b", "g") - c("g", "b"))
 
 
-def device_values(kit, values, found):
-    """Nets and small-signal values of every MOS instance in `found`."""
+def device_values(kit, values, found, others=None):
+    """Nets and small-signal values of every MOS instance in `found`, then of the off devices in `others`."""
     result = {}
     for name in (name for name in found if name in CONNECTIONS):
         for instance in found[name]:
-            read = {quantity: operating.number(values, operating.vector(instance, quantity))
-                    for quantity in read_quantities(kit)}
-            device = small_signal(kit, read)
+            device = small_signal(kit, read_values(kit, values, instance))
             if not (device.gm > 0 and device.gds > 0):
                 raise BenchError(f"{instance}: gm {device.gm} S and gds {device.gds} S must be positive")
             result[instance] = (CONNECTIONS[name][1:], device)
+
+    # a dummy is off, so its gm may be nothing, and only its capacitances count
+    for instance, (_, nets) in (others or {}).items():
+        result[instance] = (nets, small_signal(kit, read_values(kit, values, instance)))
     return result
+
+
+def read_values(kit, values, instance):
+    return {quantity: operating.number(values, operating.vector(instance, quantity)) for quantity in read_quantities(kit)}
 
 
 # LINEAR NETLIST
@@ -167,10 +173,10 @@ def sweep_lines(name):
     return [SWEEP, "set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(out)"]
 
 
-def full_deck(kit, header, netlist, vcm, load, found, sweep):
+def full_deck(kit, header, netlist, vcm, load, found, sweep, others=None):
     return operating.operating_deck(kit, header, netlist, vcm, load, found, read=read_quantities(kit),
                                     title="OTA operating point and ac sweep in the ac bench set-up, for its "
-                                          "linear equivalent", analyses=sweep_lines(sweep))
+                                          "linear equivalent", analyses=sweep_lines(sweep), others=others)
 
 
 def linear_deck(kit, title, netlist, load, analyses):
@@ -302,16 +308,20 @@ def main(argv=None):
 
     try:
         vcm = load_sizes(args.kit)["vcm"]
-        found = operating.instances(netlist.read_text(), args.kit, tuple(CONNECTIONS))
+        text = netlist.read_text()
+        found = operating.instances(text, args.kit, tuple(CONNECTIONS))
+        others = operating.other_devices(text, args.kit, found)
         for name in ("full_ac.txt", "linear_ac.txt"):
             (folder / name).unlink(missing_ok=True)
 
         # operating point and sweep of the full netlist
-        log = run_ngspice(folder, "full", full_deck(args.kit, header, netlist, vcm, args.load, found, "full_ac.txt"))
+        log = run_ngspice(folder, "full", full_deck(args.kit, header, netlist, vcm, args.load, found, "full_ac.txt",
+                                                    others))
         values = operating.printed(log)
         load = operating.number(values, "@cload[capacitance]")
         linear = folder / "linear.spice"
-        linear.write_text(subcircuit(args.kit, device_values(args.kit, values, found), mim_units(values, found)))
+        linear.write_text(subcircuit(args.kit, device_values(args.kit, values, found, others),
+                                     mim_units(values, found)))
 
         # the linear equivalent against it
         title = f"{linear_cell(args.kit)} ac sweep"

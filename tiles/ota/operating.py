@@ -91,6 +91,19 @@ def instances(text, kit, names=NODE_DEVICES):
     return found
 
 
+def other_devices(text, kit, found):
+    """Kind and nets of every MOS instance that `found` does not hold, such as the layout's dummies."""
+    tech = technology.load(kit)
+    kinds = {tech.NMOS: "nmos", tech.PMOS: "pmos"}
+    named = {instance for instances in found.values() for instance in instances}
+    others = {}
+    for line in subcircuit_lines(text, cell_name(kit)):
+        words = line.split()
+        if words[0].lower().startswith("x") and len(words) > 5 and words[5] in kinds and words[0] not in named:
+            others[words[0]] = (kinds[words[5]], tuple(words[1:5]))
+    return others
+
+
 # OPERATING POINT
 
 def quantities(kit):
@@ -102,8 +115,9 @@ def vector(instance, quantity):
 
 
 def operating_deck(kit, header, netlist, vcm, load, found, read=None,
-                   title="OTA operating point in the ac bench set-up, for the pole estimates", analyses=()):
-    """The operating point with `read` (default quantities(kit)) of every MOS in `found`, then `analyses`."""
+                   title="OTA operating point in the ac bench set-up, for the pole estimates", analyses=(),
+                   others=None):
+    """The operating point with `read` (default quantities(kit)) of every MOS in `found` and `others`, then `analyses`."""
     lines = [f"* {title}"]
     lines += circuit(kit, header, netlist, vcm, SHIFT, load)
     lines += [".control", "set numdgt=12", "op", "print v(inn)", "print v(out)", "print @cload[capacitance]"]
@@ -113,6 +127,11 @@ def operating_deck(kit, header, netlist, vcm, load, found, read=None,
             for quantity in read or quantities(kit):
                 lines += [f"let {vector(instance, quantity)} = @{device}[{quantity}]",
                           f"print {vector(instance, quantity)}"]
+    for instance, (kind, _) in (others or {}).items():
+        device = model_device(kit, instance, kind)
+        for quantity in read or quantities(kit):
+            lines += [f"let {vector(instance, quantity)} = @{device}[{quantity}]",
+                      f"print {vector(instance, quantity)}"]
     for name in CAPACITORS:
         for instance in found[name]:
             element = MIM_ELEMENT.format(instance=instance.lower())

@@ -9,7 +9,8 @@ from tiles.ota import eigen, linear, poles
 from tiles.ota.command import BenchError, run_ngspice, signoff_paths
 from tiles.ota.netlist import CONNECTIONS, cell_name, load_sizes
 from tiles.ota.operating import (ESTIMATE_KIND, LOAD, capacitance, converged, devices, instances, number,
-                                 operating_deck, parameters, printed, pz_deck, read_roots)
+                                 operating_deck, other_devices, parameters, printed, pz_deck,
+                                 read_roots)
 
 STEP = 0.05                 # each perturbation raises its element by 5 %
 ACCEPT = 0.25               # largest sensitivity distance of an identified root
@@ -244,14 +245,16 @@ def study(kit, header, netlist, folder, vcm):
     """
     text = netlist.read_text()
     found = instances(text, kit, tuple(CONNECTIONS))
+    others = other_devices(text, kit, found)
     for name in ("full_ac.txt", "linear_ac.txt"):
         (folder / name).unlink(missing_ok=True)
     values = printed(run_ngspice(folder, "full", linear.full_deck(kit, header, netlist, vcm, LOAD, found,
-                                                                  "full_ac.txt")))
+                                                                  "full_ac.txt", others)))
     load = number(values, "@cload[capacitance]")
     params = parameters(devices(kit, values, found), load, capacitance(values, found, "CA"),
                         capacitance(values, found, "CC"))
-    linear_text = linear.subcircuit(kit, linear.device_values(kit, values, found), linear.mim_units(values, found))
+    linear_text = linear.subcircuit(kit, linear.device_values(kit, values, found, others),
+                                    linear.mim_units(values, found))
     (folder / "linear.spice").write_text(linear_text)
     title = f"{linear.linear_cell(kit)} ac sweep"
     run_ngspice(folder, "linear_ac", linear.linear_deck(kit, title, folder / "linear.spice", load,

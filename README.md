@@ -148,7 +148,7 @@ All three are listed as `[[fault]]` in each primitives configuration, so every `
 
 ## OTA
 
-The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic and its benches, and no layout yet. `doc/ota_sizing.md` gives the circuit, the sizes and the figures at every corner.
+The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic and its benches on both kits and a layout on sky130. `doc/ota_sizing.md` gives the circuit, the sizes and the figures at every corner, and `doc/ota_layout.md` the sky130 layout and its figures after extraction.
 
 | file | what it holds |
 |---|---|
@@ -161,9 +161,14 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic and its benches, 
 | `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the schematic's operating point (`roots` adds ngspice .pz) |
 | `tiles/ota/linear.py` | the linear equivalent at the operating point, checked against the full netlist's ac sweep (`linear_roots` bench) |
 | `tiles/ota/pz_bench.py` | the pz bench: each estimate over the .pz root whose shifts under small perturbations match the model's |
-| `signoff/ota_<kit>.toml` | the sign-off configurations, with `layout = ""` until the layout exists |
+| `tiles/ota/layout.py` | the layout, one stack of primitive blocks with metal3 trunks over them, written by `make` to `build/gds/ota_<kit>.gds` with the manifest of its rings, dummies and MIM units (`ota_<kit>.counts.json`) |
+| `tiles/ota/wiring.py` | wiring capacitance on na, nb, nc and out in an extracted netlist |
+| `tiles/views/picture.py` | a PNG of a layout, for the design notes |
+| `signoff/ota_<kit>.toml` | the sign-off configurations, with `layout = ""` until the layout exists (SG13G2) |
 
-`signoff sim signoff/ota_sky130.toml ac --schematic --corner ff_cold` runs one bench on the schematic while designing. `signoff run` on these configurations holds the schematic to the specification rows and ends in SIGNOFF OPEN while the layout items stay pending.
+`signoff sim signoff/ota_sky130.toml ac --schematic --corner ff_cold` runs one bench on the schematic while designing. `signoff run signoff/ota_sky130.toml` runs every bench on the extracted netlist, and the four planted faults of the layout (driver cut to a quarter, C_A opened, MIM spacing cut, one NMOS ring removed). On SG13G2 it holds the schematic to the specification rows, and the layout items stay pending.
+
+Two own checks run on each drawn block. `make test` counts its rings, MOS dummies and MIM units by kind and position against the manifest (`python -m tiles.checks.counts --gds build/gds/ota_sky130.gds --manifest build/gds/ota_sky130.counts.json`), and `make check` ends with `make area`, which compares the GDS bounding box measured with klayout.db with the area in the last sign-off report (`python -m tiles.checks.area`, within 0.1 %).
 
 ## Specimens
 

@@ -38,15 +38,17 @@ It then writes each candidate C_A = C_C, rebuilds the schematic and the benches,
 
 | device | sky130 L (um), gm/Id, W (um) / fingers | SG13G2 L (um), gm/Id, W (um) / fingers |
 |---|---|---|
-| M1a, M1b | 0.5, 14, 132.435 / 27 | 0.5, 15, 121 / 25 |
-| M2a, M2b | 0.5, 15, 67.13 / 14 | 0.5, 18, 156.64 / 32 |
-| M3a, M3b | 0.5, 15, 372.75 / 75 | 0.5, 18, 536.76 / 108 |
+| M1a, M1b | 0.5, 14, 132.44 / 28 | 0.5, 15, 121.1 / 28 |
+| M2a, M2b | 0.5, 15, 67.13 / 14 | 0.5, 18, 156.75 / 55 |
+| M3a, M3b | 0.5, 15, 372.825 / 45 | 0.5, 18, 536.76 / 108 |
 | M4 | 0.15, 14, 41.58 / 9 | 0.5, 9.5, 52.855 / 11 |
 | M5 | 0.5, (M8), 200.285 / 41 | 0.5, (M8), 230.77 / 47 |
-| M6a, M6b | 1, 12.5, 114.425 / 23 | 1, 16, 271.425 / 55 |
-| M7a, M7b | 1, 11, 222.525 / 45 | 0.5, 8, 66.5 / 14 |
+| M6a, M6b | 1, 12.5, 114.45 / 14 | 1, 16, 271.425 / 55 |
+| M7a, M7b | 1, 11, 222.525 / 45 | 0.5, 8, 66.96 / 108 |
 | M8 | 0.5, 10, 89.01 / 18 | 0.5, 10, 85.77 / 18 |
 | MB6, MB9 (triode) | 2/2 and 4/2 | 3.5/2 and 6/2 |
+
+The finger counts are those that the layout forms can draw (`drawable` in `sizing.py`). The input pair takes a multiple of four fingers a device, two rows of ABBA. Each cascode stack (M6 under M2, M7 under M3) is drawn in two rows joined at the middle node, because M6 carries 1.5 times M2's current and one strip would force W6 = W2 (R16), and the two rows share one finger count. On sky130 that is the fewer fingers of the two, on SG13G2 the more, because the fewer left M6b with 40.8 mV of saturation margin at tt against the 50 mV bound. The sizes file names the form (`[layout] cascode = "two_row"`), and the layout refuses a file whose form it cannot draw. The total widths change by at most 0.7 % (SG13G2 M7) from the table's. The tables of results below were run at commit bd48748 with the earlier counts of at most 5 um a finger, and `doc/ota_layout.md` has the sky130 figures at the new counts, on the schematic and after extraction.
 
 The SG13G2 mirror M7 is short and narrow on purpose. In a trial with hand-set sizes, narrowing it from 160/1 um to 64/0.5 um raised the ff_cold phase margin from 60.9 to 70.4 degrees, because its gate capacitance (about 3 pF by Cox times the gate area) put a pole near 126 MHz on the mirror node. The sky130 mirror was left large, as its margins held.
 
@@ -60,6 +62,17 @@ Sizing output of the runs that wrote the committed files (`python -m tiles.ota.s
 | SG13G2 | 7 units, chosen | 295 | all held |
 | SG13G2 | 8 units | 258 | all held |
 | SG13G2 | 9 units | 230 | all held |
+
+The same runs with the finger counts of the layout forms (this landing's sizes files):
+
+| kit | C_A = C_C | UGBW x CL / I (MHz pF/mA) | bounds |
+|---|---|---|---|
+| sky130 | 5 units, chosen | 395 | all held |
+| sky130 | 6 units | 335 | all held |
+| sky130 | 7 units | 291 | all held |
+| SG13G2 | 7 units, chosen | 298 | all held |
+| SG13G2 | 8 units | 260 | all held |
+| SG13G2 | 9 units | 231 | all held |
 
 ## Results on the schematic
 
@@ -164,6 +177,8 @@ What the shifts say about the paper's approximations at this sizing:
 - p34 comes out 35 to 49 % high, inside the bound but near it. The model's CB and CL are the device capacitances at those nodes, and the pair's shifts to CB and CL agree with the model's within 0.07, so the error is more likely in the gm terms of equation (34) than in the capacitances.
 - z1 is found only on sky130 at tt and ff_cold, 35 and 60 % high. z23 is never found. The circuit's zero pair near it is a complex pair in the right half-plane (1.75 GHz on sky130 at tt), whose shift to C_A is 0.1 where the model's is 0.5.
 - Pole-zero doublets between 20 and 100 MHz, from the bias network and the load mirror, are not in the fourth-order model and barely move under any of the five perturbations. The roots that share p2's shifts lie above them, at 247 to 424 MHz on sky130.
+
+With this landing's finger counts and the layout's dummies in the schematic, the linear equivalent takes the dummies' capacitances too (a dummy is an off device, so only its capacitances count), and it matches the full sweep within 0.27 dB and 1.5 degrees on sky130 at tt. The study there gives p1 4.93 / 4.02 kHz = 1.23, p34 1019 / 720 MHz = 1.42 and z1 408 / 295 MHz = 1.38. No root shifts as p2 does (the nearest 0.25 away), and none as z23 does (0.38 away), so the picture above stands (`signoff sim signoff/ota_sky130.toml pz_eigen --schematic --corner tt`, on the working tree of this landing).
 
 The pz rows therefore could not be met at this sizing even with converged roots. p2 on SG13G2 and z1 on sky130 at ff_cold fall outside 0.67 to 1.5, and p2, z1 and z23 are not single roots on several corners. Mending the model (the body effect in RB, the mirror pole) is the next step for the pz bench. The bounds stay as they are.
 
