@@ -70,6 +70,14 @@ def test_parallel_instances_add_up():
     assert device["M4"].cgg == pytest.approx(160e-15, rel=1e-6, abs=0)
 
 
+def test_finger_with_drain_and_source_named_the_other_way_is_found():
+    text = schematic()
+    line = next(line for line in text.splitlines() if line.startswith("XM1b "))
+    turned = line.replace("XM1b na inp tail tail", "XM1bx tail inp na tail", 1)
+    found = operating.instances(text.replace(line, f"{line}\n{turned}"), KIT)
+    assert found["M1b"] == ["XM1b", "XM1bx"]
+
+
 # NETLIST AND VALUES THAT MUST FAIL
 
 @pytest.mark.parametrize("change, missing", [

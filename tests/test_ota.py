@@ -122,6 +122,23 @@ def test_op_bench_picks_the_smallest_margin_in_either_order(first, second, worst
     assert name == worst and margin == pytest.approx(0.05)
 
 
+@pytest.mark.parametrize("first, second", [(0.15, 0.3), (0.3, 0.15)])
+def test_op_bench_keeps_the_least_of_parallel_instances(first, second):
+    lines = op_output(0.5, 0.5).splitlines()
+    lines += [f"margin {level} M4 vds {vds} vdsat 0.1" for level in op_bench.LEVELS for vds in (first, second)]
+    margin, _, name = op_bench.smallest(op_bench.margins("\n".join(lines)))
+    assert name == "M4" and margin == pytest.approx(0.05)
+
+
+def test_op_bench_finds_the_devices_by_their_nets():
+    tech = technology.load("sky130")
+    text = netlist.subckt("sky130", netlist.load_sizes("sky130"))
+    found = op_bench.instances(text, "sky130", op_bench.SIGNAL_PATH)
+    deck = op_bench.deck("sky130", "header.spice", "cells.spice", 0.25, found)
+    assert f"@m.xdut.xm4.m{tech.NMOS}[vds]" in deck
+    assert deck.count('echo "margin 0.0 ') == len(op_bench.SIGNAL_PATH)
+
+
 def test_op_bench_refuses_garbled_and_missing_lines():
     with pytest.raises(op_bench.BenchError, match="unparsed"):
         op_bench.margins(op_output(0.2, 0.2).replace("vds 0.2", "vds nan0.2", 1))

@@ -4,6 +4,7 @@ import sys
 
 from tiles.ota.command import BenchError, circuit, model_device, run_ngspice, signoff_paths
 from tiles.ota.netlist import CONNECTIONS, SIGNAL_PATH, load_sizes
+from tiles.ota.operating import instances
 
 # output levels, above vcm, at which every signal-path device is checked
 LEVELS = (0.0, 0.125, 0.25)
@@ -11,7 +12,8 @@ SATURATION = {"sky130": "vdsat", "ihp-sg13g2": "vdss"}
 LINE = re.compile(r"^margin (\S+) (\S+) vds (\S+) vdsat (\S+)$")
 
 
-def deck(kit, header, netlist, vcm):
+def deck(kit, header, netlist, vcm, found):
+    """Every instance of each signal-path device, found by its nets, at every output level."""
     saturation = SATURATION[kit]
     lines = [f"* OTA operating point at the output levels vcm + {', '.join(str(level) for level in LEVELS)} V"]
     lines += circuit(kit, header, netlist, vcm, 0)
@@ -19,9 +21,10 @@ def deck(kit, header, netlist, vcm):
     for level in LEVELS:
         lines += [f"alterparam shift={level}", "reset", "op"]
         for name in SIGNAL_PATH:
-            device = model_device(kit, f"X{name}", CONNECTIONS[name][0])
-            lines += [f"let vds = abs(@{device}[vds])", f"let vdsat = abs(@{device}[{saturation}])",
-                      f'echo "margin {level} {name} vds $&vds vdsat $&vdsat"']
+            for instance in found[name]:
+                device = model_device(kit, instance, CONNECTIONS[name][0])
+                lines += [f"let vds = abs(@{device}[vds])", f"let vdsat = abs(@{device}[{saturation}])",
+                          f'echo "margin {level} {name} vds $&vds vdsat $&vdsat"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -35,9 +38,13 @@ def margins(output, names=SIGNAL_PATH, levels=LEVELS):
             continue
         level, name, vds, vdsat = match.groups()
         try:
-            found[(float(level), name)] = float(vds) - float(vdsat)
+            margin = float(vds) - float(vdsat)
         except ValueError:
             raise BenchError(f"unparsed operating point line: {line.strip()}") from None
+
+        # the parallel instances of one device, as an extracted netlist has them, keep their least
+        key = (float(level), name)
+        found[key] = min(found.get(key, margin), margin)
     missing = [f"{name} at +{level} V" for level in levels for name in names if (level, name) not in found]
     if missing:
         raise BenchError(f"no operating point for {', '.join(missing)}")
@@ -62,9 +69,10 @@ def main(argv=None):
         return 2
 
     try:
-        log = run_ngspice(folder, "op", deck(args.kit, header, netlist, load_sizes(args.kit)["vcm"]))
+        found = instances(netlist.read_text(), args.kit, SIGNAL_PATH)
+        log = run_ngspice(folder, "op", deck(args.kit, header, netlist, load_sizes(args.kit)["vcm"], found))
         margin, level, name = smallest(margins(log))
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         print(f"op bench: {error}", file=sys.stderr)
         return 1
     print(f"smallest margin: {name} with the output at vcm + {level} V")

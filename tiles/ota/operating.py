@@ -78,7 +78,10 @@ def instances(text, kit, names=NODE_DEVICES):
         if not words[0].lower().startswith("x"):
             continue
         if len(words) > 5 and words[5] in kinds:
-            name = devices.get((kinds[words[5]], *words[1:5]))
+            # an extracted finger may name its drain and source either way round
+            drain, gate, source, body = words[1:5]
+            name = (devices.get((kinds[words[5]], drain, gate, source, body))
+                    or devices.get((kinds[words[5]], source, gate, drain, body)))
         elif len(words) > 3 and words[3] == tech.MIM:
             name = capacitors.get(tuple(words[1:3]))
         else:

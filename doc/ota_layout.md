@@ -51,7 +51,7 @@ Wiring capacitance on the probed nets in the extracted netlist, coupling counted
 | nc | 140.99 |
 | out | 160.12 |
 
-The extraction holds capacitance only, as signoff extracts by default. The trunks are the longest wires. The na trunk, 1.13 um wide and 168 um long from sink_b1 up to C_A, is 149 squares of met3 at 0.047 ohm/sq, or 7.0 ohm. In series with C_A (1.25 pF) that puts a zero near 18 GHz, far above the unity-gain frequency.
+The extraction holds capacitance only, as signoff extracts by default. An extraction with resistance (`parasitics = "rc"`) was run once on the first stacked layout (commit 575c4b1, halves not yet in a, b, b, a order). It held 18,495 resistors. The ac bench on it gave phase margins of 67.59, 70.72 and 63.58 degrees and UGBWs of 73.2, 55.2 and 97.5 MHz at tt, ss_hot and ff_cold, against the capacitance-only run of the same commit at 64.00 degrees and 55.75 MHz where each is least, so the resistance costs under half a degree and about 1 % of UGBW there. The settle bench on it had not finished after 25 minutes of CPU time at each corner and was stopped, which is why the configuration keeps the default. The trunks are the longest wires. The na trunk, 1.13 um wide and 168 um long from sink_b1 up to C_A, is 149 squares of met3 at 0.047 ohm/sq, or 7.0 ohm. In series with C_A (1.25 pF) that puts a zero near 18 GHz, far above the unity-gain frequency.
 
 ## Results after extraction
 

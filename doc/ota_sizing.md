@@ -178,7 +178,7 @@ What the shifts say about the paper's approximations at this sizing:
 - z1 is found only on sky130 at tt and ff_cold, 35 and 60 % high. z23 is never found. The circuit's zero pair near it is a complex pair in the right half-plane (1.75 GHz on sky130 at tt), whose shift to C_A is 0.1 where the model's is 0.5.
 - Pole-zero doublets between 20 and 100 MHz, from the bias network and the load mirror, are not in the fourth-order model and barely move under any of the five perturbations. The roots that share p2's shifts lie above them, at 247 to 424 MHz on sky130.
 
-With this landing's finger counts and the layout's dummies in the schematic, the linear equivalent takes the dummies' capacitances too (a dummy is an off device, so only its capacitances count), and it matches the full sweep within 0.27 dB and 1.5 degrees on sky130 at tt. The study there gives p1 4.93 / 4.02 kHz = 1.23, p34 1019 / 720 MHz = 1.42 and z1 408 / 295 MHz = 1.38. No root shifts as p2 does (the nearest 0.25 away), and none as z23 does (0.38 away), so the picture above stands (`signoff sim signoff/ota_sky130.toml pz_eigen --schematic --corner tt`, on the working tree of this landing).
+With this landing's finger counts and the layout's dummies in the schematic, the linear equivalent takes the dummies' capacitances too (a dummy is an off device, so only its capacitances count), and it matches the full sweep within 0.27 dB and 1.5 degrees on sky130 at tt. The study there gives p1 4.93 / 4.02 kHz = 1.23, p34 1019 / 720 MHz = 1.42 and z1 408 / 295 MHz = 1.38. No root shifts as p2 does (the nearest 0.25 away), and none as z23 does (0.38 away), so the picture above stands (`signoff sim signoff/ota_sky130.toml pz_eigen --schematic --corner tt` at commit 50722ea).
 
 The pz rows therefore could not be met at this sizing even with converged roots. p2 on SG13G2 and z1 on sky130 at ff_cold fall outside 0.67 to 1.5, and p2, z1 and z23 are not single roots on several corners. Mending the model (the body effect in RB, the mirror pole) is the next step for the pz bench. The bounds stay as they are.
 
