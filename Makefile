@@ -4,7 +4,9 @@ PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 2
 KIT_JOBS ?= $(shell nproc)
-BLOCKS := ota_sky130
+# drawn blocks, each with the configuration whose report gives its area
+BLOCKS := ota_sky130:ota_sky130 ota_contacted_sky130:primitives_sky130 ota_smallest_sky130:primitives_sky130 \
+	ota_u7_sky130:primitives_sky130
 
 # the SG13G2 back end reads the kit's rule files when it is imported
 export PDK_ROOT ?= /opt/pdk
@@ -30,7 +32,8 @@ check: test kit-checks signoff area
 test: build/.built
 	$(PY) -m pytest -q
 	$(PY) -m tiles.checks.run --build build
-	@for block in $(BLOCKS); do \
+	@for pair in $(BLOCKS); do \
+		block=$${pair%%:*}; \
 		$(PY) -m tiles.checks.counts --gds build/gds/$$block.gds --manifest build/gds/$$block.counts.json || exit 1; \
 	done
 
@@ -48,8 +51,9 @@ signoff: build/.built
 
 # our bounding box of each block against the area that its last sign-off run reports
 area:
-	@for block in $(BLOCKS); do \
-		$(PY) -m tiles.checks.area --gds build/gds/$$block.gds --report build/signoff/$$block/report.json \
+	@for pair in $(BLOCKS); do \
+		block=$${pair%%:*}; config=$${pair##*:}; \
+		$(PY) -m tiles.checks.area --gds build/gds/$$block.gds --report build/signoff/$$config/report.json \
 			--cell $$block || exit 1; \
 	done
 

@@ -422,3 +422,16 @@ def test_real_run_gives_converged_roots(real_run):
     run, log, _ = real_run
     assert run.returncode == 0, run.stdout + run.stderr
     assert "pole_1_hz" in figures(log)
+
+
+# EXTRACTED WIRING
+
+def test_wiring_capacitors_are_kept_as_they_are():
+    text = schematic().replace(".ends", "Cw0 na out 8.4e-15\nCw1 nb vss 2f\n.ends")
+    assert linear.wiring(text, KIT) == ["C_wire_Cw0 na out 8.4e-15", "C_wire_Cw1 nb vss 2f"]
+    assert linear.wiring(schematic(), KIT) == []
+
+
+def test_short_capacitor_line_fails():
+    with pytest.raises(BenchError, match="unparsed capacitor line"):
+        linear.wiring(schematic().replace(".ends", "Cw0 na out\n.ends"), KIT)

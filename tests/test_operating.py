@@ -343,3 +343,28 @@ def test_real_run_sets_a_pz_root_beside_each_estimate(roots_run):
     run, log, folder = roots_run
     assert (folder / "pz.log").is_file()
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+# WIRING ON THE NODES
+
+def test_schematic_has_no_wiring():
+    assert operating.node_wiring(schematic(), KIT) == {"na": 0.0, "nb": 0.0, "nc": 0.0, "out": 0.0}
+
+
+def test_extracted_wiring_adds_to_its_node():
+    text = schematic().replace(".ends", "C0 na vss 20f\nC1 nb out 5f\n.ends")
+    wires = operating.node_wiring(text, KIT)
+    assert wires["na"] == pytest.approx(20e-15) and wires["nc"] == 0.0
+    assert wires["nb"] == pytest.approx(5e-15) and wires["out"] == pytest.approx(5e-15)
+    values = canned_values()
+    found = operating.instances(schematic(), KIT)
+    device = operating.devices(KIT, values, found)
+    bare = operating.parameters(device, 6e-12, 1e-12, 1e-12)
+    wired = operating.parameters(device, 6e-12, 1e-12, 1e-12, wires)
+    assert wired["c_a"] - bare["c_a"] == pytest.approx(20e-15)
+    assert wired["c_load"] - bare["c_load"] == pytest.approx(5e-15)
+
+
+def test_garbled_wiring_fails():
+    with pytest.raises(BenchError, match="capacitance 'twenty'"):
+        operating.node_wiring(schematic().replace(".ends", "C0 na vss twenty\n.ends"), KIT)

@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from tiles import specimens
+from tiles.ota import layout
 from tiles.checks import layout as checks
 
 from conftest import ROOT
@@ -23,7 +24,10 @@ def region(boxes):
 
 def test_configurations_list_every_specimen(tech):
     config = tomllib.loads((ROOT / "signoff" / f"primitives_{tech.SUFFIX}.toml").read_text())
-    assert config["library"]["cells"] == [specimens.cell_name(tech, specimen) for specimen in specimens.for_kit(tech)]
+    cells = [specimens.cell_name(tech, specimen) for specimen in specimens.for_kit(tech)]
+    if tech.KIT in layout.KITS:
+        cells += [layout.variant_name(tech.KIT, variant) for variant in layout.VARIANTS]
+    assert config["library"]["cells"] == cells
 
 
 def test_sweep_names_are_unique():

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import json
 import sys
 from dataclasses import dataclass, field
@@ -456,7 +457,7 @@ def crossings(tech, pieces):
     return found
 
 
-def draw(kit, sizes=None):
+def draw(kit, sizes=None, cell=None):
     """The OTA cell, and what it was meant to hold for the ring, dummy and MIM unit count."""
     from tiles.ota import sizing
     tech = technology.load(kit)
@@ -521,7 +522,7 @@ def draw(kit, sizes=None):
         block.shift(snap_down(x, grid), level - block.straps()[-1][1].y0)
         placed.append(block)
 
-    top = Drawing(tech, netlist.cell_name(kit))
+    top = Drawing(tech, cell or netlist.cell_name(kit))
     for block in placed:
         top.place(block.drawing, ports=False)
 
@@ -581,7 +582,7 @@ def clear_of_blocks(tech, top, placed, order):
                         and box.y0 - space < trunk.box.y1 and trunk.box.y0 - space < box.y1)
                 if near and not touches_own(block, trunk.name, box):
                     raise RuleError(f"trunk {trunk.name} comes within {space} nm of metal3 of block {block.name} "
-                                    f"at {box}")
+                                    f"at {box}; the block must be wider than the trunks that pass over it")
 
 
 def touches_own(block, net, box):
@@ -604,22 +605,78 @@ def schematic_dummies(kit, sizes=None):
     return [line for block in found.values() for line in block.lines]
 
 
+# SWEEP
+# Sizes files beside the committed one that hold the generator over its range:
+# the one-strip form, the smallest devices each form allows, and a larger
+# capacitor. Each is signed off for DRC and LVS with the primitives. The input
+# pair keeps its size, because its risers must stand outside the trunks that
+# pass over it.
+
+def _one_strip(sizes):
+    sizes["layout"]["cascode"] = "contacted"
+    for upper, lower in (("M2", "M6"), ("M3", "M7")):
+        for side in "ab":
+            sizes["device"][lower + side] = dict(sizes["device"][upper + side], kind=sizes["device"][lower + side]["kind"])
+    return sizes
+
+
+def _smallest(sizes):
+    # 2 um fingers carry every branch current on the contacts of one column, and
+    # the driver at minimum length needs four to keep its metal1 columns apart
+    least = {"M2a": 2, "M2b": 2, "M3a": 2, "M3b": 2, "M6a": 2, "M6b": 2, "M7a": 2, "M7b": 2, "M4": 4, "M5": 2,
+             "M8": 1}
+    for name, fingers in least.items():
+        device = sizes["device"][name]
+        sizes["device"][name] = dict(device, w=2.0 * fingers, fingers=fingers)
+    sizes["capacitor"]["units"] = 1
+    return sizes
+
+
+def _seven_units(sizes):
+    sizes["capacitor"]["units"] = 7
+    return sizes
+
+
+VARIANTS = {"contacted": _one_strip, "smallest": _smallest, "u7": _seven_units}
+
+
+def variant_name(kit, variant):
+    return f"ota_{variant}_{netlist.kit_tag(kit)}"
+
+
+def variant_sizes(kit, variant):
+    return VARIANTS[variant](copy.deepcopy(netlist.load_sizes(kit)))
+
+
+def write(top, manifest, out):
+    library = new_library()
+    top.to_cell(library)
+    library.write_gds(str(out / "gds" / f"{top.name}.gds"))
+    (out / "gds" / f"{top.name}.counts.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    box = top.bbox()
+    print(f"wrote {top.name}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, "
+          f"{box.width * box.height / 1e6:.0f} um2")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the OTA of each kit from its sizes file")
+    parser = argparse.ArgumentParser(description="Draw the OTA of each kit from its sizes file, and its sweep")
     parser.add_argument("--kit", action="append", help=f"kit to draw (default {', '.join(KITS)})")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
     (args.out / "gds").mkdir(parents=True, exist_ok=True)
+    (args.out / "spice").mkdir(parents=True, exist_ok=True)
     try:
         for kit in args.kit or KITS:
             top, manifest, _ = draw(kit)
-            library = new_library()
-            top.to_cell(library)
-            library.write_gds(str(args.out / "gds" / f"{top.name}.gds"))
-            (args.out / "gds" / f"{top.name}.counts.json").write_text(json.dumps(manifest, indent=1) + "\n")
-            box = top.bbox()
-            print(f"wrote {top.name}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, "
-                  f"{box.width * box.height / 1e6:.0f} um2")
+            write(top, manifest, args.out)
+
+            # the sweep's schematics are written here, beside their layouts
+            for variant in VARIANTS:
+                sizes = variant_sizes(kit, variant)
+                name = variant_name(kit, variant)
+                top, manifest, _ = draw(kit, sizes, name)
+                write(top, manifest, args.out)
+                (args.out / "spice" / f"{name}.spice").write_text(netlist.subckt(kit, sizes, name))
     except (RuleError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

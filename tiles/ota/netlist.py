@@ -69,18 +69,18 @@ def capacitor_lines(tech, name, nets, units, side):
     return [f"X{name}{index + 1} {nets[0]} {nets[1]} {tech.MIM} {size}" for index in range(units)]
 
 
-def subckt(kit, sizes):
+def subckt(kit, sizes, name=None):
     tech = technology.load(kit)
-    lines = [f".subckt {cell_name(kit)} {' '.join(PORTS)}"]
-    for name, (kind, drain, gate, source, body) in CONNECTIONS.items():
-        device = sizes["device"][name]
+    lines = [f".subckt {name or cell_name(kit)} {' '.join(PORTS)}"]
+    for device_name, (kind, drain, gate, source, body) in CONNECTIONS.items():
+        device = sizes["device"][device_name]
         if device["kind"] != kind:
-            raise ValueError(f"{name}: the sizes give a {device['kind']}, the circuit needs a {kind}")
-        lines.append(device_line(tech, name, kind, (drain, gate, source, body),
+            raise ValueError(f"{device_name}: the sizes give a {device['kind']}, the circuit needs a {kind}")
+        lines.append(device_line(tech, device_name, kind, (drain, gate, source, body),
                                  device["w"], device["l"], device["fingers"]))
     capacitor = sizes["capacitor"]
-    for name, nets in CAPACITORS.items():
-        lines += capacitor_lines(tech, name, nets, capacitor["units"], capacitor["side"])
+    for capacitor_name, nets in CAPACITORS.items():
+        lines += capacitor_lines(tech, capacitor_name, nets, capacitor["units"], capacitor["side"])
 
     # the dummies that the layout draws, where the kit has a layout
     from tiles.ota import layout

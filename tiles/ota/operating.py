@@ -6,7 +6,7 @@ import sys
 from dataclasses import astuple, dataclass
 
 from tiles import tech as technology
-from tiles.ota import poles
+from tiles.ota import poles, wiring
 from tiles.ota.benches import SHIFT
 from tiles.ota.command import BenchError, circuit, model_device, run_ngspice, signoff_paths
 from tiles.ota.gmid import READ, device_figures
@@ -215,9 +215,26 @@ def parallel(*resistances):
     return 1 / sum(1 / resistance for resistance in resistances)
 
 
-def parameters(device, load, cm_a, cm_c):
-    """poles.py parameters from the devices on nodes A, B, C and out, in SI units."""
+# nodes A, B, C and out by their nets
+NODE_NETS = {"c_a": "na", "c_b": "nb", "c_c": "nc", "c_load": "out"}
+
+
+def node_wiring(text, kit):
+    """Extracted wiring capacitance in F on na, nb, nc and out, coupling counted whole; none in a schematic."""
+    lines = [line for line in subcircuit_lines(text, cell_name(kit)) if line[0] in "Cc"]
+    if not lines:
+        return dict.fromkeys(NODE_NETS.values(), 0.0)
+    try:
+        per_net, _ = wiring.capacitances("\n".join([".subckt wires", *lines, ".ends"]))
+    except wiring.WiringError as error:
+        raise BenchError(str(error)) from None
+    return {net: per_net.get(net, 0.0) * 1e-15 for net in NODE_NETS.values()}
+
+
+def parameters(device, load, cm_a, cm_c, wires=None):
+    """poles.py parameters from the devices on nodes A, B, C and out, and the wiring there, in SI units."""
     m1, m2, m3, m4, m5, m6, m7 = (device[name] for name in NODE_DEVICES)
+    wires = wires or {}
     ro1, ro2, ro3, ro4, ro5, ro6, ro7 = (1 / item.gds for item in (m1, m2, m3, m4, m5, m6, m7))
     below = m2.gm * ro2 * parallel(ro1, ro6)
     above = m3.gm * ro3 * ro7
@@ -230,10 +247,10 @@ def parameters(device, load, cm_a, cm_c):
         "r_b": parallel(below, above),
         "r_c": parallel(ro7, (below + ro3) / (m3.gm * ro3)),
         "r_load": parallel(ro4, ro5),
-        "c_a": m1.cdb + m1.cgd + m6.cdb + m6.cgd + m2.cgs + m2.csb,
-        "c_b": m2.cdb + m2.cgd + m3.cdb + m3.cgd + m4.cgg,
-        "c_c": m3.cgs + m3.csb + m7.cdb + m7.cgd,
-        "c_load": load + m4.cdb + m4.cgd + m5.cdb + m5.cgd,
+        "c_a": m1.cdb + m1.cgd + m6.cdb + m6.cgd + m2.cgs + m2.csb + wires.get("na", 0.0),
+        "c_b": m2.cdb + m2.cgd + m3.cdb + m3.cgd + m4.cgg + wires.get("nb", 0.0),
+        "c_c": m3.cgs + m3.csb + m7.cdb + m7.cgd + wires.get("nc", 0.0),
+        "c_load": load + m4.cdb + m4.cgd + m5.cdb + m5.cgd + wires.get("out", 0.0),
         "cm_a": cm_a,
         "cm_c": cm_c,
     }
@@ -423,13 +440,15 @@ def main(argv=None):
 
     try:
         vcm = load_sizes(args.kit)["vcm"]
-        found = instances(netlist.read_text(), args.kit)
+        text = netlist.read_text()
+        found = instances(text, args.kit)
 
         # operating point
         log = run_ngspice(folder, "operating", operating_deck(args.kit, header, netlist, vcm, args.load, found))
         values = printed(log)
         params = parameters(devices(args.kit, values, found), number(values, "@cload[capacitance]"),
-                            capacitance(values, found, "CA"), capacitance(values, found, "CC"))
+                            capacitance(values, found, "CA"), capacitance(values, found, "CC"),
+                            node_wiring(text, args.kit))
         print_parameters(params)
         print_model(params)
         estimates = poles.estimates(params)

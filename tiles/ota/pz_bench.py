@@ -9,8 +9,8 @@ from tiles.ota import eigen, linear, poles
 from tiles.ota.command import BenchError, run_ngspice, signoff_paths
 from tiles.ota.netlist import CONNECTIONS, cell_name, load_sizes
 from tiles.ota.operating import (ESTIMATE_KIND, LOAD, capacitance, converged, devices, instances, number,
-                                 operating_deck, other_devices, parameters, printed, pz_deck,
-                                 read_roots)
+                                 node_wiring, operating_deck, other_devices, parameters, printed,
+                                 pz_deck, read_roots)
 
 STEP = 0.05                 # each perturbation raises its element by 5 %
 ACCEPT = 0.25               # largest sensitivity distance of an identified root
@@ -252,9 +252,9 @@ def study(kit, header, netlist, folder, vcm):
                                                                   "full_ac.txt", others)))
     load = number(values, "@cload[capacitance]")
     params = parameters(devices(kit, values, found), load, capacitance(values, found, "CA"),
-                        capacitance(values, found, "CC"))
+                        capacitance(values, found, "CC"), node_wiring(text, kit))
     linear_text = linear.subcircuit(kit, linear.device_values(kit, values, found, others),
-                                    linear.mim_units(values, found))
+                                    linear.mim_units(values, found), linear.wiring(text, kit))
     (folder / "linear.spice").write_text(linear_text)
     title = f"{linear.linear_cell(kit)} ac sweep"
     run_ngspice(folder, "linear_ac", linear.linear_deck(kit, title, folder / "linear.spice", load,
@@ -315,7 +315,8 @@ def main(argv=None):
         log = run_ngspice(folder, "operating", operating_deck(args.kit, header, netlist, vcm, LOAD, found))
         values = printed(log)
         params = parameters(devices(args.kit, values, found), number(values, "@cload[capacitance]"),
-                            capacitance(values, found, "CA"), capacitance(values, found, "CC"))
+                            capacitance(values, found, "CA"), capacitance(values, found, "CC"),
+                            node_wiring(text, args.kit))
         estimates = poles.estimates(params)
         expected = model_shifts(params)
 
