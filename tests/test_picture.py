@@ -70,3 +70,15 @@ def test_refused(case, write_gds, tmp_path, capsys):
     assert "picture:" in capsys.readouterr().err
     assert not out.exists()
     assert not list(tmp_path.glob("*.png*"))
+
+
+def test_committed_ota_picture_is_the_generators(tmp_path):
+    from tiles.ota import layout
+    from conftest import ROOT
+
+    top, _, _ = layout.draw("sky130")
+    library = new_library()
+    top.to_cell(library)
+    library.write_gds(str(tmp_path / "ota_sky130.gds"))
+    picture.draw(tmp_path / "ota_sky130.gds", tmp_path / "ota_sky130.png", "sky130", width=300)
+    assert (tmp_path / "ota_sky130.png").read_bytes() == (ROOT / "doc" / "ota_sky130.png").read_bytes()

@@ -184,7 +184,7 @@ Each kit has a fixed list of specimen cells (`tiles/specimens.py`), named with t
 
 A sweep of 37 more cells for each kit (`SWEEP` in `tiles/specimens.py`) holds the generator over its legal range: the kit minimum width with 1 to 8 fingers, widths off the contact pitch, gates up to 3 um long, dummies in rows and rings, via stacks on the narrowest and widest devices, gate contacts below the device, the cases of the first random draw, and the OTA's sizes with their currents (a 16 x 5/0.5 PMOS at 0.5 mA, a 20 x 2/1 NMOS at 1 mA, a 3-finger device, a bottom-gate device and 5 um minimum-length switches contacted at both ends). Rows of two devices follow: ABBA with both assignments of the gate ends, AABB, an ABBA row of one gate net from the second random draw, and mirrors of ratio 1, 2, 19 and 20 drawn as plain rows with one gate net, whose units are two fingers each and whose reference sits in the middle.
 
-The matched groups, cascodes and MIM arrays follow, 35 cells on sky130 and 39 on SG13G2, each primitive at its smallest, its largest and an odd size, and the cascode at the OTA's folded-branch sizes:
+The matched groups, cascodes and MIM arrays follow, 35 cells on sky130 and 39 on SG13G2, each primitive at its smallest, its largest and an odd size, and the cascode at the OTA's folded-branch sizes. The sky130 configuration also holds three cells of the OTA generator's sweep, in the last row:
 
 | cells | contents |
 |---|---|
@@ -202,6 +202,7 @@ The matched groups, cascodes and MIM arrays follow, 35 cells on sky130 and 39 on
 | `cascode_contacted_ota_pmos`, `_two_row_ota_pmos` | M7 under M3 at 0.1 mA: 4 fingers of 5/0.5 in one strip, or 5/1 under 2.5/0.5 in two rows |
 | `mim_single_4x4`, `mim_integrator` | 16 units of 6 um in a dummy ring, and the integrator's 10 + 20 units of 0.25 pF (Cs and Cf) in a 5 x 6 map inside a dummy ring |
 | `mim_min`, `mim_max`, `mim_odd_3x5` | one unit of the least side without a ring, 2 + 2 units of the kit's largest side, and 3 + 4 + 8 units in 3 x 5 at a spacing over the least |
+| `ota_contacted`, `ota_smallest`, `ota_u7` (sky130) | the OTA generator on three sizes files beside the committed one: the one-strip cascode form with M6 and M7 as large as M2 and M3, every device but the input pair at 2 um fingers and the fewest fingers its form allows with one capacitor unit, and seven capacitor units (`VARIANTS` in `tiles/ota/layout.py`) |
 
 At the kit minimum width each source and drain column holds one contact, and a column between two fingers of one device carries 2 / (rows × fingers) of the device current. sky130's mcon is rated 0.1017 mA at 125 C and SG13G2's Cont 0.1499 mA, so the survivor's 0.125 mA a column is refused on sky130, and so are all cells at 0.5 and 1 mA but 4 fingers in 4 rows at 0.5 mA. SG13G2 refuses 2 fingers in 2 rows at 0.5 mA and every cell at 1 mA but 4 fingers in 4 rows. A specimen that names its kits (`kits` in `tiles/specimens.py`) is built and signed off only on those, and `tests/test_pair.py` holds the refused sizes and the survivor's bound, 0.4068 mA a device on sky130 and 0.5996 mA on SG13G2.
 

@@ -68,6 +68,30 @@ The extraction holds capacitance only, as signoff extracts by default. An extrac
 
 The schematic of the same commit, dummies included, gives 69.87, 72.47 and 66.81 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sky130.toml ac --schematic --corner C`), so the wiring costs 2.0 to 3.2 degrees. The run ends in SIGNOFF OPEN. DRC, LVS and extraction pass, and the open items are the pz rows (ngspice .pz does not finish on the extracted netlist within the bench's 300 s) and the va rows (no Verilog-A model yet), both in `signoff/pending`.
 
+## Other benches on the extracted netlist
+
+`signoff sim signoff/ota_sky130.toml BENCH --corner C` without `--schematic` runs a bench on the extracted netlist. At commit 027e139:
+
+| bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| op, least vds - vdsat (mV) | 111.9 (M6a, output at vcm) | 120.9 (M4, at vcm) | 99.3 (M6b, at vcm + 0.25 V) |
+| estimates, model PM (deg) and UGBW (MHz) | 86.1, 87.1 | 87.1, 63.0 | 84.3, 121.4 |
+| roots and pz | .pz not finished in 300 s | .pz not finished in 300 s | .pz not finished in 300 s |
+| linear_roots, equivalent against the full sweep | 0.25 dB, 2.92 deg, then .pz at its iteration limit | 0.20 dB, 2.77 deg, then .pz gives 16 zeros and 14 poles | 0.29 dB, 2.94 deg, then .pz at its iteration limit |
+| pz_eigen (study), estimate over root | p1 1.25, p34 1.42, z1 1.59 | p1 1.24, p34 1.39 | p1 1.26, p34 1.44, z1 1.88 |
+
+The op and estimates benches find each device by its nets, and an extracted finger may name its drain and source either way round, so both orders are matched. The saturation margins are within 1 mV of the schematic's (111.9, 120.7 and 98.4 mV). The estimates take the extracted wiring on na, nb, nc and out, counted as `tiles/ota/wiring.py` counts it, and the linear equivalent keeps every extracted capacitor, which holds it within the 0.5 dB and 3 degrees of its check. In the study p2 is ambiguous at every corner (two poles shift as the model's does) and z23 is never found, as on the schematic (`doc/ota_sizing.md`).
+
+## Sweep of the generator
+
+`tiles/ota/layout.py` also draws three sizes files beside the committed one (`VARIANTS`), and they are signed off for DRC, LVS and extraction in `signoff/primitives_sky130.toml`. The input pair keeps its size in all three, because its metal3 risers must stand outside the trunks that pass over it, and the generator refuses a pair narrower than the trunks.
+
+| cell | sizes | area (um2) |
+|---|---|---|
+| `ota_contacted_sky130` | one-strip cascodes, M6 and M7 as large as M2 and M3 | 8,952 |
+| `ota_smallest_sky130` | 2 um fingers, the fewest each form allows, one capacitor unit | 4,394 |
+| `ota_u7_sky130` | seven capacitor units | 10,730 |
+
 ## Planted faults
 
 All four faults of the configuration were caught in the same run:
