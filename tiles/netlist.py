@@ -44,3 +44,18 @@ def row_ports(pattern, gates=None):
 
 def subckt(name, ports, lines):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends", ""])
+
+
+def subckt_body(text):
+    """Number, line and words of every element line inside .subckt ... .ends, comments and blanks left out."""
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head in (".subckt", ".ends"):
+            inside = head == ".subckt"
+            continue
+        if inside:
+            yield number, line, words

@@ -85,14 +85,21 @@ def ring_failures(layout, tech, meant):
         total = sum(found.values())
         if total != len(wanted):
             failures.append(f"{total} closed {tap}-tap rings, expected {len(wanted)}")
-        for entry in wanted:
-            box = tuple(entry["box"])
-            if found[box]:
-                found[box] -= 1
-            else:
-                failures.append(f"{tap}-tap ring of {entry['block']} missing at {shown(box)}")
-        for box, count in sorted(found.items()):
-            failures += [f"{tap}-tap ring at {shown(box)} is not in the manifest"] * count
+        failures += one_for_one(found, wanted, f"{tap}-tap ring of {{block}}", f"{tap}-tap ring")
+    return failures
+
+
+def one_for_one(found, wanted, meant, drawn):
+    """Takes each wanted box from the Counter found; names what is missing, then what is left over."""
+    failures = []
+    for entry in wanted:
+        box = tuple(entry["box"])
+        if found[box]:
+            found[box] -= 1
+        else:
+            failures.append(f"{meant.format(**entry)} missing at {shown(box)}")
+    for box, count in sorted(found.items()):
+        failures += [f"{drawn} at {shown(box)} is not in the manifest"] * count
     return failures
 
 
@@ -135,15 +142,7 @@ def mim_failures(layout, tech, meant):
             failures.append(f"MIM piece within {shown(corners(piece.bbox()))} is not a rectangle")
     if pieces.count() != len(meant):
         failures.insert(0, f"{pieces.count()} MIM pieces, expected {len(meant)}")
-    for entry in meant:
-        box = tuple(entry["box"])
-        if found[box]:
-            found[box] -= 1
-        else:
-            failures.append(f"{entry['role']} MIM unit of {entry['block']} missing at {shown(box)}")
-    for box, count in sorted(found.items()):
-        failures += [f"MIM piece at {shown(box)} is not in the manifest"] * count
-    return failures
+    return failures + one_for_one(found, meant, "{role} MIM unit of {block}", "MIM piece")
 
 
 # BLOCK

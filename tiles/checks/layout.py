@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from tiles.netlist import subckt_body
+
 
 class CheckError(Exception):
     """The check could not run on its input; never a pass."""
@@ -192,21 +194,8 @@ def schematic_devices(text, tech):
     models = {tech.NMOS: "nmos", tech.PMOS: "pmos", tech.MIM: "mim"}
     unit = 1e-6 if tech.DEVICE_UNIT == "um" else 1.0
     found = []
-    inside = False
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = True
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if not head.startswith("x"):
+    for number, line, words in subckt_body(text):
+        if not words[0].lower().startswith("x"):
             raise CheckError(f"line {number}: '{line.strip()}' is not a device instance")
         model = next((word for word in words[1:] if word in models), None)
         if model is None:

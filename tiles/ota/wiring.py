@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from tiles.netlist import subckt_body
+
 NETS = ("na", "nb", "nc", "out")
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)(?:f|F)?$")
@@ -29,20 +31,9 @@ def capacitances(text):
     """Wiring capacitance in fF on each net, coupling counted on both of its nets, and the total."""
     per_net = {}
     total = 0.0
-    inside = False
     count = 0
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = True
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or not head.startswith("c"):
+    for number, line, words in subckt_body(text):
+        if not words[0].lower().startswith("c"):
             continue
         if len(words) < 4:
             raise WiringError(f"line {number}: '{line.strip()}' is no capacitor line")
