@@ -98,7 +98,7 @@ def check_sizes(tech, sizes):
                              f"a multiple of {2 * PAIR_ROWS}")
     for group in (("M1a", "M1b"), ("M2a", "M2b"), ("M3a", "M3b"), ("M6a", "M6b"), ("M7a", "M7b")):
         if device[group[0]] != device[group[1]]:
-            raise SizesError(f"{group[0]} and {group[1]} differ, and the layout draws them as mirror images")
+            raise SizesError(f"{group[0]} and {group[1]} differ, and the layout draws both halves from one size")
     for name in device:
         finger(tech, sizes, name)
     return form
@@ -265,7 +265,7 @@ def pair_block(tech, sizes, amps):
 
 
 def pair_exits(block, names):
-    """Metal2 straps above the ring from each riser, the rightmost riser's lowest, so no riser crosses another's."""
+    """Metal2 straps above the ring, one from each riser, stacked from the rightmost riser up."""
     drawing = block.drawing
     tech = drawing.tech
     via = cut_between(tech, "metal2", "metal3")

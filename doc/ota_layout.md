@@ -38,7 +38,7 @@ C_A and C_C have no dummy ring. A ring of 16 dummy units round each five-unit co
 | target | 10,000 |
 | limit | 20,000 |
 
-`make area` checks the GDS bounding box measured with klayout.db against the figure in the sign-off report (`tiles/checks/area.py`), and `make test` runs our count of rings, MOS dummies and MIM units by kind and position (`tiles/checks/counts.py`) against the manifest that the generator writes beside the GDS. The block holds 9 rings (5 n-tap, 4 p-tap), 46 MOS dummies and 10 MIM units.
+`make area` checks the GDS bounding box measured with klayout.db against the figure in the sign-off report (`tiles/checks/area.py`), and `make test` runs our count of rings, MOS dummies and MIM units by kind and position (`tiles/checks/counts.py`) against the manifest that the generator writes beside the GDS. The block holds 9 rings (5 n-tap, 4 p-tap), 54 MOS dummies and 10 MIM units.
 
 ## Extracted wiring
 
