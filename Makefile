@@ -6,7 +6,8 @@ JOBS ?= 2
 KIT_JOBS ?= $(shell nproc)
 # drawn blocks, each with the configuration whose report gives its area
 BLOCKS := ota_sky130:ota_sky130 ota_contacted_sky130:primitives_sky130 ota_smallest_sky130:primitives_sky130 \
-	ota_u7_sky130:primitives_sky130
+	ota_u7_sky130:primitives_sky130 ota_sg13g2:ota_sg13g2 ota_contacted_sg13g2:primitives_sg13g2 \
+	ota_smallest_sg13g2:primitives_sg13g2 ota_u9_sg13g2:primitives_sg13g2
 
 # the SG13G2 back end reads the kit's rule files when it is imported
 export PDK_ROOT ?= /opt/pdk

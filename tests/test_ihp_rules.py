@@ -8,6 +8,7 @@ import pytest
 from tiles import build, specimens, tech as technology
 from tiles.checks import ihp_rules
 from tiles.checks.layout import CheckError, read
+from tiles.ota import layout
 
 from conftest import CASES
 
@@ -120,7 +121,7 @@ def test_garbled_gds_fails(tmp_path, capsys):
 
 def test_missing_build_fails(tmp_path, capsys):
     assert ihp_rules.main(["--build", str(tmp_path / "absent")]) == 1
-    cells = len(specimens.for_kit(TECH, specimens.ALL))
+    cells = len(specimens.for_kit(TECH, specimens.ALL)) + len(layout.block_names(TECH.KIT))
     assert f"{cells} cells, 0 passed, 0 failed, 0 with nothing to judge, {cells} could not run" in capsys.readouterr().out
 
 
@@ -137,7 +138,8 @@ def test_violation_fails_the_run(tmp_path, capsys):
 
 
 @pytest.mark.slow
-def test_specimens_pass(tmp_path, capsys):
+def test_specimens_and_ota_cells_pass(tmp_path, capsys):
     build.build("ihp-sg13g2", tmp_path)
+    assert layout.main(["--kit", "ihp-sg13g2", "--out", str(tmp_path)]) == 0
     assert ihp_rules.main(["--build", str(tmp_path)]) == 0
     assert " 0 failed" in capsys.readouterr().out

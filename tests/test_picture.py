@@ -72,13 +72,15 @@ def test_refused(case, write_gds, tmp_path, capsys):
     assert not list(tmp_path.glob("*.png*"))
 
 
-def test_committed_ota_picture_is_the_generators(tmp_path):
-    from tiles.ota import layout
+@pytest.mark.parametrize("kit", ["sky130", "ihp-sg13g2"])
+def test_committed_ota_picture_is_the_generators(kit, tmp_path):
+    from tiles.ota import layout, netlist
     from conftest import ROOT
 
-    top, _, _ = layout.draw("sky130")
+    top, _, _ = layout.draw(kit)
+    name = netlist.cell_name(kit)
     library = new_library()
     top.to_cell(library)
-    library.write_gds(str(tmp_path / "ota_sky130.gds"))
-    picture.draw(tmp_path / "ota_sky130.gds", tmp_path / "ota_sky130.png", "sky130", width=300)
-    assert (tmp_path / "ota_sky130.png").read_bytes() == (ROOT / "doc" / "ota_sky130.png").read_bytes()
+    library.write_gds(str(tmp_path / f"{name}.gds"))
+    picture.draw(tmp_path / f"{name}.gds", tmp_path / f"{name}.png", kit, width=300)
+    assert (tmp_path / f"{name}.png").read_bytes() == (ROOT / "doc" / f"{name}.png").read_bytes()

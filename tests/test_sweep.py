@@ -26,7 +26,7 @@ def test_configurations_list_every_specimen(tech):
     config = tomllib.loads((ROOT / "signoff" / f"primitives_{tech.SUFFIX}.toml").read_text())
     cells = [specimens.cell_name(tech, specimen) for specimen in specimens.for_kit(tech)]
     if tech.KIT in layout.KITS:
-        cells += [layout.variant_name(tech.KIT, variant) for variant in layout.VARIANTS]
+        cells += [layout.variant_name(tech.KIT, variant) for variant in layout.VARIANTS[tech.KIT]]
     assert config["library"]["cells"] == cells
 
 

@@ -11,7 +11,9 @@ pSD = [14, 0]
 NWell = [31, 0]
 Metal1 = [8, 0]
 Metal2 = [10, 0]
+Metal3 = [30, 0]
 Metal4 = [50, 0]
+Metal5 = [67, 0]
 TopMetal2 = [134, 0]
 IND = [27, 0]
 
@@ -126,6 +128,18 @@ shapes = [["Metal1", 0, 0, 10.01, 10.01], ["Metal1", -1, 10.61, 11, 10.81]]
 expect = [{ rule = "M1.f", status = "pass", value = 0.6, margin = 0.0 },
           { rule = "M1.e", status = "pass", value = 0.6, margin = 0.38 }]
 
+[[case]]
+name = "m1f_width_under"
+shapes = [["Metal1", 0, 0, 10.01, 9.99], ["Metal1", -1, 10.585, 11, 10.785]]
+expect = [{ rule = "M1.f", status = "none", note = "no line wider" },
+          { rule = "M1.e", status = "pass", value = 0.595, margin = 0.375 }]
+
+[[case]]
+name = "m1f_run_under"
+shapes = [["Metal1", 0, 0, 10.01, 10.01], ["Metal1", 0, 10.605, 9.99, 10.805]]
+expect = [{ rule = "M1.f", status = "none", note = "no neighbour" },
+          { rule = "M1.e", status = "pass", value = 0.595, margin = 0.375 }]
+
 # METAL2 TO METAL5, 0.24 um BESIDE A LINE WIDER THAN 0.39 um
 
 [[case]]
@@ -149,15 +163,40 @@ shapes = [["Metal2", 0, 0, 2, 0.39], ["Metal2", -1, 0.625, 3, 0.825]]
 expect = [{ rule = "Mn.e", status = "none", note = "no line wider" }]
 
 [[case]]
+name = "m3e_past"
+shapes = [["Metal3", 0, 0, 1.01, 0.40], ["Metal3", -1, 0.635, 2, 0.835]]
+expect = [{ rule = "Mn.e", status = "FAIL", value = 0.235, margin = -0.005, note = "M3.e" }]
+
+[[case]]
+name = "m3e_inside"
+shapes = [["Metal3", 0, 0, 1.01, 0.40], ["Metal3", -1, 0.64, 2, 0.84]]
+expect = [{ rule = "Mn.e", status = "pass", value = 0.24, margin = 0.0, note = "M3.e" }]
+
+[[case]]
 name = "m4e_past"
 shapes = [["Metal4", 0, 0, 1.01, 0.40], ["Metal4", -1, 0.635, 2, 0.835]]
 expect = [{ rule = "Mn.e", status = "FAIL", value = 0.235, margin = -0.005, note = "M4.e" }]
+
+[[case]]
+name = "m5e_past"
+shapes = [["Metal5", 0, 0, 1.01, 0.40], ["Metal5", -1, 0.635, 2, 0.835]]
+expect = [{ rule = "Mn.e", status = "FAIL", value = 0.235, margin = -0.005, note = "M5.e" }]
+
+[[case]]
+name = "m5e_inside"
+shapes = [["Metal5", 0, 0, 1.01, 0.40], ["Metal5", -1, 0.64, 2, 0.84]]
+expect = [{ rule = "Mn.e", status = "pass", value = 0.24, margin = 0.0, note = "M5.e" }]
 
 # two wide lines: the kit deck's shielded check does not flag this pair
 [[case]]
 name = "m2e_both_wide"
 shapes = [["Metal2", 0, 0, 3, 0.5], ["Metal2", 0, 0.735, 3, 1.235]]
 expect = [{ rule = "Mn.e", status = "FAIL", value = 0.235, margin = -0.005 }]
+
+[[case]]
+name = "m2e_both_wide_inside"
+shapes = [["Metal2", 0, 0, 3, 0.5], ["Metal2", 0, 0.74, 3, 1.24]]
+expect = [{ rule = "Mn.e", status = "pass", value = 0.24, margin = 0.0 }]
 
 [[case]]
 name = "m2e_two_pairs"
@@ -207,6 +246,16 @@ expect = [{ rule = "TM2.bR", status = "FAIL", value = 4.995, margin = -0.005 }]
 name = "tm2_inside"
 shapes = [["TopMetal2", 0, 0, 50.01, 5.01], ["TopMetal2", -1, 10.01, 51, 12.01]]
 expect = [{ rule = "TM2.bR", status = "pass", value = 5.0, margin = 0.0 }]
+
+[[case]]
+name = "tm2_width_under"
+shapes = [["TopMetal2", 0, 0, 50.01, 4.99], ["TopMetal2", -1, 9.985, 51, 11.985]]
+expect = [{ rule = "TM2.bR", status = "none", note = "no line wider" }]
+
+[[case]]
+name = "tm2_run_under"
+shapes = [["TopMetal2", 0, 0, 50.01, 5.01], ["TopMetal2", 0, 10.005, 49.99, 12.005]]
+expect = [{ rule = "TM2.bR", status = "none", note = "no neighbour" }]
 
 [[case]]
 name = "tm2_under_inductor"

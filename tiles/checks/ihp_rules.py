@@ -10,6 +10,7 @@ import klayout.db as kdb
 
 from tiles import specimens, tech as technology
 from tiles.checks.layout import CheckError, read, region
+from tiles.ota import layout
 
 KIT = "ihp-sg13g2"
 
@@ -224,14 +225,14 @@ def describe(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and the wide-line spaces of SG13G2, measured on GDS files")
     parser.add_argument("files", nargs="*", type=Path)
-    parser.add_argument("--build", type=Path, help="check every SG13G2 specimen in BUILD/gds")
+    parser.add_argument("--build", type=Path, help="check every SG13G2 specimen and OTA cell in BUILD/gds")
     args = parser.parse_args(argv)
     tech = technology.load(KIT)
 
     cells = [(path.stem, path) for path in args.files]
     if args.build:
-        cells += [(name, args.build / "gds" / f"{name}.gds")
-                  for name in (specimens.cell_name(tech, specimen) for specimen in specimens.for_kit(tech, specimens.ALL))]
+        names = [specimens.cell_name(tech, specimen) for specimen in specimens.for_kit(tech, specimens.ALL)]
+        cells += [(name, args.build / "gds" / f"{name}.gds") for name in names + layout.block_names(KIT)]
     if not cells:
         parser.error("give GDS files or --build")
 

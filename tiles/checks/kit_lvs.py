@@ -8,6 +8,7 @@ from pathlib import Path
 from tiles import specimens, tech as technology
 from tiles.checks import kit_deck
 from tiles.checks.layout import CheckError
+from tiles.ota import layout
 
 KIT = "ihp-sg13g2"
 
@@ -36,19 +37,21 @@ def judged(name, build, runs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The kit's KLayout LVS deck on every SG13G2 specimen")
+    parser = argparse.ArgumentParser(description="The kit's KLayout LVS deck on every SG13G2 specimen and OTA cell")
     parser.add_argument("--build", default="build", type=Path)
-    parser.add_argument("--only", default="*", help="specimen names matching this pattern (default all)")
+    parser.add_argument("--only", default="*", help="specimen and OTA names, without the kit, matching this pattern (default all)")
     parser.add_argument("--jobs", default=2, type=int, help="deck runs at a time, one run folder each")
     args = parser.parse_args(argv)
 
     tech = technology.load(KIT)
     chosen = [specimen for specimen in specimens.for_kit(tech, specimens.ALL)
               if fnmatch.fnmatchcase(specimen["name"], args.only)]
-    if not chosen:
-        print(f"no SG13G2 specimen matches '{args.only}'")
-        return 1
     names = [specimens.cell_name(tech, specimen) for specimen in chosen]
+    names += [name for name in layout.block_names(KIT)
+              if fnmatch.fnmatchcase(name.removesuffix("_" + tech.SUFFIX), args.only)]
+    if not names:
+        print(f"no SG13G2 specimen or OTA cell matches '{args.only}'")
+        return 1
     runs = args.build / "kit_lvs"
 
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:

@@ -5,22 +5,20 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tiles import netlist as primitive_netlist, tech as technology
-from tiles.ota import netlist
+from tiles import tech as technology
+from tiles.ota import netlist, sizing
+from tiles.ota.plan import DUMMIES, PAIR_ROWS, cascode_specimen, check_sizes, nm, pair_size, parts, row_pattern
 from tiles.primitives import cascode, guard_ring, mim_array
 from tiles.primitives import current as rating
 from tiles.primitives.draw import Box, Drawing, Port, cut_positions, new_library, snap_down, snap_up
 from tiles.primitives.mos import metal_space, row
-from tiles.primitives.pair import diff_pair, pair_schematic, riser, riser_fit, riser_width
-from tiles.primitives.via_stack import cut_between
+from tiles.primitives.pair import diff_pair, riser, riser_fit, riser_width
+from tiles.primitives.via_stack import cut_between, via_stack
 from tiles.tech import RuleError
 
 # nets labelled on metal in the top cell, the ports first
 LABELLED = netlist.PORTS + ("na", "nb", "nc")
-KITS = ("sky130",)   # kits whose OTA is drawn
-PAIR_ROWS = 2
-DUMMIES = 1
-PARTS = 2   # blocks in parallel for each half of a cascode
+KITS = ("sky130", "ihp-sg13g2")   # kits whose OTA is drawn
 
 
 @dataclass
@@ -32,7 +30,6 @@ class Block:
     rings: list = field(default_factory=list)      # (tap, outer box)
     dummies: list = field(default_factory=list)    # (kind, gate box)
     units: list = field(default_factory=list)      # (role, MIM box)
-    lines: list = field(default_factory=list)      # dummy devices of the schematic
     riser: Box = None                              # a capacitor's top plate riser at its strap
     body: str = None                               # net of the body tie
 
@@ -54,54 +51,6 @@ class Block:
         self.dummies = [(kind, box.shift(dx, dy)) for kind, box in self.dummies]
         self.units = [(role, box.shift(dx, dy)) for role, box in self.units]
         self.riser = self.riser.shift(dx, dy) if self.riser else None
-
-
-# SIZES
-
-class SizesError(RuleError):
-    pass
-
-
-def nm(value):
-    return round(value * 1000)
-
-
-def finger(tech, sizes, name):
-    """Finger width and length in nm of a device of the sizes file."""
-    device = sizes["device"][name]
-    width = nm(device["w"])
-    if width % device["fingers"] or (width // device["fingers"]) % tech.GRID.nm:
-        raise SizesError(f"{name}: {device['w']:g} um in {device['fingers']} fingers puts a finger off the "
-                         f"{tech.GRID.nm} nm grid")
-    return width // device["fingers"], nm(device["l"])
-
-
-def check_sizes(tech, sizes):
-    """Refuse a sizes file that the layout forms cannot draw (R16)."""
-    device = sizes["device"]
-    form = sizes.get("layout", {}).get("cascode")
-    if form not in ("two_row", "contacted"):
-        raise SizesError(f"the sizes give cascode form {form!r}, and the layout draws two_row or contacted")
-    for side in "ab":
-        for lower, upper in (("M6", "M2"), ("M7", "M3")):
-            low, high = device[lower + side], device[upper + side]
-            if low["fingers"] != high["fingers"]:
-                raise SizesError(f"{lower}{side} has {low['fingers']} fingers and {upper}{side} "
-                                 f"{high['fingers']}, and a cascode's two devices share one finger count")
-            if form == "contacted" and finger(tech, sizes, lower + side) != finger(tech, sizes, upper + side):
-                raise SizesError(f"the contacted cascode draws {lower}{side} and {upper}{side} in one strip, so "
-                                 f"their fingers must be equal (R16); the sizes give "
-                                 f"{low['w']:g}/{low['l']:g} and {high['w']:g}/{high['l']:g} um")
-    for name in ("M1a", "M1b"):
-        if device[name]["fingers"] % (2 * PAIR_ROWS):
-            raise SizesError(f"{name} has {device[name]['fingers']} fingers, and the common-centroid pair needs "
-                             f"a multiple of {2 * PAIR_ROWS}")
-    for group in (("M1a", "M1b"), ("M2a", "M2b"), ("M3a", "M3b"), ("M6a", "M6b"), ("M7a", "M7b")):
-        if device[group[0]] != device[group[1]]:
-            raise SizesError(f"{group[0]} and {group[1]} differ, and the layout draws both halves from one size")
-    for name in device:
-        finger(tech, sizes, name)
-    return form
 
 
 # GEOMETRY OF A DRAWN BLOCK
@@ -203,64 +152,39 @@ def rename(drawing, names):
     drawing.ports = [Port(names.get(port.name, port.name), port.layer, port.box) for port in drawing.ports]
 
 
-def renamed_lines(lines, names, prefix):
-    result = []
-    for line in lines:
-        words = line.split()
-        words[0] = f"X{prefix}_{words[0][1:]}"
-        words[1:5] = [names.get(word, word) for word in words[1:5]]
-        result.append(" ".join(words))
-    return result
-
-
-def dummy_lines(lines):
-    return [line for line in lines if line.split()[0][1:].split("M")[-1].startswith("D")]
-
-
 # BLOCKS
 
-def mos_block(tech, name, kind, pattern, devices, sizes, names, amps, tie="row"):
+def mos_block(tech, sizes, part, amps, tie="row"):
     """One row of the devices named by the pattern's letters, with its tie."""
-    width, length = finger(tech, sizes, devices["A"])
-    for letter, device in devices.items():
-        if finger(tech, sizes, device) != (width, length):
-            raise SizesError(f"{device} and {devices['A']} share the row {name} and must have equal fingers")
-        if pattern.count(letter) != sizes["device"][device]["fingers"]:
-            raise SizesError(f"{device} has {sizes['device'][device]['fingers']} fingers, the row {name} draws "
-                             f"{pattern.count(letter)}")
-    gates = {letter: "g" for letter in devices}
-    currents = {letter: amps.get(names["d" + letter.lower()] if len(devices) > 1 else names["d"], 0.0)
-                for letter in devices}
-    layout = row(tech, name, kind, width, length, pattern, DUMMIES, gates=gates, gate_ends={"g": "top"},
+    width, length, pattern = row_pattern(tech, sizes, part)
+    names = part.nets
+    gates = {letter: "g" for letter in part.devices}
+    currents = {letter: amps.get(names["d" + letter.lower()] if len(part.devices) > 1 else names["d"], 0.0)
+                for letter in part.devices}
+    layout = row(tech, part.name, part.kind, width, length, pattern, DUMMIES, gates=gates, gate_ends={"g": "top"},
                  current=currents)
     dummies = end_gates(layout.drawing, DUMMIES)
-    drawing = guard_ring.with_tie(tech, layout, kind, tie)
-    block = Block(name, kind, drawing, amps)
-    block.dummies = [(kind, box) for box in dummies]
+    drawing = guard_ring.with_tie(tech, layout, part.kind, tie)
+    block = Block(part.name, part.kind, drawing, amps)
+    block.dummies = [(part.kind, box) for box in dummies]
     if tie == "ring":
-        block.rings = [("p" if kind == "nmos" else "n", ring_box(drawing))]
-    lines = primitive_netlist.row(tech, kind, width, length, pattern, DUMMIES, gates)
-    block.lines = renamed_lines(dummy_lines(lines), names, name)
+        block.rings = [("p" if part.kind == "nmos" else "n", ring_box(drawing))]
     body_strap(block, names["b"])
     rename(drawing, names)
     return block
 
 
-def pair_block(tech, sizes, amps):
-    width, length = finger(tech, sizes, "M1a")
-    fingers = sizes["device"]["M1a"]["fingers"] // PAIR_ROWS
-    names = {"da": "naa", "db": "na", "ga": "inn", "gb": "inp", "s": "tail", "b": "tail"}
-    current = amps["naa"]
-    layout = diff_pair(tech, "pair", "pmos", width, length, fingers, PAIR_ROWS, DUMMIES, current)
+def pair_block(tech, sizes, part, amps):
+    width, length, fingers = pair_size(tech, sizes)
+    layout = diff_pair(tech, part.name, part.kind, width, length, fingers, PAIR_ROWS, DUMMIES,
+                       amps[part.nets["da"]])
     drawing = layout.drawing
-    block = Block("pair", "pmos", drawing, amps)
+    block = Block(part.name, part.kind, drawing, amps)
     block.rings = [("n", ring_box(drawing))]
-    block.dummies = [("pmos", box) for box in end_gates(drawing, DUMMIES)]
-    lines = pair_schematic(tech, "pmos", width, length, fingers, PAIR_ROWS, DUMMIES)
-    block.lines = renamed_lines(dummy_lines(lines), names, "pair")
-    pair_exits(block, names)
-    body_strap(block, "tail")
-    rename(drawing, names)
+    block.dummies = [(part.kind, box) for box in end_gates(drawing, DUMMIES)]
+    pair_exits(block, part.nets)
+    body_strap(block, part.nets["b"])
+    rename(drawing, part.nets)
     return block
 
 
@@ -274,44 +198,43 @@ def pair_exits(block, names):
     for port in risers:
         if port.name not in chosen or port.box.x0 > chosen[port.name].box.x0:
             chosen[port.name] = port
-    edges = drawing.bbox()
     space = metal_space(tech, "metal2", 0)
     y = max(box.y1 for layer in ("metal1", "metal2") for box in drawing.shapes[layer]) + space
     least = max(tech.METALS["metal2"]["width"].nm, via["size"].nm + 2 * via["below_enclosure"].nm)
     drawing.ports = [port for port in drawing.ports if port.layer != "metal3"]
-    for port in sorted(chosen.values(), key=lambda port: -port.box.x0):
-        amps = block.amps.get(names[port.name], 0.0)
-        height = join_height(tech, via, port.box.width, amps, least)
+
+    # every strap is sized before the stack, so a wide one keeps the wide-line space from both neighbours
+    ordered = sorted(chosen.values(), key=lambda port: -port.box.x0)
+    amps = [block.amps.get(names[port.name], 0.0) for port in ordered]
+    heights = [join_height(tech, via, port.box.width, each, least) for port, each in zip(ordered, amps)]
+    for index, port in enumerate(ordered):
+        if index:
+            y += metal_space(tech, "metal2", heights[index - 1], heights[index])
         strap = Box(port.box.x0 - via["below_enclosure_end"].nm, y, port.box.x1 + via["below_enclosure_end"].nm,
-                    y + height)
+                    y + heights[index])
         drawing.rect("metal2", strap)
         drawing.rect("metal3", Box(port.box.x0, port.box.y0, port.box.x1, strap.y1))
-        via_fill(drawing, via, Box(port.box.x0, strap.y0, port.box.x1, strap.y1), amps)
+        via_fill(drawing, via, Box(port.box.x0, strap.y0, port.box.x1, strap.y1), amps[index])
         drawing.port(port.name, "metal2", strap)
-        y = strap.y1 + metal_space(tech, "metal2", height)
+        y = strap.y1
 
 
-def cascode_block(tech, sizes, name, kind, lower, upper, names, amps, fingers=None):
+def cascode_block(tech, sizes, part, amps):
     """The lower device under the upper one, in the form that the sizes ask for, in a ring."""
-    widths, lengths = zip(finger(tech, sizes, lower), finger(tech, sizes, upper))
-    fingers = fingers or sizes["device"][lower]["fingers"]
-    currents = (amps[names["mid"]], amps[names["d"]])
-    form = sizes["layout"]["cascode"]
-    specimen = {"kind": kind, "form": form, "width": widths[0], "length": lengths[0],
-                "upper_width": widths[1], "upper_length": lengths[1], "fingers": fingers, "dummies": DUMMIES,
-                "tie": "ring", "current": currents[0], "upper_current": currents[1]}
-    drawing = cascode.layout(tech, name, specimen)
-    block = Block(name, kind, drawing, amps)
-    block.rings = [("p" if kind == "nmos" else "n", ring_box(drawing))]
-    block.dummies = [(kind, box) for box in end_gates(drawing, DUMMIES)]
-    block.lines = renamed_lines(dummy_lines(cascode.schematic(tech, specimen)), names, name)
-    body_strap(block, names["b"])
-    rename(drawing, names)
+    specimen = dict(cascode_specimen(tech, sizes, part), current=amps[part.nets["mid"]],
+                    upper_current=amps[part.nets["d"]])
+    drawing = cascode.layout(tech, part.name, specimen)
+    block = Block(part.name, part.kind, drawing, amps)
+    block.rings = [("p" if part.kind == "nmos" else "n", ring_box(drawing))]
+    block.dummies = [(part.kind, box) for box in end_gates(drawing, DUMMIES)]
+    body_strap(block, part.nets["b"])
+    rename(drawing, part.nets)
     return block
 
 
-def capacitor_block(tech, sizes, name, top_net, bottom_net, amps):
+def capacitor_block(tech, sizes, part, amps):
     """One capacitor as a column of MIM units, both plates brought out on metal2 below it."""
+    name, top_net, bottom_net = part.name, part.nets["top"], part.nets["bottom"]
     units = sizes["capacitor"]["units"]
     specimen = {"rows": units, "columns": 1, "ring": 0, "counts": {"A": units},
                 "side": nm(sizes["capacitor"]["side"]), "spacing": mim_array.LEAST}
@@ -337,58 +260,24 @@ def capacitor_block(tech, sizes, name, top_net, bottom_net, amps):
     drawing.rect("metal2", top)
     drawing.rect("metal2", bottom)
     via_fill(drawing, via, Box(spine.x0, top.y0, spine.x1, top.y1), amps[top_net])
+
+    # where the plates' metals lie above metal3 (SG13G2), stacks join the riser and strap to them
+    if tech.MIM_BOTTOM_METAL != "metal3":
+        via_stack(drawing, "metal3", tech.MIM_BOTTOM_METAL, Box(spine.x0, spine.y0, spine.x1, spine.y0 + spine.width))
+    if tech.MIM_LAYERS["lower"] != "metal2":
+        via_stack(drawing, "metal2", tech.MIM_LAYERS["lower"], bottom)
     drawing.ports = []
     drawing.port(top_net, "metal2", top)
     drawing.port(bottom_net, "metal2", bottom)
     return block
 
 
-def split(fingers, parts):
-    """Finger counts of parts in parallel, the larger first."""
-    if fingers < parts:
-        raise SizesError(f"{fingers} fingers do not split into {parts} blocks")
-    return [fingers // parts + (index < fingers % parts) for index in range(parts)]
+DRAWN = {"row": mos_block, "pair": pair_block, "cascode": cascode_block, "capacitor": capacitor_block}
 
 
 def blocks(tech, sizes, amps):
     """Every block of the OTA, by name."""
-    found = {"pair": pair_block(tech, sizes, amps)}
-    # Each half of the folded branch is two blocks in parallel, and the four of
-    # each kind stand a, b, b, a in the stack, so both halves share a centroid.
-    for side in "ab":
-        mid_n, drain = {"a": ("naa", "nm"), "b": ("na", "nb")}[side]
-        mid_p = {"a": "nca", "b": "nc"}[side]
-        for kind, lower, upper, names in (
-                ("nmos", "M6", "M2", {"d": drain, "g1": "ibias", "g2": "vbnc", "s": "vss", "mid": mid_n, "b": "vss"}),
-                ("pmos", "M7", "M3", {"d": drain, "g1": "nm", "g2": "vbpc", "s": "vdd", "mid": mid_p, "b": "vdd"})):
-            role = "sink" if kind == "nmos" else "load"
-            for part, count in enumerate(split(sizes["device"][lower + side]["fingers"], PARTS)):
-                name = f"{role}_{side}{part + 1}"
-                found[name] = cascode_block(tech, sizes, name, kind, lower + side, upper + side, names, amps, count)
-
-    singles = {"M4": ("nmos", {"d": "out", "g": "nb", "s": "vss", "b": "vss"}),
-               "M5": ("pmos", {"d": "out", "g": "vbp", "s": "vdd", "b": "vdd"}),
-               "M8": ("pmos", {"d": "tail", "g": "vbp", "s": "vdd", "b": "vdd"}),
-               "MB5": ("nmos", {"d": "vbnc", "g": "vbnc", "s": "nbn", "b": "vss"}),
-               "MB6": ("nmos", {"d": "nbn", "g": "vbnc", "s": "vss", "b": "vss"}),
-               "MB8": ("pmos", {"d": "vbpc", "g": "vbpc", "s": "nbp", "b": "vdd"}),
-               "MB9": ("pmos", {"d": "nbp", "g": "vbpc", "s": "vdd", "b": "vdd"})}
-    for name, (kind, names) in singles.items():
-        fingers = sizes["device"][name]["fingers"]
-        found[name] = mos_block(tech, name, kind, "A" * fingers, {"A": name}, sizes, names, amps)
-
-    # bias devices of one size, gate and source share a row
-    groups = {"MB127": ("nmos", {"A": "MB1", "B": "MB2", "C": "MB7"},
-                        {"da": "ibias", "db": "vbp", "dc": "vbpc", "g": "ibias", "s": "vss", "b": "vss"}),
-              "MB34": ("pmos", {"A": "MB3", "B": "MB4"},
-                       {"da": "vbp", "db": "vbnc", "g": "vbp", "s": "vdd", "b": "vdd"})}
-    for name, (kind, devices, names) in groups.items():
-        pattern = "".join(letter * sizes["device"][device]["fingers"] for letter, device in devices.items())
-        found[name] = mos_block(tech, name, kind, pattern, devices, sizes, names, amps)
-
-    found["CA"] = capacitor_block(tech, sizes, "CA", "na", "out", amps)
-    found["CC"] = capacitor_block(tech, sizes, "CC", "nc", "out", amps)
-    return found
+    return {part.name: DRAWN[part.form](tech, sizes, part, amps) for part in parts(sizes)}
 
 
 # FLOORPLAN
@@ -409,7 +298,6 @@ TWINS = (("inn", "inp"), ("naa", "na"), ("nca", "nc"), ("nm", "nb"))
 
 def currents(design):
     """Largest current in mA that one strap of each net carries, from the sizing's branch currents."""
-    from tiles.ota import sizing
     flows, total = sizing.currents(design)
     branch = flows["M2"] / 1000
     sink = flows["M6"] / 1000
@@ -459,19 +347,23 @@ def crossings(tech, pieces):
 
 def draw(kit, sizes=None, cell=None):
     """The OTA cell, and what it was meant to hold for the ring, dummy and MIM unit count."""
-    from tiles.ota import sizing
     tech = technology.load(kit)
     sizes = sizes or netlist.load_sizes(kit)
     check_sizes(tech, sizes)
     amps = currents(sizing.DESIGN[kit])
     found = blocks(tech, sizes, amps)
+    groups = {part.name: part.group for part in parts(sizes) if part.group}
     grid = tech.GRID.nm
     space = gap(tech)
 
     # STACK
+    # a bias group split into rows takes its place in the stack as those rows
+    rows = {}
+    for name, block in found.items():
+        rows.setdefault(groups.get(name, name), []).append(name)
     placed = []
     y = 0
-    for name in STACK:
+    for name in [row for entry in STACK for row in rows.get(entry, [entry])]:
         block = found.pop(name)
         edges = block.drawing.bbox()
         if placed:
@@ -515,12 +407,26 @@ def draw(kit, sizes=None, cell=None):
     pair = ((left, -1), (right, 1))
     middle = trunks["out"] + widths["out"] // 2
     half = snap_up(widths["out"] // 2 + metal_space(tech, "metal3", 10 ** 9), grid) + grid
+
+    # the arrays' top plate tracks and MIM face each other across the gap
+    facing = max(tech.MIM_RULES["top_space"].nm, tech.MIM_RULES["space"].nm)
+    half = max(half, snap_up(-(-facing // 2), grid))
     level = y + max(block.straps()[-1][1].y0 - block.drawing.bbox().y0 for block, _ in pair)
     for block, sense in pair:
         edges = block.drawing.bbox()
         x = middle - half - edges.x1 if sense < 0 else middle + half - edges.x0
         block.shift(snap_down(x, grid), level - block.straps()[-1][1].y0)
         placed.append(block)
+
+    # Where a top plate riser overlaps its trunk, the trunk's via2 on the strap
+    # would overlap the block's own, so the block's are left out there.
+    cut = via["name"]
+    for block, _ in pair:
+        net, strap = block.straps()[0]
+        if block.riser.x0 < trunks[net] + widths[net] and trunks[net] < block.riser.x1:
+            block.drawing.shapes[cut] = [box for box in block.drawing.shapes[cut]
+                                         if not (strap.x0 <= box.x0 and box.x1 <= strap.x1
+                                                 and strap.y0 <= box.y0 and box.y1 <= strap.y1)]
 
     top = Drawing(tech, cell or netlist.cell_name(kit))
     for block in placed:
@@ -595,16 +501,6 @@ def _box(box):
     return box.x0, box.y0, box.x1, box.y1
 
 
-def schematic_dummies(kit, sizes=None):
-    """The dummy devices that the layout draws, as schematic lines on the OTA's nets."""
-    from tiles.ota import sizing
-    tech = technology.load(kit)
-    sizes = sizes or netlist.load_sizes(kit)
-    check_sizes(tech, sizes)
-    found = blocks(tech, sizes, currents(sizing.DESIGN[kit]))
-    return [line for block in found.values() for line in block.lines]
-
-
 # SWEEP
 # Sizes files beside the committed one that hold the generator over its range:
 # the one-strip form, the smallest devices each form allows, and a larger
@@ -620,24 +516,32 @@ def _one_strip(sizes):
     return sizes
 
 
-def _smallest(sizes):
-    # 2 um fingers carry every branch current on the contacts of one column, and
-    # the driver at minimum length needs four to keep its metal1 columns apart
-    least = {"M2a": 2, "M2b": 2, "M3a": 2, "M3b": 2, "M6a": 2, "M6b": 2, "M7a": 2, "M7b": 2, "M4": 4, "M5": 2,
-             "M8": 1}
-    for name, fingers in least.items():
-        device = sizes["device"][name]
-        sizes["device"][name] = dict(device, w=2.0 * fingers, fingers=fingers)
-    sizes["capacitor"]["units"] = 1
-    return sizes
+def _smallest(driver):
+    def change(sizes):
+        least = {"M2a": 2, "M2b": 2, "M3a": 2, "M3b": 2, "M6a": 2, "M6b": 2, "M7a": 2, "M7b": 2, "M4": driver,
+                 "M5": max(2, driver - 2), "M8": 1}
+        for name, fingers in least.items():
+            device = sizes["device"][name]
+            sizes["device"][name] = dict(device, w=2.0 * fingers, fingers=fingers)
+        sizes["capacitor"]["units"] = 1
+        return sizes
+    return change
 
 
-def _seven_units(sizes):
-    sizes["capacitor"]["units"] = 7
-    return sizes
+def _units(count):
+    def change(sizes):
+        sizes["capacitor"]["units"] = count
+        return sizes
+    return change
 
 
-VARIANTS = {"contacted": _one_strip, "smallest": _smallest, "u7": _seven_units}
+# 2 um fingers carry every branch current on the contacts of one column. The
+# driver needs four fingers at sky130's minimum length to keep its metal1
+# columns apart, and six on SG13G2, whose metal1 carries 0.33 mA a column at
+# this pitch against the driver's 0.6 mA. The capacitor variant takes two units
+# more than the kit's sizes file.
+VARIANTS = {"sky130": {"contacted": _one_strip, "smallest": _smallest(4), "u7": _units(7)},
+            "ihp-sg13g2": {"contacted": _one_strip, "smallest": _smallest(6), "u9": _units(9)}}
 
 
 def variant_name(kit, variant):
@@ -645,7 +549,12 @@ def variant_name(kit, variant):
 
 
 def variant_sizes(kit, variant):
-    return VARIANTS[variant](copy.deepcopy(netlist.load_sizes(kit)))
+    return VARIANTS[kit][variant](copy.deepcopy(netlist.load_sizes(kit)))
+
+
+def block_names(kit):
+    """The OTA and its sweep cells, as make builds them."""
+    return [netlist.cell_name(kit)] + [variant_name(kit, variant) for variant in VARIANTS[kit]]
 
 
 def write(top, manifest, out):
@@ -671,7 +580,7 @@ def main(argv=None):
             write(top, manifest, args.out)
 
             # the sweep's schematics are written here, beside their layouts
-            for variant in VARIANTS:
+            for variant in VARIANTS[kit]:
                 sizes = variant_sizes(kit, variant)
                 name = variant_name(kit, variant)
                 top, manifest, _ = draw(kit, sizes, name)

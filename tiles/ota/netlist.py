@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 from tiles import netlist as primitive_netlist, tech as technology
+from tiles.ota import plan
 
 HERE = Path(__file__).parent
 PORTS = ("inp", "inn", "out", "ibias", "vdd", "vss")
@@ -82,10 +83,8 @@ def subckt(kit, sizes, name=None):
     for capacitor_name, nets in CAPACITORS.items():
         lines += capacitor_lines(tech, capacitor_name, nets, capacitor["units"], capacitor["side"])
 
-    # the dummies that the layout draws, where the kit has a layout
-    from tiles.ota import layout
-    if kit in layout.KITS:
-        lines += layout.schematic_dummies(kit, sizes)
+    # the dummies that the layout draws
+    lines += plan.schematic_dummies(kit, sizes)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,6 @@
 # nemrix-tiles
 
-Analog layout primitives for sky130A and ihp-sg13g2, drawn with gdstk and checked with klayout.db, at the smallest area the rules allow. The same generators serve both kits through one technology module for each kit (`tiles/tech/`). The two-stage OTA with hybrid cascode compensation and the switched-capacitor integrator will be built from these primitives.
+Analog layout primitives for sky130A and ihp-sg13g2, drawn with gdstk and checked with klayout.db, at the smallest area the rules allow. The same generators serve both kits through one technology module for each kit (`tiles/tech/`). The two-stage OTA with hybrid cascode compensation is built from these primitives on both kits, and the switched-capacitor integrator will be.
 
 ## Use
 
@@ -130,9 +130,9 @@ The check prints `pass <cell>` with the counts, or `FAIL <cell>` with one line f
 
 | module | check |
 |---|---|
-| `tiles/checks/kit_lvs.py` | `run_lvs.py --run_mode=deep` on every SG13G2 specimen against its schematic, with the matched ports held to equal names |
+| `tiles/checks/kit_lvs.py` | `run_lvs.py --run_mode=deep` on every SG13G2 specimen and OTA cell against its schematic, with the matched ports held to equal names |
 | `tiles/checks/pcell_lvs.py` | our `mos()` against the SG13_dev PCell of the same w, l and ng for ten NMOS and PMOS sizes, both extracted by the kit's deck |
-| `tiles/checks/ihp_rules.py` | LU.b and the spacing beside wide metal lines, measured with klayout.db on every SG13G2 specimen, worst margin for each cell and rule |
+| `tiles/checks/ihp_rules.py` | LU.b and the spacing beside wide metal lines, measured with klayout.db on every SG13G2 specimen and OTA cell, worst margin for each cell and rule |
 
 The deck's results and the netlist form it needs are in `doc/kit_lvs.md`, and the rule measurement in `doc/ihp_rules.md`. `KIT_JOBS` sets the number of deck runs at a time (default: every core).
 
@@ -148,7 +148,7 @@ All three are listed as `[[fault]]` in each primitives configuration, so every `
 
 ## OTA
 
-The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic and its benches on both kits and a layout on sky130. `doc/ota_sizing.md` gives the circuit, the sizes and the figures at every corner, and `doc/ota_layout.md` the sky130 layout and its figures after extraction.
+The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic, its benches and a layout on both kits. `doc/ota_sizing.md` gives the circuit, the sizes and the figures at every corner, and `doc/ota_layout.md` the two layouts and their figures after extraction.
 
 | file | what it holds |
 |---|---|
@@ -161,14 +161,15 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic and its benches o
 | `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the schematic's operating point (`roots` adds ngspice .pz) |
 | `tiles/ota/linear.py` | the linear equivalent at the operating point, checked against the full netlist's ac sweep (`linear_roots` bench) |
 | `tiles/ota/pz_bench.py` | the pz bench: each estimate over the .pz root whose shifts under small perturbations match the model's |
+| `tiles/ota/plan.py` | the blocks of the OTA with their devices and nets, and the dummies they draw as schematic lines, read by both the schematic and the layout |
 | `tiles/ota/layout.py` | the layout, one stack of primitive blocks with metal3 trunks over them, written by `make` to `build/gds/ota_<kit>.gds` with the manifest of its rings, dummies and MIM units (`ota_<kit>.counts.json`) |
 | `tiles/ota/wiring.py` | wiring capacitance on na, nb, nc and out in an extracted netlist |
 | `tiles/views/picture.py` | a PNG of a layout, for the design notes |
-| `signoff/ota_<kit>.toml` | the sign-off configurations, with `layout = ""` until the layout exists (SG13G2) |
+| `signoff/ota_<kit>.toml` | the sign-off configurations |
 
-`signoff sim signoff/ota_sky130.toml ac --schematic --corner ff_cold` runs one bench on the schematic while designing. `signoff run signoff/ota_sky130.toml` runs every bench on the extracted netlist, and the four planted faults of the layout (driver cut to a quarter, C_A opened, MIM spacing cut, one NMOS ring removed). On SG13G2 it holds the schematic to the specification rows, and the layout items stay pending.
+`signoff sim signoff/ota_sky130.toml ac --schematic --corner ff_cold` runs one bench on the schematic while designing. `signoff run signoff/ota_<kit>.toml` runs every bench on the extracted netlist, and the four planted faults of the layout (driver cut to a quarter, C_A opened, MIM spacing cut, one NMOS ring removed). The spacing fault has a patch for each kit, because 0.6 um meets SG13G2's MIM.b and the SG13G2 patch draws the units 0.3 um apart.
 
-Two own checks run on each drawn block. `make test` counts its rings, MOS dummies and MIM units by kind and position against the manifest (`python -m tiles.checks.counts --gds build/gds/ota_sky130.gds --manifest build/gds/ota_sky130.counts.json`), and `make check` ends with `make area`, which compares the GDS bounding box measured with klayout.db with the area in the last sign-off report (`python -m tiles.checks.area`, within 0.1 %).
+Two own checks run on each drawn block of both kits. `make test` counts its rings, MOS dummies and MIM units by kind and position against the manifest (`python -m tiles.checks.counts --gds build/gds/ota_sky130.gds --manifest build/gds/ota_sky130.counts.json`), and `make check` ends with `make area`, which compares the GDS bounding box measured with klayout.db with the area in the last sign-off report (`python -m tiles.checks.area`, within 0.1 %).
 
 ## Specimens
 
@@ -184,7 +185,7 @@ Each kit has a fixed list of specimen cells (`tiles/specimens.py`), named with t
 
 A sweep of 37 more cells for each kit (`SWEEP` in `tiles/specimens.py`) holds the generator over its legal range: the kit minimum width with 1 to 8 fingers, widths off the contact pitch, gates up to 3 um long, dummies in rows and rings, via stacks on the narrowest and widest devices, gate contacts below the device, the cases of the first random draw, and the OTA's sizes with their currents (a 16 x 5/0.5 PMOS at 0.5 mA, a 20 x 2/1 NMOS at 1 mA, a 3-finger device, a bottom-gate device and 5 um minimum-length switches contacted at both ends). Rows of two devices follow: ABBA with both assignments of the gate ends, AABB, an ABBA row of one gate net from the second random draw, and mirrors of ratio 1, 2, 19 and 20 drawn as plain rows with one gate net, whose units are two fingers each and whose reference sits in the middle.
 
-The matched groups, cascodes and MIM arrays follow, 35 cells on sky130 and 39 on SG13G2, each primitive at its smallest, its largest and an odd size, and the cascode at the OTA's folded-branch sizes. The sky130 configuration also holds three cells of the OTA generator's sweep, in the last row:
+The matched groups, cascodes and MIM arrays follow, 35 cells on sky130 and 39 on SG13G2, each primitive at its smallest, its largest and an odd size, and the cascode at the OTA's folded-branch sizes. Each configuration also holds three cells of the OTA generator's sweep, in the last row:
 
 | cells | contents |
 |---|---|
@@ -202,7 +203,7 @@ The matched groups, cascodes and MIM arrays follow, 35 cells on sky130 and 39 on
 | `cascode_contacted_ota_pmos`, `_two_row_ota_pmos` | M7 under M3 at 0.1 mA: 4 fingers of 5/0.5 in one strip, or 5/1 under 2.5/0.5 in two rows |
 | `mim_single_4x4`, `mim_integrator` | 16 units of 6 um in a dummy ring, and the integrator's 10 + 20 units of 0.25 pF (Cs and Cf) in a 5 x 6 map inside a dummy ring |
 | `mim_min`, `mim_max`, `mim_odd_3x5` | one unit of the least side without a ring, 2 + 2 units of the kit's largest side, and 3 + 4 + 8 units in 3 x 5 at a spacing over the least |
-| `ota_contacted`, `ota_smallest`, `ota_u7` (sky130) | the OTA generator on three sizes files beside the committed one: the one-strip cascode form with M6 and M7 as large as M2 and M3, every device but the input pair at 2 um fingers and the fewest fingers its form allows with one capacitor unit, and seven capacitor units (`VARIANTS` in `tiles/ota/layout.py`) |
+| `ota_contacted`, `ota_smallest`, `ota_u7` (sky130) or `ota_u9` (SG13G2) | the OTA generator on three sizes files beside the committed one: the one-strip cascode form with M6 and M7 as large as M2 and M3, every device but the input pair at 2 um fingers and the fewest fingers its form allows with one capacitor unit, and two capacitor units more than the sizes file (`VARIANTS` in `tiles/ota/layout.py`) |
 
 At the kit minimum width each source and drain column holds one contact, and a column between two fingers of one device carries 2 / (rows × fingers) of the device current. sky130's mcon is rated 0.1017 mA at 125 C and SG13G2's Cont 0.1499 mA, so the survivor's 0.125 mA a column is refused on sky130, and so are all cells at 0.5 and 1 mA but 4 fingers in 4 rows at 0.5 mA. SG13G2 refuses 2 fingers in 2 rows at 0.5 mA and every cell at 1 mA but 4 fingers in 4 rows. A specimen that names its kits (`kits` in `tiles/specimens.py`) is built and signed off only on those, and `tests/test_pair.py` holds the refused sizes and the survivor's bound, 0.4068 mA a device on sky130 and 0.5996 mA on SG13G2.
 
