@@ -15,10 +15,10 @@ cells on sky130 and 39 on SG13G2, 77 and 81 cells in all. ``mos`` draws rows
 of one or two devices in a finger pattern such as ABBA, and ``cascode``
 draws its three forms, each with straps and vias sized for a given current.
 The mirror bench runs on the extracted 1:20 mirror, and three planted layout
-faults run in every sign-off. The OTA is sized and simulated on both kits and
-laid out on sky130 (``doc/ota_layout.md``), where every binding row but the
-pz and va rows is met after extraction and its four planted faults are
-caught. The SG13G2 layout, the integrator and the hand-over views come next.
+faults run in every sign-off. The OTA is sized, simulated and laid out on
+both kits (``doc/ota_layout.md``). On each kit every binding row but the pz
+and va rows is met after extraction and the four planted faults are caught.
+The integrator and the hand-over views come next.
 
 .. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit fa26cc5, 2026-12-25 at 13:41 UTC
    :header-rows: 1
