@@ -117,3 +117,11 @@ def test_main_fails_on_a_missing_build(tmp_path, capsys):
     assert kit_lvs.main(["--build", str(tmp_path / "absent"), "--only", "nmos_min"]) == 1
     out = capsys.readouterr().out
     assert "FAIL nmos_min_sg13g2" in out and "0 passed, 1 failed" in out
+
+
+def test_main_takes_the_ota_cells_and_fails_on_a_missing_build(tmp_path, capsys):
+    assert kit_lvs.main(["--build", str(tmp_path / "absent"), "--only", "ota*"]) == 1
+    out = capsys.readouterr().out
+    for name in ("ota_sg13g2", "ota_contacted_sg13g2", "ota_smallest_sg13g2", "ota_u9_sg13g2"):
+        assert f"FAIL {name}" in out
+    assert "0 passed, 4 failed" in out

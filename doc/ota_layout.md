@@ -145,7 +145,7 @@ The block stays under the 15,000 um2 at which the sizes would be changed for are
 
 ### Extracted wiring
 
-Wiring capacitance on the probed nets in the extracted netlist (`python -m tiles.ota.wiring build/signoff/ota_sg13g2/netlists/ota_sg13g2.spice`). The sum, 1359.12 fF, equals signoff's `ota_sg13g2.wiring_fF` figure of the same run.
+Wiring capacitance on the probed nets in the extracted netlist (`python -m tiles.ota.wiring build/signoff/ota_sg13g2/netlists/ota_sg13g2.spice`). The netlist is that of the `.ci/run` of 97d71ae, and the sum over all its capacitors, 1359.12 fF, equals signoff's `ota_sg13g2.wiring_fF` figure of that run.
 
 | net | wiring (fF) |
 |---|---|
@@ -156,7 +156,7 @@ Wiring capacitance on the probed nets in the extracted netlist (`python -m tiles
 
 ### Results after extraction
 
-`signoff run signoff/ota_sg13g2.toml` in `.ci/run` on a clean clone of commit bf92530, with the 6 pF load in the ac bench and the 2.5 pF load in the settle bench:
+`signoff run signoff/ota_sg13g2.toml` in `.ci/run` on a clean clone of commit 97d71ae, with the 6 pF load in the ac bench and the 2.5 pF load in the settle bench. A run of the same configuration at bf92530, whose layout is the same, gave the same figures to the last printed digit:
 
 | row | limit | tt | ss_hot | ff_cold | least margin |
 |---|---|---|---|---|---|
@@ -167,26 +167,31 @@ Wiring capacitance on the probed nets in the extracted netlist (`python -m tiles
 | supply_current (mA) | at most 2 | 1.567 | 1.533 | 1.644 | 0.356 at ff_cold |
 | area (um2) | at most 20,000 | 14,070.2 | | | 5,930 |
 
-The schematic of the same commit, dummies included, gives 70.09, 71.37 and 66.92 degrees at tt, ss_hot and ff_cold, so the wiring costs 2.0 to 2.8 degrees. The gain at ss_hot is the row with the least margin, as it was on the schematic, and the wiring leaves it unchanged (61.81 dB on both). The run ends in SIGNOFF OPEN with lock, DRC, LVS, extraction and the four faults passing, and the open items are the pz rows (ngspice .pz does not finish on the extracted netlist within the bench's 300 s) and the va rows (no Verilog-A model yet), as on sky130.
+The schematic of the same commit, dummies included, gives 70.09, 71.37 and 66.92 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sg13g2.toml ac --schematic --corner C`), so the wiring costs 2.0 to 2.8 degrees. The gain at ss_hot is the row with the least margin, as it was on the schematic, and the wiring leaves it unchanged (61.81 dB on both). The run ends in SIGNOFF OPEN with DRC, LVS, extraction and the four faults passing (`signoff lock` passes in the checkout, and the clone has no lock to compare). The open items are the pz rows (ngspice .pz does not finish on the extracted netlist within the bench's 300 s) and the va rows (no Verilog-A model yet), as on sky130.
 
 ### Other benches on the extracted netlist
 
-`signoff sim signoff/ota_sg13g2.toml BENCH --corner C` at commit bf92530:
+`signoff sim signoff/ota_sg13g2.toml BENCH --corner C` at commit 97d71ae:
 
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | op, least vds - vdsat (mV) | 50.4 (M6b, output at vcm + 0.25 V) | 53.5 (M8, at vcm) | 53.2 (M6b, at vcm + 0.25 V) |
 | estimates, model PM (deg) and UGBW (MHz) | 77.5, 93.0 | 79.5, 62.4 | 75.0, 133.2 |
+| linear_roots | .pz gives 19 zeros and 14 poles | .pz gives one pole pair twice | .pz at its iteration limit |
+| pz_eigen (study), equivalent against the full sweep | 0.01 dB, 0.13 deg | 0.13 dB, 0.41 deg | 0.01 dB, 0.12 deg |
+| pz_eigen (study), estimate over root | stops at two zeros near 0.9 GHz that follow one root | p1 1.25, p2 1.50, p34 1.39 | p1 1.23, p2 1.69, p34 ambiguous |
 
-The saturation margins equal the schematic's to 0.1 mV, since the extraction holds capacitance only. The margin at tt is 0.4 mV over the sizing's 50 mV bound. The roots, linear_roots and pz_eigen benches were not run on the SG13G2 extracted netlist.
+The saturation margins equal the schematic's to 0.1 mV, since the extraction holds capacitance only. The margin at tt is 0.4 mV over the sizing's 50 mV bound. The roots bench was not run here. In the study no zero shifts as the model's z1 and z23 do at ss_hot and ff_cold, as on sky130, and the model puts the phase margin 9.8 to 10.9 degrees above the ac bench.
 
 ### Checks beside signoff's DRC and LVS
 
-`make kit-checks` runs our SG13G2 rule measurements (`tiles/checks/ihp_rules.py`) and the kit's KLayout LVS deck (`tiles/checks/kit_lvs.py`) on `ota_sg13g2` and its three sweep cells, which stand in for the two `tool:` rows of `signoff/pending`. All four pass both. On `ota_sg13g2` the farthest N+ point lies 4.865 um from a substrate tie (LU.b, 20 um), the least M1.e space is 0.985 um, and M3.e and M5.f are met with no margin (0.240 um and 0.600 um), which is the generator's own spacing.
+`make kit-checks` runs our SG13G2 rule measurements (`tiles/checks/ihp_rules.py`) and the kit's KLayout LVS deck (`tiles/checks/kit_lvs.py`) on `ota_sg13g2` and its three sweep cells, which stand in for the two `tool:` rows of `signoff/pending`. In the `.ci/run` of 97d71ae all four pass both. On `ota_sg13g2` the farthest N+ point lies 4.865 um from a substrate tie (LU.b, 20 um), the least M1.e space is 0.985 um, and M3.e and M5.f are met with no margin (0.240 um and 0.600 um), which is the generator's own spacing.
 
 ### Sweep of the generator
 
 The same three variants are drawn on SG13G2 and signed off for DRC, LVS and extraction in `signoff/primitives_sg13g2.toml`. The smallest variant draws the driver with six fingers and the output load with four, because SG13G2's metal1 column carries 0.33 mA at this pitch against the driver's 0.6 mA. The capacitor variant has nine units, two more than the sizes file, as sky130's has seven.
+
+Their areas in the same run:
 
 | cell | sizes | area (um2) |
 |---|---|---|
@@ -198,7 +203,7 @@ The first DRC of `ota_smallest_sg13g2` failed twice, and both were faults of the
 
 ### Planted faults
 
-All four were caught in the same run. The node-A and ring faults use the sky130 patches. The driver and spacing faults have SG13G2 patches of their own, since the sizes differ and a 0.6 um MIM space meets SG13G2's MIM.b.
+All four were caught in the `.ci/run` of 97d71ae. The node-A and ring faults use the sky130 patches. The driver and spacing faults have SG13G2 patches of their own, since the sizes differ and a 0.6 um MIM space meets SG13G2's MIM.b.
 
 | fault | caught by |
 |---|---|
