@@ -125,3 +125,8 @@ def test_main_takes_the_ota_cells_and_fails_on_a_missing_build(tmp_path, capsys)
     for name in ("ota_sg13g2", "ota_contacted_sg13g2", "ota_smallest_sg13g2", "ota_u9_sg13g2"):
         assert f"FAIL {name}" in out
     assert "0 passed, 4 failed" in out
+
+
+def test_main_fails_when_no_cell_matches(tmp_path, capsys):
+    assert kit_lvs.main(["--build", str(tmp_path), "--only", "no_such_cell"]) == 1
+    assert "no SG13G2 specimen or OTA cell matches 'no_such_cell'" in capsys.readouterr().out
