@@ -275,8 +275,8 @@ def test_command_fails_on_a_bad_deck(capsys):
 
 
 # REAL RUN
-# The sky130 tt equivalent that the linear_roots bench writes (the bench itself
-# stops at .pz), swept by ngspice in its own ac deck and rebuilt from the roots.
+# The sky130 tt equivalent that the pz_eigen bench writes, swept by ngspice in
+# its own ac deck and rebuilt from the roots.
 
 GAIN_MATCH_DB = 0.01
 PHASE_MATCH_DEG = 0.1
@@ -287,9 +287,9 @@ def linear_run():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     started = time.time()
-    subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "linear_roots", "--schematic", "--corner", "tt"],
-                   cwd=ROOT, capture_output=True, text=True, timeout=600)
-    folder = ROOT / "build" / "signoff" / "ota_sky130.sim.linear_roots" / "spec" / "linear_roots" / "tt"
+    subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "pz_eigen", "--schematic", "--corner", "tt"],
+                   cwd=ROOT, capture_output=True, text=True)
+    folder = ROOT / "build" / "signoff" / "ota_sky130.sim.pz_eigen" / "spec" / "pz_eigen" / "tt"
     assert (folder / "linear.spice").stat().st_mtime >= started - 1
     assert "linear_gain_error_db" in (folder / "command.log").read_text()
     return folder

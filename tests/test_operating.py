@@ -178,62 +178,6 @@ def test_roots_are_read_in_hz():
     assert roots.poles[0] == pytest.approx(complex(-1 * MHZ, 2 * MHZ))
 
 
-# ROOT MATCHING
-
-@pytest.mark.parametrize("order", [1, -1], ids=["decoy last", "decoy first"])
-def test_decoy_root_is_flagged_in_either_order(order):
-    roots = [complex(-200 * MHZ, 0), complex(-265 * MHZ, 0)][::order]
-    match = operating.nearest(240 * MHZ, roots)
-    assert abs(match.root) == pytest.approx(265 * MHZ)
-    assert [abs(root) for root in match.close] == pytest.approx([265 * MHZ, 200 * MHZ])
-
-
-@pytest.mark.parametrize("factor, flagged", [(1.499, True), (1.501, False), (1 / 1.499, True), (1 / 1.501, False)])
-def test_second_root_just_inside_and_just_past_the_factor(factor, flagged):
-    for roots in ([complex(-240 * MHZ, 0), complex(-240 * MHZ * factor, 0)],
-                  [complex(-240 * MHZ * factor, 0), complex(-240 * MHZ, 0)]):
-        match = operating.nearest(240 * MHZ, roots)
-        assert abs(match.root) == pytest.approx(240 * MHZ)
-        assert (len(match.close) > 1) == flagged
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_pair_counts_once_by_its_magnitude(sign):
-    pair = complex(-300 * MHZ, 400 * MHZ)
-    roots = [pair if sign > 0 else pair.conjugate(), pair.conjugate() if sign > 0 else pair, complex(-900 * MHZ, 0)]
-    match = operating.nearest(520 * MHZ, roots)
-    assert match.root == pair
-    assert len(match.close) == 1
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_real_zero_pair_counts_once(order):
-    roots = [complex(-1258.8 * MHZ, 0), complex(1257.7 * MHZ, 0)][::order]
-    match = operating.nearest(1258.2 * MHZ, roots)
-    assert abs(match.root) == pytest.approx(1257.7 * MHZ)
-    assert len(match.close) == 1
-
-
-@pytest.mark.parametrize("apart, counted", [(1.009, 1), (1.011, 2)])
-def test_roots_just_inside_and_just_past_one_percent(apart, counted):
-    for roots in ([complex(-100 * MHZ, 0), complex(-100 * MHZ * apart, 0)],
-                  [complex(-100 * MHZ * apart, 0), complex(-100 * MHZ, 0)]):
-        assert len(operating.nearest(100 * MHZ, roots).close) == counted
-
-
-def test_zero_at_the_origin_is_never_matched():
-    with pytest.raises(BenchError, match="no root"):
-        operating.nearest(240 * MHZ, [0j])
-
-
-def test_estimates_are_matched_to_roots_of_their_kind():
-    roots = operating.Roots(poles=(complex(-1e3, 0), complex(-100 * MHZ, 0)),
-                            zeros=(complex(-1e3 * 1.01, 0),), warnings=())
-    found = operating.matches({"p1": 1e3, "p2": 100 * MHZ, "p34": 1e9, "z1": 1e3, "z23": 1e9}, roots)
-    assert abs(found["p34"].root) == pytest.approx(100 * MHZ)
-    assert abs(found["z23"].root) == pytest.approx(1.01e3)
-
-
 # THE COMMAND WITH A STAND-IN FOR NGSPICE
 
 def operating_log(found):
@@ -248,15 +192,6 @@ def operating_log(found):
     return "\n".join(lines) + "\n"
 
 
-def model_pz_log():
-    roots = poles.roots(canned_parameters())
-    lines = ["v(out) = 3.750773290000e-01"]
-    for kind in ("poles", "zeros"):
-        lines += [f"{kind[:-1]}({index + 1}) = {root.real * 2 * math.pi:.10e},{root.imag * 2 * math.pi:.10e}"
-                  for index, root in enumerate(roots[kind])]
-    return "\n".join(lines) + "\n"
-
-
 @pytest.fixture
 def command(tmp_path, monkeypatch):
     path = tmp_path / "cells.spice"
@@ -266,38 +201,30 @@ def command(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_CLOAD", raising=False)
 
-    def run(pz_log):
-        def fake(folder, name, deck, timeout=None):
+    def run(failure=None):
+        def fake(folder, name, deck, log_file=False):
             (folder / f"{name}.sp").write_text(deck)
-            if isinstance(pz_log, Exception):
-                raise pz_log
-            return operating_log(operating.instances(schematic(), KIT)) if name == "operating" else pz_log
+            if failure is not None:
+                raise failure
+            return operating_log(operating.instances(schematic(), KIT))
         monkeypatch.setattr(operating, "run_ngspice", fake)
-        return operating.main(["--kit", KIT, "--pz"])
+        return operating.main(["--kit", KIT])
     return run
 
 
-def test_command_sets_a_root_beside_each_estimate(command, capsys):
-    assert command(model_pz_log()) == 0
+def test_command_prints_each_estimate_and_the_margins(command, capsys):
+    assert command() == 0
     printed = figures(capsys.readouterr().out)
-    exact = [abs(root) for kind in ("poles", "zeros") for root in poles.roots(canned_parameters())[kind]]
     for name in poles.ESTIMATES:
         assert printed[f"{name}_est_hz"] == pytest.approx(poles.estimates(canned_parameters())[name], rel=1e-4)
-        assert min(abs(printed[f"{name}_pz_hz"] / root - 1) for root in exact) < 1e-4
     assert {"pm_model_deg", "gm_model_db", "ugbw_model_mhz", "gain_model_db"} <= set(printed)
 
 
-@pytest.mark.parametrize("pz_log, message", [
-    ((CASES / "pz_gave_up.txt").read_text(), "did not converge"),
-    ((CASES / "pz_no_roots.txt").read_text(), "no poles"),
-    ("v(out) = 0.5\npole(1) = -1e4,0\nzero(1) = -1e9,0\n", "rests at"),
-    (BenchError("ngspice failed (exit 1)"), "ngspice failed"),
-])
-def test_command_fails_without_converged_roots(command, capsys, pz_log, message):
-    assert command(pz_log) == 1
+def test_command_fails_when_ngspice_fails(command, capsys):
+    assert command(BenchError("ngspice failed (exit 1)")) == 1
     output = capsys.readouterr()
-    assert message in output.err
-    assert "_pz_hz" not in output.out
+    assert "ngspice failed" in output.err
+    assert "_est_hz" not in output.out
 
 
 def test_command_needs_signoff(monkeypatch):
@@ -310,7 +237,7 @@ def test_command_needs_signoff(monkeypatch):
 
 def signoff_sim(bench):
     run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", bench, "--schematic", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+                         cwd=ROOT, capture_output=True, text=True)
     folder = ROOT / "build" / "signoff" / f"ota_sky130.sim.{bench}" / "spec" / bench / "tt"
     return run, (folder / "command.log").read_text(), folder
 
@@ -330,19 +257,6 @@ def test_real_run_prints_the_estimates_and_margins(real_run):
     assert 6000 < printed["c_load_ff"] < 6500
     units = netlist.load_sizes(KIT)["capacitor"]["units"]
     assert units * 240 < printed["cm_a_ff"] == printed["cm_c_ff"] < units * 260
-
-
-@pytest.fixture(scope="module")
-def roots_run():
-    return signoff_sim("roots")
-
-
-@pytest.mark.xfail(strict=True, reason="ngspice-45 .pz stops at its iteration limit on the OTA schematic, "
-                                       "before it reaches the roots above 100 MHz")
-def test_real_run_sets_a_pz_root_beside_each_estimate(roots_run):
-    run, log, folder = roots_run
-    assert (folder / "pz.log").is_file()
-    assert run.returncode == 0, run.stdout + run.stderr
 
 
 # WIRING ON THE NODES

@@ -23,7 +23,7 @@ def ac_bench(tmp_path, netlist_text, load="6p"):
     shutil.copy(ROOT / "benches" / "ota_ac_sky130.sp", tmp_path / "benches")
     (tmp_path / "build" / "spice" / "ota_sky130.spice").write_text(netlist_text)
     run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "ac", "--schematic", "--corner", "tt",
-                          "--at", f"cload={load}"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+                          "--at", f"cload={load}"], cwd=tmp_path, capture_output=True, text=True)
     line = next(line for line in run.stdout.splitlines() if line.startswith("ac tt"))
     return {name: float(value) for name, value in FIGURE.findall(line.split(":", 1)[1])}, run.stdout
 

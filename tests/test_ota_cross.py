@@ -15,7 +15,7 @@ STEP_V = 1e-3
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=300)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout
 
@@ -48,7 +48,7 @@ def test_dominant_pole_of_pz_is_the_minus_3_db_frequency(tmp_path):
 @pytest.fixture(scope="module")
 def estimates_run():
     run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "estimates", "--schematic", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+                         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     return ROOT / "build" / "signoff" / "ota_sky130.sim.estimates" / "spec" / "estimates" / "tt"
 

@@ -123,8 +123,7 @@ def open_loop(name, netlist):
     folder.mkdir(parents=True)
     (folder / "dut.sp").write_text(netlist)
     shutil.copy(CASES / "poles_open_loop.sp", folder / "deck.sp")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     assert run.returncode == 0, run.stderr
     values = {}

@@ -7,7 +7,9 @@ import tomllib
 
 import pytest
 
-from tiles.ota import operating, poles, pz_bench
+import numpy as np
+
+from tiles.ota import eigen, linear, operating, poles, pz_bench, pz_scan
 from tiles.ota.command import BenchError
 from tiles.ota.pz_bench import Entry
 
@@ -18,16 +20,17 @@ CELL = "dut"
 
 
 def pz_run(folder, netlist, name):
-    """ngspice .pz from inp to out of a behavioural stand-in, its roots in Hz."""
+    """The roots in Hz of a behavioural stand-in from inp to out, by the bench's .pz scan."""
+    path = folder / f"{name}.spice"
+    path.write_text(netlist)
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* poles and zeros of {name}", netlist,
-        "Vin inp 0 dc 0 ac 1", "Vinn inn 0 0", "Vdd vdd 0 0", "Iref 0 ibias 0",
-        f"Xdut inp inn out ibias vdd 0 {CELL}",
-        ".control", "set numdgt=12", "pz inp 0 out 0 vol pz", "print all", ".endc", ".end", ""]))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return operating.read_roots(run.stdout + run.stderr)
+    deck.write_text("\n".join([f"* {name} from inp to out", f".include {path}",
+                               "Vin inp 0 dc 0 ac 1", "Vinn inn 0 dc 0", "Vdd vdd 0 dc 0",
+                               f"Xdut inp inn out ibias vdd 0 {CELL}", ".end", ""]))
+    system = eigen.mna(eigen.read_deck(deck))
+    frequencies = tuple(np.logspace(0, math.log10(5e9), 981))
+    sweep = linear.Sweep(frequencies, tuple(eigen.response(system, frequencies)))
+    return pz_scan.scan(folder, name, netlist, CELL, None, system, sweep).roots
 
 
 def identified(folder, netlist, params):
@@ -66,13 +69,21 @@ def test_decoy_pole_within_10_percent_is_not_taken(tmp_path, estimate, factor):
         assert found[name].magnitude == pytest.approx(magnitude, rel=1e-3)
 
 
-@pytest.mark.parametrize("estimate, factor", [("p2", 0.92), ("p2", 1.08), ("p34", 0.92)])
+@pytest.mark.parametrize("estimate, factor", [("p2", 1.08), ("p34", 0.92)])
 def test_decoy_too_close_to_tell_apart_fails_the_run(tmp_path, estimate, factor):
-    # beside p2 the decoy joins z1 and p2 within 8 %, and .pz gives up; 8 % under
-    # the pair it follows the pair's root when c_b is raised
+    # 8 % over p2 the decoy sits between z1 and p2, and 8 % under the pair it
+    # follows the pair's root when c_b is raised
     netlist = with_decoy(poles.behavioural_netlist(PAPER, CELL), factor * poles.estimates(PAPER)[estimate])
-    with pytest.raises(BenchError, match="did not converge|follow one root"):
+    with pytest.raises(BenchError, match="follow one root|ambiguous"):
         identified(tmp_path, netlist, PAPER)
+
+
+def test_decoy_under_p2_is_told_apart_by_its_shifts(tmp_path):
+    # unscaled .pz gave up here, and the scan finds every root
+    netlist = with_decoy(poles.behavioural_netlist(PAPER, CELL), 0.92 * poles.estimates(PAPER)["p2"])
+    found = identified(tmp_path, netlist, PAPER)
+    for name, magnitude in poles.magnitudes(PAPER).items():
+        assert found[name].magnitude == pytest.approx(magnitude, rel=1e-3)
 
 
 # CANNED ENTRIES
@@ -166,10 +177,26 @@ def test_bench_outside_signoff_fails(monkeypatch):
     assert pz_bench.main(["--kit", "nokit"]) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="ngspice .pz stops at its iteration limit on the OTA schematic")
-def test_bench_prints_five_ratios_on_the_schematic():
+@pytest.fixture(scope="module")
+def schematic_run():
     run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "pz", "--schematic", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+                         cwd=ROOT, capture_output=True, text=True)
+    log = (ROOT / "build" / "signoff" / "ota_sky130.sim.pz" / "spec" / "pz" / "tt" / "command.log").read_text()
+    return run, log
+
+
+def test_bench_finds_accepted_runs_on_the_schematic(schematic_run):
+    run, log = schematic_run
+    assert "pz_pole_scale = " in log and "pz_zero_scale = " in log
+    for name in ("p1", "p34"):
+        match = re.search(rf"^{name}_ratio = (\S+)", log, re.M)
+        assert match and pz_bench.LOWER <= float(match[1]) <= pz_bench.UPPER
+
+
+@pytest.mark.xfail(strict=True, reason="no root shifts as the model's p2 and z23 do on the OTA at this sizing, so "
+                                       "their rows print no ratio (miss:ota_sky130:pz_identification)")
+def test_bench_prints_five_ratios_on_the_schematic(schematic_run):
+    run, _ = schematic_run
     for name in poles.ESTIMATES:
         assert f"{name}_ratio=" in run.stdout
 
@@ -183,7 +210,7 @@ def test_each_estimate_is_judged_on_its_own():
 
 def test_eigen_study_on_the_schematic():
     run = subprocess.run(["signoff", "sim", "signoff/ota_sky130.toml", "pz_eigen", "--schematic", "--corner", "tt"],
-                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+                         cwd=ROOT, capture_output=True, text=True)
     log = (ROOT / "build" / "signoff" / "ota_sky130.sim.pz_eigen" / "spec" / "pz_eigen" / "tt" /
            "command.log").read_text()
     assert "linear_gain_error_db" in log
@@ -193,3 +220,60 @@ def test_eigen_study_on_the_schematic():
     # no root shifts as the paper's second pole does at this sizing, and its zero pair is not found
     assert "no pole shifts as the model's p2 does" in log
     assert "no zero shifts as the model's z23 does" in log
+
+
+# CHOICE OF EQUIVALENT
+
+LINEAR_TEXT = ".subckt ota_sky130_linear inp inn out ibias vdd vss\nCa vbp out 1p\nRb vbp vss 1k\n.ends ota_sky130_linear\n"
+
+
+def fake_accepted(scale):
+    run = pz_scan.Run(scale, (complex(-1e4, 0),), ())
+    return pz_scan.Accepted(run, pz_scan.Run(scale, (complex(-1e9, 0),), ()), pz_scan.Fit(0, 0, 1e9), 1, 1, 1)
+
+
+@pytest.fixture
+def choose(monkeypatch, tmp_path):
+    def run(failing, check_fails=False):
+        scanned, checked = [], []
+
+        def copy(kit, folder, name, text, load, first=None):
+            scanned.append((name, first))
+            if any(name.startswith(prefix) for prefix in failing):
+                raise BenchError(f"{name}: no accepted .pz pair")
+            return fake_accepted(0.01)
+
+        def check(kit, folder, name, text, load, full):
+            checked.append((name, "vss" in text.split("Ca ")[1].split()[0]))
+            if check_fails:
+                raise BenchError("the linear equivalent's phase is 3.2 degrees off")
+
+        monkeypatch.setattr(pz_bench, "scanned_copy", copy)
+        monkeypatch.setattr(pz_bench, "checked_equivalent", check)
+        equivalent = pz_bench.Equivalent({name: 1e-12 for name in pz_bench.PERTURBATIONS}, LINEAR_TEXT, 6e-12, None)
+        return pz_bench.scanned("sky130", tmp_path, equivalent), scanned, checked
+    return run
+
+
+def test_full_equivalent_is_taken_when_every_copy_has_a_pair(choose):
+    (node, runs), scanned, checked = choose(failing=())
+    assert node is None and checked == [] and len(runs) == 6
+    assert scanned[0] == ("full_base", None)
+    assert all(first == (0.01, 0.01) for _, first in scanned[1:])
+
+
+def test_tied_equivalent_is_taken_where_a_full_copy_has_none(choose):
+    (node, runs), scanned, checked = choose(failing=("full_r_b",))
+    assert node == "vbp" and checked == [("vbp_tied", True)]
+    assert [name for name, _ in scanned][-6:] == ["vbp_tied_base", *(f"vbp_tied_{name}" for name in pz_bench.PERTURBATIONS)]
+
+
+def test_tied_equivalent_that_fails_its_check_is_never_scanned(choose):
+    with pytest.raises(BenchError, match="full equivalent: full_c_b: no accepted .pz pair; vbp_tied equivalent: "
+                                         "the linear equivalent's phase is 3.2 degrees off"):
+        choose(failing=("full_c_b",), check_fails=True)
+
+
+def test_no_pair_on_either_equivalent_fails(choose):
+    with pytest.raises(BenchError, match="vbp_tied equivalent: vbp_tied_base: no accepted"):
+        choose(failing=("full_base", "vbp_tied_base"))

@@ -116,10 +116,7 @@ def place_pcells(folder, devices):
         result = Path(scratch) / "result.json"
         request.write_text(json.dumps(devices))
         command = ["klayout", "-zz", "-rd", f"request={request}", "-rd", f"result={result}", "-r", str(MACRO)]
-        try:
-            run = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=600)
-        except subprocess.TimeoutExpired:
-            raise StudyError("klayout did not finish placing the PCells in 600 s") from None
+        run = subprocess.run(command, env=environment, capture_output=True, text=True)
         if run.returncode != 0:
             message = (run.stderr.strip() or run.stdout.strip() or "no message").splitlines()
             raise StudyError(f"klayout exited with {run.returncode}: {' / '.join(message[-5:])}")
@@ -169,11 +166,7 @@ def magic_rc():
 
 
 def magic_version():
-    try:
-        run = subprocess.run(["magic", "--version"], stdin=subprocess.DEVNULL, capture_output=True,
-                             text=True, timeout=60)
-    except subprocess.TimeoutExpired:
-        raise StudyError("magic --version did not answer in 60 s") from None
+    run = subprocess.run(["magic", "--version"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
     found = re.search(r"\b\d+\.\d+\.\d+\b", run.stdout)
     if run.returncode != 0 or not found:
         raise StudyError(f"magic --version gave no version (exit {run.returncode}): {run.stdout.strip()!r}")
@@ -245,11 +238,8 @@ def gencell_run(rc, lines):
         request.write_text("".join(f"{line}\n" for line in lines))
         environment = dict(os.environ, MAGIC_GENCELL_REQUEST=str(request), MAGIC_GENCELL_RESULT=str(result))
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(GENCELL)]
-        try:
-            run = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
-                                 text=True, timeout=600, cwd=scratch)
-        except subprocess.TimeoutExpired:
-            raise StudyError("magic did not finish placing the devices in 600 s") from None
+        run = subprocess.run(command, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
+                             text=True, cwd=scratch)
         complaint = run.stderr.strip().splitlines()
         if run.returncode != 0:
             message = complaint or run.stdout.strip().splitlines() or ["no message"]

@@ -10,7 +10,6 @@ from tiles.checks.layout import CheckError
 DECK = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 CAP_MODELS = ("cap_cmim",)
-DECK_TIMEOUT = 900   # seconds for one cell, far above the few seconds a primitive takes
 
 
 def deck_path():
@@ -67,10 +66,7 @@ def run(gds, run_dir, netlist=None, topcell=None, extra=()):
     if topcell:
         command.append(f"--topcell={topcell}")
     command += list(extra)
-    try:
-        finished = subprocess.run(command, cwd=run_dir, capture_output=True, text=True, timeout=DECK_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{gds.name}: the kit's LVS deck did not finish in {DECK_TIMEOUT} s") from None
+    finished = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
     (run_dir / "deck.out").write_text(finished.stdout + finished.stderr)
     if finished.returncode != 0:
         tail = (finished.stderr.strip() or finished.stdout.strip() or "no message").splitlines()[-3:]

@@ -7,8 +7,6 @@ from tiles.ota.benches import REFERENCE_UA
 from tiles.ota.gmid import INSTANCE
 from tiles.ota.netlist import cell_name
 
-NGSPICE_TIMEOUT = 300   # s, a hang guard only
-
 
 class BenchError(RuntimeError):
     pass
@@ -53,19 +51,29 @@ def circuit(kit, header, netlist, vcm, shift, load=None, inverting=None):
     return lines
 
 
-def run_ngspice(folder, name, deck, timeout=NGSPICE_TIMEOUT):
-    """Runs folder/name.sp in batch mode and returns its log; any failure raises BenchError."""
+def run_ngspice(folder, name, deck, log_file=False):
+    """Runs folder/name.sp in batch mode and returns its log; any failure raises BenchError.
+
+    With `log_file` ngspice writes its own log, which keeps the warnings of a
+    .control loop in order with its output.
+    """
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    command = ["ngspice", "-b", *(["-o", str(log_path)] if log_file else []), str(path)]
     try:
-        run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                             timeout=timeout, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        run = subprocess.run(command, capture_output=True, text=True, cwd=folder,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish {path.name} in {timeout} s") from None
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
+    if log_file:
+        try:
+            log = log_path.read_text()
+        except OSError:
+            raise BenchError(f"ngspice wrote no log for {path.name}") from None
+    else:
+        log = run.stdout + run.stderr
+        log_path.write_text(log)
     if run.returncode != 0 or "error" in run.stderr.lower():
-        raise BenchError(f"ngspice failed (exit {run.returncode}), see {folder / f'{name}.log'}")
+        raise BenchError(f"ngspice failed (exit {run.returncode}), see {log_path}")
     return log

@@ -1,14 +1,11 @@
-import argparse
 import cmath
 import math
-import os
-import sys
 from dataclasses import dataclass
 
 from tiles.ota import operating
-from tiles.ota.command import BenchError, run_ngspice, signoff_paths
+from tiles.ota.command import BenchError
 from tiles.ota.gmid import device_figures
-from tiles.ota.netlist import CAPACITORS, CONNECTIONS, PORTS, cell_name, load_sizes
+from tiles.ota.netlist import CAPACITORS, CONNECTIONS, PORTS, cell_name
 
 SWEEP = "ac dec 100 1 5G"
 GAIN_TOLERANCE_DB = 0.5
@@ -302,64 +299,3 @@ def print_roots(roots):
             print(root_text(kind, index, root))
         if len(listed) > len(below):
             print(f"{len(listed) - len(below)} more {kind}s at {operating.hz(operating.LISTED_BELOW_HZ)} Hz and above")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="The OTA's linear equivalent at its operating point, checked "
-                                                 "against the full netlist's ac sweep, and its ngspice .pz roots")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--load", default=os.environ.get("SIGNOFF_CLOAD", operating.LOAD),
-                        help="load capacitance as ngspice reads it (default $SIGNOFF_CLOAD, else 6p)")
-    args = parser.parse_args(argv)
-    if args.kit not in BODY_GM:
-        print(f"linear bench: unknown kit '{args.kit}'", file=sys.stderr)
-        return 2
-    try:
-        header, netlist, folder = signoff_paths()
-    except BenchError as error:
-        print(f"linear bench: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        vcm = load_sizes(args.kit)["vcm"]
-        text = netlist.read_text()
-        found = operating.instances(text, args.kit, tuple(CONNECTIONS))
-        others = operating.other_devices(text, args.kit, found)
-        for name in ("full_ac.txt", "linear_ac.txt"):
-            (folder / name).unlink(missing_ok=True)
-
-        # operating point and sweep of the full netlist
-        log = run_ngspice(folder, "full", full_deck(args.kit, header, netlist, vcm, args.load, found, "full_ac.txt",
-                                                    others))
-        values = operating.printed(log)
-        load = operating.number(values, "@cload[capacitance]")
-        linear = folder / "linear.spice"
-        linear.write_text(subcircuit(args.kit, device_values(args.kit, values, found, others),
-                                     mim_units(values, found), wiring(text, args.kit)))
-
-        # the linear equivalent against it
-        title = f"{linear_cell(args.kit)} ac sweep"
-        run_ngspice(folder, "linear_ac", linear_deck(args.kit, title, linear, load, sweep_lines("linear_ac.txt")))
-        validation = compare(read_sweep(folder / "full_ac.txt"), read_sweep(folder / "linear_ac.txt"))
-        print_validation(validation)
-        check(validation)
-
-        # poles and zeros of the linear equivalent
-        title = f"{linear_cell(args.kit)} poles and zeros from inp to out"
-        log = run_ngspice(folder, "linear_pz", linear_deck(args.kit, title, linear, load,
-                                                           ["pz inp 0 out 0 vol pz", "print all"]))
-        roots = operating.read_roots(log)
-        try:
-            operating.converged(roots)
-        except BenchError:
-            operating.print_roots(roots, "roots that .pz gave before it failed")
-            raise
-        print_roots(roots)
-    except (BenchError, OSError, ValueError) as error:
-        print(f"linear bench: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

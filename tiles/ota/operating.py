@@ -14,9 +14,6 @@ from tiles.ota.netlist import CAPACITORS, CONNECTIONS, cell_name, load_sizes
 
 LOAD = "6p"                 # the ac bench's load
 LISTED_BELOW_HZ = 5e9
-DECOY_FACTOR = 1.5
-SAME_MAGNITUDE = 0.01       # roots closer than this count once when matched
-LEVEL_TOLERANCE = 1e-3      # V, output level of the .pz deck against the bench's loop
 
 # devices with a terminal on node A, B, C or out
 NODE_DEVICES = ("M1b", "M2b", "M3b", "M4", "M5", "M6b", "M7b")
@@ -257,19 +254,6 @@ def parameters(device, load, cm_a, cm_c, wires=None):
 
 
 # POLES AND ZEROS
-# The ac bench's 1 GH and 1 F put roots near 1e-5 Hz, and with them in the
-# circuit .pz finds none of the amplifier's. The .pz deck therefore holds inn
-# with a source at the level the bench's loop set, which leaves the same
-# operating point and, above those roots, the same small-signal circuit.
-
-def pz_deck(kit, header, netlist, vcm, load, inverting):
-    lines = ["* OTA poles and zeros from inp to out, inn held at the level of the bench's loop"]
-    lines += circuit(kit, header, netlist, vcm, SHIFT, load, inverting=inverting)
-    lines += [".control", "set numdgt=12", "op", "print v(out)", "pz inp 0 out 0 vol pz", "print all",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 ROOT = re.compile(r"^(pole|zero)\(\d+\) = (.*)$")
 GAVE_UP = re.compile(r"iteration limit reached|numerical aberrations|analysis interrupted", re.I)
 
@@ -326,43 +310,6 @@ def distinct(roots):
     return [root for root in roots if root.imag >= 0]
 
 
-def candidates(roots):
-    """One root of each group whose magnitudes agree within SAME_MAGNITUDE, smallest first.
-
-    A complex pair is such a group, and so is the real zero pair of (21), which
-    sits nearly symmetric about the origin. Any other root that close would move
-    a ratio by no more than SAME_MAGNITUDE.
-    """
-    kept = []
-    for root in sorted(distinct(roots), key=abs):
-        if not (kept and abs(root) <= abs(kept[-1]) * (1 + SAME_MAGNITUDE)):
-            kept.append(root)
-    return kept
-
-
-@dataclass(frozen=True)
-class Match:
-    root: complex
-    close: tuple        # roots within DECOY_FACTOR of the estimate, nearest first
-
-
-def nearest(estimate, roots):
-    """The root whose magnitude is nearest the estimate on a log scale."""
-    def distance(root):
-        return abs(math.log(abs(root) / estimate)) if abs(root) > 0 else math.inf
-
-    found = sorted(candidates(roots), key=distance)
-    if not found or distance(found[0]) == math.inf:
-        raise BenchError(f"no root to set beside the estimate {estimate:.4g} Hz")
-    close = tuple(root for root in found if distance(root) <= math.log(DECOY_FACTOR))
-    return Match(found[0], close)
-
-
-def matches(estimates, roots):
-    found = {"pole": roots.poles, "zero": roots.zeros}
-    return {name: nearest(estimates[name], found[ESTIMATE_KIND[name]]) for name in poles.ESTIMATES}
-
-
 # OUTPUT
 
 def hz(value):
@@ -399,35 +346,12 @@ def print_model(params):
     print(f"crossings_model = {margins.crossing_count}")
 
 
-def print_roots(roots, title):
-    print(f"{title}, below {hz(LISTED_BELOW_HZ)} Hz:")
-    for kind, found in (("pole", roots.poles), ("zero", roots.zeros)):
-        listed = sorted(distinct(found), key=abs)
-        for root in listed:
-            if abs(root) < LISTED_BELOW_HZ:
-                print(describe(kind, root))
-        above = sum(abs(root) >= LISTED_BELOW_HZ for root in listed)
-        if above:
-            print(f"{above} more {kind}s at {hz(LISTED_BELOW_HZ)} Hz and above, not listed")
-
-
-def print_matches(estimates, found):
-    for name, match in found.items():
-        print(f"{name}_pz_hz = {hz(abs(match.root))}")
-        if len(match.close) > 1:
-            others = ", ".join(f"{hz(abs(root))} Hz" for root in match.close)
-            print(f"ambiguous {name}: {len(match.close)} {ESTIMATE_KIND[name]}s within a factor of "
-                  f"{DECOY_FACTOR} of the estimate {hz(estimates[name])} Hz ({others})")
-            print(f"{name}_pz_close = {len(match.close)}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The OTA's pole and zero estimates from its operating point, "
-                                                 "beside ngspice .pz, a signoff command bench")
+                                                 "a signoff command bench")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--load", default=os.environ.get("SIGNOFF_CLOAD", LOAD),
                         help="load capacitance as ngspice reads it (default $SIGNOFF_CLOAD, else 6p)")
-    parser.add_argument("--pz", action="store_true", help="also run ngspice .pz and set its roots beside the estimates")
     args = parser.parse_args(argv)
     if args.kit not in SOURCE_JUNCTION:
         print(f"estimates bench: unknown kit '{args.kit}'", file=sys.stderr)
@@ -451,23 +375,6 @@ def main(argv=None):
                             node_wiring(text, args.kit))
         print_parameters(params)
         print_model(params)
-        estimates = poles.estimates(params)
-        if not args.pz:
-            return 0
-
-        # poles and zeros
-        log = run_ngspice(folder, "pz", pz_deck(args.kit, header, netlist, vcm, args.load, number(values, "v(inn)")))
-        level = number(printed(log), "v(out)")
-        if abs(level - number(values, "v(out)")) > LEVEL_TOLERANCE:
-            raise BenchError(f"the .pz deck rests at {level:.4f} V, the bench at {number(values, 'v(out)'):.4f} V")
-        roots = read_roots(log)
-        try:
-            converged(roots)
-        except BenchError:
-            print_roots(roots, "roots that .pz gave before it failed")
-            raise
-        print_roots(roots, "roots from .pz")
-        print_matches(estimates, matches(estimates, roots))
     except (BenchError, OSError, ValueError) as error:
         print(f"estimates bench: {error}", file=sys.stderr)
         return 1

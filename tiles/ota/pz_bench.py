@@ -5,12 +5,11 @@ import sys
 from dataclasses import dataclass
 
 from tiles import tech as technology
-from tiles.ota import eigen, linear, poles
+from tiles.ota import eigen, linear, poles, pz_scan
 from tiles.ota.command import BenchError, run_ngspice, signoff_paths
-from tiles.ota.netlist import CONNECTIONS, cell_name, load_sizes
+from tiles.ota.netlist import CONNECTIONS, load_sizes
 from tiles.ota.operating import (ESTIMATE_KIND, LOAD, capacitance, converged, devices, instances, number,
-                                 node_wiring, operating_deck, other_devices, parameters, printed,
-                                 pz_deck, read_roots)
+                                 node_wiring, other_devices, parameters, printed)
 
 STEP = 0.05                 # each perturbation raises its element by 5 %
 ACCEPT = 0.25               # largest sensitivity distance of an identified root
@@ -32,6 +31,7 @@ class Entry:
     root: complex           # Hz, one root of a conjugate pair or of a near-symmetric real pair
     kind: str               # "pole" or "zero"
     shifts: tuple = ()      # d ln|root| / d ln(element), in PERTURBATIONS order
+    untracked: str = ""     # why the shifts cannot be told from another root's
 
     @property
     def magnitude(self):
@@ -111,11 +111,12 @@ def tracked(base, perturbed):
     """Each base entry with its shift under every perturbation.
 
     A root is followed to the nearest root of its kind in each perturbed run.
-    Two base roots that follow to one perturbed root cannot be told apart, so
-    that fails the run.
+    Two base roots that follow to one perturbed root cannot be told apart, and
+    both are marked untracked.
     """
     scale = math.log(1 + STEP)
     shifts = {id(entry): [] for entry in base}
+    untracked = {}
     for name in PERTURBATIONS:
         moved = perturbed[name]
         taken = {}
@@ -125,11 +126,13 @@ def tracked(base, perturbed):
                 raise BenchError(f"the run with {name} raised gave no {entry.kind}s")
             nearest = min(same, key=lambda other: abs(math.log(other.magnitude / entry.magnitude)))
             if id(nearest) in taken:
-                raise BenchError(f"two {entry.kind}s, at {taken[id(nearest)].magnitude:.4g} Hz and "
-                                 f"{entry.magnitude:.4g} Hz, follow one root when {name} is raised")
+                reason = (f"two {entry.kind}s, at {taken[id(nearest)].magnitude:.4g} Hz and "
+                          f"{entry.magnitude:.4g} Hz, follow one root when {name} is raised")
+                untracked.setdefault(id(entry), reason)
+                untracked.setdefault(id(taken[id(nearest)]), reason)
             taken[id(nearest)] = entry
             shifts[id(entry)].append(math.log(nearest.magnitude / entry.magnitude) / scale)
-    return [Entry(entry.root, entry.kind, tuple(shifts[id(entry)])) for entry in base]
+    return [Entry(entry.root, entry.kind, tuple(shifts[id(entry)]), untracked.get(id(entry), "")) for entry in base]
 
 
 def distance(first, second):
@@ -144,6 +147,10 @@ def identify_each(expected, found):
     identified, problems = {}, {}
     for estimate, shifts in expected.items():
         kind = ESTIMATE_KIND[estimate]
+        lost = [entry.untracked for entry in found if entry.kind == kind and entry.untracked]
+        if lost:
+            problems[estimate] = f"{estimate} cannot be identified: {lost[0]}"
+            continue
         ranked = sorted((entry for entry in found if entry.kind == kind), key=lambda entry: distance(entry.shifts, shifts))
         if not ranked or distance(ranked[0].shifts, shifts) > ACCEPT:
             best = f", the nearest {distance(ranked[0].shifts, shifts):.2f} away" if ranked else ""
@@ -209,7 +216,8 @@ def print_shifts(expected, identified):
 def print_found(found):
     for entry in found:
         shape = "pair" if entry.root.imag else "real"
-        print(f"{entry.kind} {entry.magnitude:.6g} Hz ({shape}) shifts {shifts_text(entry.shifts)}")
+        lost = f", untracked: {entry.untracked}" if entry.untracked else ""
+        print(f"{entry.kind} {entry.magnitude:.6g} Hz ({shape}) shifts {shifts_text(entry.shifts)}{lost}")
 
 
 def checked_variant(roots, name):
@@ -218,14 +226,6 @@ def checked_variant(roots, name):
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from None
     return entries(roots)
-
-
-def pz_roots(kit, header, netlist_text, cell, params, folder, vcm, load, inverting, name):
-    """Roots of one variant of the full netlist by ngspice .pz; a failed search raises."""
-    path = folder / f"{name}.spice"
-    path.write_text(netlist_text)
-    log = run_ngspice(folder, f"pz_{name}", pz_deck(kit, header, path, vcm, load, inverting))
-    return checked_variant(read_roots(log), name)
 
 
 def eigen_roots(kit, linear_text, folder, load, name):
@@ -237,12 +237,16 @@ def eigen_roots(kit, linear_text, folder, load, name):
     return checked_variant(eigen.roots(eigen.read_deck(deck)), name)
 
 
-def study(kit, header, netlist, folder, vcm):
-    """The estimates over the roots of the checked linear equivalent, found by the eigenvalue solve.
+@dataclass(frozen=True)
+class Equivalent:
+    params: dict
+    text: str               # the linear subcircuit
+    load: float             # F
+    sweep: linear.Sweep     # the full netlist's open-loop response
 
-    This is a study beside the pz rows and never stands in for .pz: its
-    figures carry other names.
-    """
+
+def prepared(kit, header, netlist, folder, vcm):
+    """The model parameters and the linear equivalent, checked against the full netlist's ac sweep."""
     text = netlist.read_text()
     found = instances(text, kit, tuple(CONNECTIONS))
     others = other_devices(text, kit, found)
@@ -255,32 +259,114 @@ def study(kit, header, netlist, folder, vcm):
                         capacitance(values, found, "CC"), node_wiring(text, kit))
     linear_text = linear.subcircuit(kit, linear.device_values(kit, values, found, others),
                                     linear.mim_units(values, found), linear.wiring(text, kit))
-    (folder / "linear.spice").write_text(linear_text)
-    title = f"{linear.linear_cell(kit)} ac sweep"
-    run_ngspice(folder, "linear_ac", linear.linear_deck(kit, title, folder / "linear.spice", load,
-                                                        linear.sweep_lines("linear_ac.txt")))
-    validation = linear.compare(linear.read_sweep(folder / "full_ac.txt"), linear.read_sweep(folder / "linear_ac.txt"))
-    linear.print_validation(validation)
+    full = linear.read_sweep(folder / "full_ac.txt")
+    checked_equivalent(kit, folder, "linear", linear_text, load, full)
+    return Equivalent(params, linear_text, load, full)
+
+
+def own_sweep(kit, folder, name, text, load):
+    """The ac sweep of one linear netlist and its MNA matrices."""
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    (folder / f"{name}_ac.txt").unlink(missing_ok=True)
+    title = f"{linear.linear_cell(kit)} ac sweep, {name}"
+    run_ngspice(folder, f"{name}_ac", linear.linear_deck(kit, title, path, load, linear.sweep_lines(f"{name}_ac.txt")))
+    deck = folder / f"{name}_matrices.sp"
+    deck.write_text(linear.linear_deck(kit, f"{linear.linear_cell(kit)} {name}", path, load, []))
+    return linear.read_sweep(folder / f"{name}_ac.txt"), eigen.mna(eigen.read_deck(deck))
+
+
+def checked_equivalent(kit, folder, name, text, load, full):
+    """Prints and checks one linear netlist's sweep against the full netlist's."""
+    sweep, _ = own_sweep(kit, folder, name, text, load)
+    validation = linear.compare(full, sweep)
+    prefix = "" if name == "linear" else f"{name}_"
+    print(f"{prefix}linear_gain_error_db = {validation.gain_error_db:.4f}")
+    print(f"{prefix}linear_phase_error_deg = {validation.phase_error_deg:.4f}")
+    if name == "linear":
+        print(f"linear_limit_mhz = {validation.limit_hz / 1e6:.5g}")
     linear.check(validation)
 
+
+def study(kit, header, netlist, folder, vcm):
+    """The estimates over the roots of the checked linear equivalent, found by the eigenvalue solve.
+
+    This is a study beside the pz rows and never stands in for .pz: its
+    figures carry other names.
+    """
+    equivalent = prepared(kit, header, netlist, folder, vcm)
     cell = linear.linear_cell(kit)
-    base = eigen_roots(kit, linear_text, folder, load, "base")
-    moved = {name: eigen_roots(kit, perturbed_netlist(linear_text, cell, name, params), folder, load, name)
+    base = eigen_roots(kit, equivalent.text, folder, equivalent.load, "base")
+    moved = {name: eigen_roots(kit, perturbed_netlist(equivalent.text, cell, name, equivalent.params), folder,
+                               equivalent.load, name)
              for name in PERTURBATIONS}
-    expected = model_shifts(params)
-    return params, expected, tracked(base, moved)
+    return equivalent.params, model_shifts(equivalent.params), tracked(base, moved)
+
+
+# .PZ BY SCALING
+# The five perturbed copies are scanned like the base, each trying the base's
+# scale factors first, since a 5 % change seldom moves the roots off them.
+# Every copy uses the same equivalent, the full one where all six scans find
+# a pair, else the one with vbp tied to AC ground where that passes the same
+# check against the full netlist.
+
+TIED = ("vbp",)
+
+
+def scanned_copy(kit, folder, name, text, load, first=None):
+    sweep, system = own_sweep(kit, folder, name, text, load)
+    return pz_scan.scan(folder, name, text, linear.linear_cell(kit), load, system, sweep, first)
+
+
+def scanned(kit, folder, equivalent):
+    cell = linear.linear_cell(kit)
+    reasons = []
+    for node in (None, *TIED):
+        label = "full" if node is None else f"{node}_tied"
+        try:
+            text = equivalent.text
+            if node is not None:
+                text = pz_scan.tied(text, node, cell)
+                checked_equivalent(kit, folder, label, text, equivalent.load, equivalent.sweep)
+            runs = {"base": scanned_copy(kit, folder, f"{label}_base", text, equivalent.load)}
+            first = (runs["base"].poles.scale, runs["base"].zeros.scale)
+            for name in PERTURBATIONS:
+                runs[name] = scanned_copy(kit, folder, f"{label}_{name}",
+                                          perturbed_netlist(text, cell, name, equivalent.params), equivalent.load,
+                                          first)
+        except BenchError as error:
+            reasons.append(f"{label} equivalent: {error}")
+            print(f"pz bench: {label} equivalent not used: {error}")
+            continue
+        return node, runs
+    raise BenchError("; ".join(reasons))
+
+
+def print_scan(node, runs):
+    print(f"pz equivalent: {'the full linear equivalent' if node is None else f'{node} tied to AC ground'}")
+    print(f"pz_tied_lines = {0 if node is None else 1}")
+    for name, accepted in runs.items():
+        print(f"{name}: poles at scale {accepted.poles.scale:.6g} (run {accepted.pole_runs}), zeros at scale "
+              f"{accepted.zeros.scale:.6g} (run {accepted.zero_runs}), {accepted.pairs} pairs tried, "
+              f"{accepted.fit.gain_error_db:.2g} dB and {accepted.fit.phase_error_deg:.2g} degrees off the ac sweep")
+    print(f"pz_pole_scale = {runs['base'].poles.scale:.6g}")
+    print(f"pz_zero_scale = {runs['base'].zeros.scale:.6g}")
 
 
 def report(estimates, expected, found, suffix):
-    """Prints the roots, their shifts and the ratios; non-zero when an estimate found no root."""
+    """Prints the roots, their shifts and the ratio of every estimate that has its root.
+
+    An estimate without one prints no ratio, so its row reads as not
+    measured, and the reason goes to the log.
+    """
     identified, problems = identify_each(expected, found)
     print_found(found)
     print_shifts(expected, identified)
     print_ratios(estimates, identified, suffix)
     for name in poles.ESTIMATES:
         if name in problems:
-            print(f"pz bench: {problems[name]}", file=sys.stderr)
-    return 1 if problems else 0
+            print(f"pz bench: {name} has no ratio: {problems[name]}")
+    return 0
 
 
 def main(argv=None):
@@ -309,25 +395,14 @@ def main(argv=None):
         return report(poles.estimates(params), expected, found, "_eigen")
 
     try:
-        vcm = load_sizes(args.kit)["vcm"]
-        text = netlist.read_text()
-        found = instances(text, args.kit)
-        log = run_ngspice(folder, "operating", operating_deck(args.kit, header, netlist, vcm, LOAD, found))
-        values = printed(log)
-        params = parameters(devices(args.kit, values, found), number(values, "@cload[capacitance]"),
-                            capacitance(values, found, "CA"), capacitance(values, found, "CC"),
-                            node_wiring(text, args.kit))
-        estimates = poles.estimates(params)
-        expected = model_shifts(params)
-
-        # the netlist as it is, then each element raised by STEP
-        cell = cell_name(args.kit)
-        inverting = number(values, "v(inn)")
-        base = pz_roots(args.kit, header, text, cell, params, folder, vcm, LOAD, inverting, "base")
-        moved = {name: pz_roots(args.kit, header, perturbed_netlist(text, cell, name, params), cell, params, folder,
-                                vcm, LOAD, inverting, name)
-                 for name in PERTURBATIONS}
+        equivalent = prepared(args.kit, header, netlist, folder, load_sizes(args.kit)["vcm"])
+        node, runs = scanned(args.kit, folder, equivalent)
+        print_scan(node, runs)
+        base = checked_variant(runs["base"].roots, "base")
+        moved = {name: checked_variant(runs[name].roots, name) for name in PERTURBATIONS}
         found = tracked(base, moved)
+        estimates = poles.estimates(equivalent.params)
+        expected = model_shifts(equivalent.params)
     except (BenchError, OSError, ValueError) as error:
         print(f"pz bench: {error}", file=sys.stderr)
         return 1

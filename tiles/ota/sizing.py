@@ -184,7 +184,7 @@ def simulate(kit, bench, corner, load=None):
     command = ["signoff", "sim", f"signoff/ota_{tag}.toml", bench, "--schematic", "--corner", corner]
     if load:
         command += ["--at", f"cload={load}"]
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     line = next((line for line in run.stdout.splitlines() if line.startswith(f"{bench} {corner}")), None)
     if line is None:
         raise SizingError(f"signoff sim {bench} at {corner} printed no figures: {run.stdout[-300:]}")

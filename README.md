@@ -158,9 +158,10 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic, its benches and 
 | `tiles/ota/benches.py`, `benches/ota_{ac,settle}_<kit>.sp` | the ac and settle benches, generated from the sizes |
 | `tiles/ota/op_bench.py` | the op bench, a signoff command bench that prints the least vds - vdsat of the signal path |
 | `tiles/ota/poles.py` | the small-signal model of the paper on hybrid cascode compensation, its pole and zero estimates and margins |
-| `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the schematic's operating point (`roots` adds ngspice .pz) |
-| `tiles/ota/linear.py` | the linear equivalent at the operating point, checked against the full netlist's ac sweep (`linear_roots` bench) |
+| `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the operating point |
+| `tiles/ota/linear.py` | the linear equivalent at the operating point, checked against the full netlist's ac sweep (`linear` bench) |
 | `tiles/ota/pz_bench.py` | the pz bench: each estimate over the .pz root whose shifts under small perturbations match the model's |
+| `tiles/ota/pz_scan.py` | .pz on the linear equivalent over a fixed list of 1201 capacitance scale factors, each run checked root by root on the matrices and against the ac sweep |
 | `tiles/ota/plan.py` | the blocks of the OTA with their devices and nets, and the dummies they draw as schematic lines, read by both the schematic and the layout |
 | `tiles/ota/layout.py` | the layout, one stack of primitive blocks with metal3 trunks over them, written by `make` to `build/gds/ota_<kit>.gds` with the manifest of its rings, dummies and MIM units (`ota_<kit>.counts.json`) |
 | `tiles/ota/wiring.py` | wiring capacitance on na, nb, nc and out in an extracted netlist |

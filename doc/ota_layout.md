@@ -82,7 +82,7 @@ The schematic of the same commit, dummies included, gives 69.87, 72.47 and 66.81
 | linear_roots, equivalent against the full sweep | 0.25 dB, 2.92 deg, then .pz at its iteration limit | 0.20 dB, 2.77 deg, then .pz gives 16 zeros and 14 poles | 0.29 dB, 2.94 deg, then .pz at its iteration limit |
 | pz_eigen (study), estimate over root | p1 1.25, p34 1.42, z1 1.59 | p1 1.24, p34 1.39 | p1 1.26, p34 1.44, z1 1.88 |
 
-The op and estimates benches find each device by its nets, and an extracted finger may name its drain and source either way round, so both orders are matched. The saturation margins are within 1 mV of the schematic's (111.9, 120.7 and 98.4 mV). The estimates take the extracted wiring on na, nb, nc and out, counted as `tiles/ota/wiring.py` counts it, and the linear equivalent keeps every extracted capacitor, which holds it within the 0.5 dB and 3 degrees of its check. In the study p2 is ambiguous at every corner (two poles shift as the model's does) and z23 is never found, as on the schematic (`doc/ota_sizing.md`).
+The op and estimates benches find each device by its nets, and an extracted finger may name its drain and source either way round, so both orders are matched. The saturation margins are within 1 mV of the schematic's (111.9, 120.7 and 98.4 mV). The estimates take the extracted wiring on na, nb, nc and out, counted as `tiles/ota/wiring.py` counts it, and the linear equivalent keeps every extracted capacitor, which holds it within the 0.5 dB and 3 degrees of its check. In the study p2 is ambiguous at every corner (two poles shift as the model's does) and z23 is never found, as on the schematic (`doc/ota_sizing.md`). The roots and linear_roots benches of that run have since been dropped, and the pz bench now finds its roots by `.pz` over scale factors. Its figures after extraction are in the OTA sizing note, section Pole and zero rows.
 
 ### Sweep of the generator
 
@@ -181,7 +181,7 @@ The schematic of the same commit, dummies included, gives 70.09, 71.37 and 66.92
 | pz_eigen (study), equivalent against the full sweep | 0.01 dB, 0.13 deg | 0.13 dB, 0.41 deg | 0.01 dB, 0.12 deg |
 | pz_eigen (study), estimate over root | stops at two zeros near 0.9 GHz that follow one root | p1 1.25, p2 1.50, p34 1.39 | p1 1.23, p2 1.69, p34 ambiguous |
 
-The saturation margins equal the schematic's to 0.1 mV, since the extraction holds capacitance only. The margin at tt is 0.4 mV over the sizing's 50 mV bound. The roots bench was not run here. In the study no zero shifts as the model's z1 and z23 do at ss_hot and ff_cold, as on sky130, and the model puts the phase margin 9.8 to 10.9 degrees above the ac bench.
+The saturation margins equal the schematic's to 0.1 mV, since the extraction holds capacitance only. The margin at tt is 0.4 mV over the sizing's 50 mV bound. The roots bench was not run here. In the study no zero shifts as the model's z1 and z23 do at ss_hot and ff_cold, as on sky130, and the model puts the phase margin 9.8 to 10.9 degrees above the ac bench. The pz figures after extraction from `.pz` over scale factors are in the OTA sizing note, section Pole and zero rows.
 
 ### Checks beside signoff's DRC and LVS
 

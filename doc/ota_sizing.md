@@ -112,11 +112,11 @@ The estimates bench (`tiles/ota/operating.py`, a signoff command bench) runs the
 
 With one gm/Id for both cascodes, gm2 and gm3 agree within 6 % at every corner, and the second pole and the first zero lie within 3 % of each other. The model puts the phase margin 10 to 23 degrees above the ac bench and the UGBW 12 to 22 % above it. It leaves out the pole of the load mirror on node `nm` (gm7a over the gate capacitance of M7a and M7b) and its zero at twice that frequency. A one-node estimate from the operating point, run once and not part of the bench, put that pole near 144 MHz on sky130 and 409 MHz on SG13G2 at tt for the first sizes. The sizing therefore holds its bounds on the simulated margins and not on the model's. For those sizes the mirror's pole (SG13G2) or zero (sky130) also lay within 10 % of the p2 or z1 estimate (R10), so the pz bench tells the roots apart by their shifts and not by their distance.
 
-ngspice `.pz` (the roots bench, `--pz`) stops at its iteration limit on the schematic of both kits at every corner, before it reaches the roots above 100 MHz, so no simulated root stands beside the estimates. The case stays in `tests/test_operating.py` as an expected failure and in `signoff/pending` as `miss:ota_<kit>:pz_iteration_limit`.
+ngspice `.pz` on the whole schematic stops at its iteration limit on both kits at every corner, before it reaches the roots above 100 MHz. That run (the roots bench) has been dropped, and the pz bench runs `.pz` on the linear equivalent instead, as described below.
 
 ## Pole and zero bench
 
-The pz bench (`tiles/ota/pz_bench.py`, a signoff command bench) takes the estimates from the operating point as the estimates bench does, then runs ngspice `.pz` from `inp` to `out` on the netlist and on five copies, each with one element added inside the OTA's subcircuit: 5 % more C_A, C_C, CB or CL, or a conductance of 5 % of 1/RB beside node B. Each simulated root is followed through the five runs, and its five shifts (d ln|root| / d ln of the element) are set against the shifts of the model's own roots. An estimate takes the root whose shifts lie within 0.25 of the model's on every perturbation, and the runner-up must be 0.15 farther, so the value of the estimate never enters the match. For the paper's Table 1 the model's shifts are:
+The pz bench (`tiles/ota/pz_bench.py`, a signoff command bench) takes the estimates from the operating point as the estimates bench does and builds the checked linear equivalent of the netlist (see below). It then finds the roots from `inp` to `out` with ngspice `.pz` on that equivalent and on five copies, each with one element added inside the subcircuit: 5 % more C_A, C_C, CB or CL, or a conductance of 5 % of 1/RB beside node B. Each simulated root is followed through the five copies, and its five shifts (d ln|root| / d ln of the element) are set against the shifts of the model's own roots. An estimate takes the root whose shifts lie within 0.25 of the model's on every perturbation, and the runner-up must be 0.15 farther, so the value of the estimate never enters the match. Two roots that follow one root of a copy cannot be told apart, and an estimate of their kind then takes none. For the paper's Table 1 the model's shifts are:
 
 | estimate | C_A | C_C | CB | CL | 1/RB |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The pz bench (`tiles/ota/pz_bench.py`, a signoff command bench) takes the estima
 | z1 | 0.00 | -0.93 | 0.00 | 0.00 | 0.00 |
 | z23 | -0.50 | 0.00 | -0.50 | 0.00 | 0.00 |
 
-The bench prints each estimate, its root and their ratio (`p1_ratio` to `z23_ratio`), which the pz rows hold between 0.67 and 1.5. It exits non-zero on a missing device, a `.pz` that gives no converged roots, a root that no estimate's shifts fit, two roots that fit one estimate, or one root taken for two estimates. `tests/test_pz_bench.py` runs it on the behavioural netlist of Table 1, where every root is found, and with an RC pole on the input as a decoy 8 % from the p1 estimate and 5 % and 8 % above the p34 estimate, where the decoy is never taken. A decoy 8 % from p2 makes `.pz` give up, and one 8 % under the pair follows the pair's root, and both fail the run. With the patch `tests/faults/poles_p2_doubled.patch` applied to a copy of the package, the p2 ratio comes out twice the right one, outside the row. `tests/test_ota_cross.py` holds two second simulations: the dominant pole of `.pz` on the behavioural netlist equals the -3 dB frequency of an ac sweep within 1 %, and the gm4 that the operating point reports lies within 10 % of a finite difference of M4's drain current at the OTA's bias (6.22 mS against 5.79 mS at sky130 tt, so BSIM4's reported gm runs 7 % above the terminal slope).
+The bench prints each estimate, its root and their ratio (`p1_ratio` to `z23_ratio`), which the pz rows hold between 0.67 and 1.5. An estimate without an identified root prints no ratio, and its row reads as not measured. The bench exits non-zero on a missing device, a linear equivalent that fails its check, or a copy whose scan accepts no run. `tests/test_pz_bench.py` runs it on the behavioural netlist of Table 1, where every root is found, and with an RC pole on the input as a decoy 8 % from the p1 estimate, 5 % and 8 % above the p34 estimate and 8 % under the p2 estimate, where the decoy is never taken. A decoy 8 % over p2, or 8 % under the pair, follows another root or shifts as it does, and the run fails. With the patch `tests/faults/poles_p2_doubled.patch` applied to a copy of the package, the p2 ratio comes out twice the right one, outside the row. `tests/test_ota_cross.py` holds two second simulations: the dominant pole of `.pz` on the behavioural netlist equals the -3 dB frequency of an ac sweep within 1 %, and the gm4 that the operating point reports lies within 10 % of a finite difference of M4's drain current at the OTA's bias (6.22 mS against 5.79 mS at sky130 tt, so BSIM4's reported gm runs 7 % above the terminal slope).
 
 ### ngspice .pz on the OTA
 
@@ -155,7 +155,7 @@ We then wrote the OTA's linear equivalent at its operating point (`tiles/ota/lin
 | SG13G2 ss_hot | 0.03 | 0.09 | 405 | 21 zeros against 17 poles |
 | SG13G2 ff_cold | 0.005 | 0.04 | 705 | 23 zeros against 20 poles |
 
-These are the runs of `signoff sim signoff/ota_<kit>.toml linear_roots --schematic --corner C` at commit 518bf18, with the sizes of bd48748. The pz rows therefore stay pending (`ota_<kit>:spec:pz_*`), and the failing cases stay in the tests as expected failures (`miss:ota_<kit>:pz_iteration_limit`). No fit stands in for a root.
+These are the runs of `signoff sim signoff/ota_<kit>.toml linear_roots --schematic --corner C` at commit 518bf18, with the sizes of bd48748. That bench has since been dropped, and the pz and pz_eigen benches print the same check (`linear_gain_error_db`, `linear_phase_error_deg`, `linear_limit_mhz`).
 
 ### The roots of the linear equivalent, a study
 
@@ -181,6 +181,19 @@ What the shifts say about the paper's approximations at this sizing:
 With this landing's finger counts and the layout's dummies in the schematic, the linear equivalent takes the dummies' capacitances too (a dummy is an off device, so only its capacitances count), and it matches the full sweep within 0.27 dB and 1.5 degrees on sky130 at tt. The study there gives p1 4.93 / 4.02 kHz = 1.23, p34 1019 / 720 MHz = 1.42 and z1 408 / 295 MHz = 1.38. No root shifts as p2 does (the nearest 0.25 away), and none as z23 does (0.38 away), so the picture above stands (`signoff sim signoff/ota_sky130.toml pz_eigen --schematic --corner tt` at commit 50722ea).
 
 The pz rows therefore could not be met at this sizing even with converged roots. p2 on SG13G2 and z1 on sky130 at ff_cold fall outside 0.67 to 1.5, and p2, z1 and z23 are not single roots on several corners. Mending the model (the body effect in RB, the mirror pole) is the next step for the pz bench. The bounds stay as they are.
+
+### .pz over scale factors
+
+A probe outside the project found why `.pz` fails on the equivalent. A chain of uncoupled first- and second-order sections that holds exactly the 14 sky130 tt poles fails the same way, with the same false pair at -1.8603e8 +- 1e8j rad/s. An imaginary part of exactly 1e8 rad/s is the search's fixed complex starting guess, which it then accepts as a root, sometimes with no warning. The failure therefore comes from where the roots lie and not from the matrix. Multiplying every capacitance of the equivalent (and the inductors of its derivative nodes) by k moves every root by 1/k, and the search converges at some values of k and not at their neighbours.
+
+The pz bench (`tiles/ota/pz_scan.py`) therefore runs `.pz` on the equivalent at each of 1201 scale factors, log-spaced from 1e-4 to 1e2, in ngspice runs of 50 (`alterparam` and `reset` between them). Pole runs (`vol pol`) and zero runs (`vol zer`) are scanned apart, because they converge at different k. Each run is multiplied back by its k and must first stand on its own:
+
+- no warning or error line in its part of the log, at least one root, no root twice and no pole on or right of the imaginary axis
+- at every root, the Newton step to the nearest root of the equivalent's own matrices, from the smallest singular value of G + sC (poles) or of the bordered pencil (zeros) after row and column scaling, is at most 1e-6 of the root
+
+A pole run and a zero run are then taken together when the response rebuilt from their roots and the dc gain of the matrices equals the equivalent's own ngspice ac sweep within 0.1 dB and 1 degree, up to where the gain has fallen 20 dB under unity. Pairs are tried in the order the runs stand, at most 400 of them. The response alone cannot see the p2 and z1 doublet, which the design makes nearly cancel. On the paper's Table 1, doubling or halving both rebuilds within 0.12 dB and 0.41 degrees, and the Newton step at each moved root is then of the order of 1, so the run is refused (R20 in the design review). The eigenvalue roots never enter the bench. The five copies scan the same list, each trying the base's two accepted k first. Every copy must find a pair on the full equivalent, or else on the equivalent with the bias line `vbp` tied to AC ground, which is used only where it passes the same 0.5 dB and 3 degree check against the full netlist. The bench prints which it used (`pz_tied_lines`) and the base's k (`pz_pole_scale`, `pz_zero_scale`). A scan with no accepted pair fails the bench.
+
+The Newton step is exact to first order. At the eigenvalue roots of the sky130 tt equivalent on the schematic it came out between 7e-15 and 3e-10, and 1 % off each root it came out between 0.0086 and 0.019 (one-off run at the commit of the section below). `tests/test_pz_scan.py` holds the cases: a `.pz` output holding the false pair with no warning, the doublet doubled and halved, a root 0.9e-6 and 1.1e-6 off, a pole on and right of the axis, the rebuilt response 0.099 and 0.101 dB or 0.99 and 1.01 degrees off, a missing pole pair, missing, repeated or garbled scan logs, the first good run in either order, and one RC by hand, where the step 1 % above the root is 0.01 / 1.01.
 
 ## Pole model
 
