@@ -274,3 +274,25 @@ def test_scan_without_a_good_run_fails(paper, monkeypatch, tmp_path):
     monkeypatch.setattr(pz_scan, "SCALES", scales)
     with pytest.raises(BenchError, match="0 pole runs and 3 zero runs of 3"):
         pz_scan.scan(tmp_path, "bad", poles.behavioural_netlist(PAPER, CELL), CELL, None, system, sweep)
+
+
+def test_a_scan_with_a_good_run_waits_for_the_other(paper, monkeypatch, tmp_path):
+    system, solution, sweep = paper
+    z1 = nearest(solution.roots.zeros, poles.magnitudes(PAPER)["z1"])
+    bad_zeros = replaced(solution.roots.zeros, z1, z1 * 1.5)
+    scales = pz_scan.SCALES[:3]
+    ran = []
+
+    def fake(folder, label, deck, log_file=False):
+        scale = float(deck.split("alterparam scale=")[1].split()[0])
+        ran.append((label.split("_")[1], scale))
+        if "vol pol" in deck:
+            return scan_log([(scale, solution.roots.poles, [])])
+        return scan_log([(scale, solution.roots.zeros if scale == scales[2] else bad_zeros, [])], kind="zero")
+
+    monkeypatch.setattr(pz_scan, "run_ngspice", fake)
+    monkeypatch.setattr(pz_scan, "SCALES", scales)
+    monkeypatch.setattr(pz_scan, "CHUNK", 1)
+    accepted = pz_scan.scan(tmp_path, "wait", poles.behavioural_netlist(PAPER, CELL), CELL, None, system, sweep)
+    assert (accepted.pole_runs, accepted.zero_runs, accepted.pairs) == (1, 3, 1)
+    assert [kind for kind, _ in ran] == ["pol", "zer", "zer", "zer"]

@@ -265,19 +265,23 @@ class Roots:
     warnings: tuple
 
 
+def root_hz(match, line):
+    """The root of one matched .pz line, s / (2 pi) in Hz; a garbled value raises."""
+    try:
+        real, imaginary = (float(part) for part in match[2].split(","))
+    except ValueError:
+        raise BenchError(f"unparsed .pz line: {line}") from None
+    if not (math.isfinite(real) and math.isfinite(imaginary)):
+        raise BenchError(f"unparsed .pz line: {line}")
+    return complex(real, imaginary) / (2 * math.pi)
+
+
 def read_roots(log):
     found = {"pole": [], "zero": []}
     for line in map(str.strip, log.splitlines()):
         match = ROOT.match(line)
-        if not match:
-            continue
-        try:
-            real, imaginary = (float(part) for part in match[2].split(","))
-        except ValueError:
-            raise BenchError(f"unparsed .pz line: {line}") from None
-        if not (math.isfinite(real) and math.isfinite(imaginary)):
-            raise BenchError(f"unparsed .pz line: {line}")
-        found[match[1]].append(complex(real, imaginary) / (2 * math.pi))
+        if match:
+            found[match[1]].append(root_hz(match, line))
     warnings = tuple(line.strip() for line in log.splitlines() if GAVE_UP.search(line))
     return Roots(tuple(found["pole"]), tuple(found["zero"]), warnings)
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from tiles.ota import eigen, linear
 from tiles.ota.command import BenchError, run_ngspice
-from tiles.ota.operating import GAVE_UP, ROOT, Roots, describe
+from tiles.ota.operating import GAVE_UP, ROOT, Roots, describe, root_hz
 
 # ngspice .pz accepts its own complex starting guess as a root for many
 # placements of the OTA's roots, with or without a warning. Scaling every
@@ -111,13 +111,7 @@ def read_scan(log, scales, analysis):
                 raise BenchError(f"a root comes before the first scale factor: {line}")
             if root[1] != kind:
                 raise BenchError(f"a {root[1]} in a {kind} scan: {line}")
-            try:
-                real, imaginary = (float(part) for part in root[2].split(","))
-            except ValueError:
-                raise BenchError(f"unparsed .pz line: {line}") from None
-            if not (math.isfinite(real) and math.isfinite(imaginary)):
-                raise BenchError(f"unparsed .pz line: {line}")
-            current[1].append(complex(real, imaginary) * current[0] / (2 * math.pi))
+            current[1].append(root_hz(root, line) * current[0])
         elif current is not None and (GAVE_UP.search(line) or "error" in line.lower()):
             current[2].append(line)
     read = [section[0] for section in sections]
@@ -268,7 +262,7 @@ def scan(folder, name, netlist_text, cell, load, system, sweep, first=None):
     pole_scan = Scan(folder, name, netlist_text, cell, load, "pol", found.poles, poles_first)
     zero_scan = Scan(folder, name, netlist_text, cell, load, "zer", found.zeros, zeros_first)
     tried, pairs, closest = set(), 0, None
-    while pole_scan.more() | zero_scan.more():
+    while True:
         for pole_index, pole_run in pole_scan.good:
             for zero_index, zero_run in zero_scan.good:
                 if (pole_index, zero_index) in tried:
@@ -282,6 +276,13 @@ def scan(folder, name, netlist_text, cell, load, system, sweep, first=None):
                     return Accepted(pole_run, zero_run, result, pole_index, zero_index, pairs)
                 if closest is None or result.gain_error_db < closest.gain_error_db:
                     closest = result
+
+        # a scan with a good run waits for the other, unless every pair so far has failed
+        both = bool(pole_scan.good) == bool(zero_scan.good)
+        moved = (both or not pole_scan.good) and pole_scan.more()
+        moved = ((both or not zero_scan.good) and zero_scan.more()) or moved
+        if not moved:
+            break
     counts = (f"{len(pole_scan.good)} pole runs and {len(zero_scan.good)} zero runs of {pole_scan.read} "
               f"stood on their own")
     raise BenchError(f"{name}: no accepted .pz pair at any of {pole_scan.read} scale factors; {counts}; "
