@@ -6,21 +6,24 @@ built with the switched-capacitor integrator from the primitives of this
 library on sky130 and SG13G2. Findings R1 to R9 came from working concrete
 cases through the architecture note, which was fixed for each of them before
 any layout was drawn, and no limit of the specification was eased. The
-findings table below gives each finding with its fix and what covers it. Where a row is cut short, its full account is in the note Probes
-and random draws, section Findings in detail, under the finding's id.
+findings table below gives each finding with its fix and what covers it.
+Where a row is cut short, its full account is in the note Probes and random
+draws, section Findings in detail, under the finding's id.
 
 Every primitive of the library is built on both kits: ``mos``,
-``via_stack`` and ``guard_ring`` with five specimen cells and a sweep of 37
-more, then ``diff_pair``, ``mirror``, ``cascode`` and ``mim_array`` with 35
-cells on sky130 and 39 on SG13G2, 77 and 81 cells in all. ``mos`` draws rows
-of one or two devices in a finger pattern such as ABBA, and ``cascode``
-draws its three forms, each with straps and vias sized for a given current.
-The mirror bench runs on the extracted 1:20 mirror, and three planted layout
-faults run in every sign-off. The OTA is sized, simulated and laid out on
-both kits (see the note OTA layout). On each kit every binding row but the
-pz and va rows is met after extraction and the four planted faults are
-caught. The integrator and the hand-over views come next, and several
-findings (R21 to R23, P3 and the va rows) wait on them or on open issues.
+``via_stack`` and ``guard_ring`` with five specimen cells and a sweep of
+sizes, then ``diff_pair``, ``mirror``, ``cascode`` and ``mim_array``. ``mos``
+draws rows of one or two devices in a finger pattern such as ABBA, and
+``cascode`` draws its three forms, each with straps and vias sized for a
+given current. The mirror bench runs on the extracted 1:20 mirror, and three
+planted layout faults run in every sign-off. The OTA is sized, simulated and
+laid out on both kits (see the note OTA layout). After extraction every
+binding row is met on each kit and the four planted faults are caught,
+except the va rows and most pz rows. The pz rows now print from ``.pz`` over
+scale factors, and pz_p1 (both kits) and pz_p34 (sky130) are met (see the
+note OTA sizing and schematic results, section Pole and zero rows). The
+integrator and the hand-over views come next, and several findings (R21 to
+R23, P3 and the va rows) wait on them or on open issues.
 
 .. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit fa26cc5, 2026-12-25 at 13:41 UTC
    :header-rows: 1

@@ -159,8 +159,9 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic, its benches and 
 | `tiles/ota/op_bench.py` | the op bench, a signoff command bench that prints the least vds - vdsat of the signal path |
 | `tiles/ota/poles.py` | the small-signal model of the paper on hybrid cascode compensation, its pole and zero estimates and margins |
 | `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the operating point |
-| `tiles/ota/linear.py` | the linear equivalent at the operating point, checked against the full netlist's ac sweep (`linear` bench) |
-| `tiles/ota/pz_bench.py` | the pz bench: each estimate over the .pz root whose shifts under small perturbations match the model's |
+| `tiles/ota/linear.py` | the linear equivalent at the operating point and its check against the full netlist's ac sweep, printed by the pz and pz_eigen benches |
+| `tiles/ota/pz_bench.py` | the pz bench: each estimate over the .pz root whose shifts under small perturbations match the model's; with `--eigen`, the pz_eigen study on the eigenvalue roots of the same equivalent |
+| `tiles/ota/eigen.py` | poles and zeros of a linear deck by a generalized eigenvalue solve of its nodal matrices |
 | `tiles/ota/pz_scan.py` | .pz on the linear equivalent over a fixed list of 1201 capacitance scale factors, each run checked root by root on the matrices and against the ac sweep |
 | `tiles/ota/plan.py` | the blocks of the OTA with their devices and nets, and the dummies they draw as schematic lines, read by both the schematic and the layout |
 | `tiles/ota/layout.py` | the layout, one stack of primitive blocks with metal3 trunks over them, written by `make` to `build/gds/ota_<kit>.gds` with the manifest of its rings, dummies and MIM units (`ota_<kit>.counts.json`) |

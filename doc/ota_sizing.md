@@ -193,7 +193,37 @@ The pz bench (`tiles/ota/pz_scan.py`) therefore runs `.pz` on the equivalent at 
 
 A pole run and a zero run are then taken together when the response rebuilt from their roots and the dc gain of the matrices equals the equivalent's own ngspice ac sweep within 0.1 dB and 1 degree, up to where the gain has fallen 20 dB under unity. Pairs are tried in the order the runs stand, at most 400 of them. The response alone cannot see the p2 and z1 doublet, which the design makes nearly cancel. On the paper's Table 1, doubling or halving both rebuilds within 0.12 dB and 0.41 degrees, and the Newton step at each moved root is then of the order of 1, so the run is refused (R20 in the design review). The eigenvalue roots never enter the bench. The five copies scan the same list, each trying the base's two accepted k first. Every copy must find a pair on the full equivalent, or else on the equivalent with the bias line `vbp` tied to AC ground, which is used only where it passes the same 0.5 dB and 3 degree check against the full netlist. The bench prints which it used (`pz_tied_lines`) and the base's k (`pz_pole_scale`, `pz_zero_scale`). A scan with no accepted pair fails the bench.
 
-The Newton step is exact to first order. At the eigenvalue roots of the sky130 tt equivalent on the schematic it came out between 7e-15 and 3e-10, and 1 % off each root it came out between 0.0086 and 0.019 (one-off run at the commit of the section below). `tests/test_pz_scan.py` holds the cases: a `.pz` output holding the false pair with no warning, the doublet doubled and halved, a root 0.9e-6 and 1.1e-6 off, a pole on and right of the axis, the rebuilt response 0.099 and 0.101 dB or 0.99 and 1.01 degrees off, a missing pole pair, missing, repeated or garbled scan logs, the first good run in either order, and one RC by hand, where the step 1 % above the root is 0.01 / 1.01.
+The Newton step is exact to first order. At the 22 distinct eigenvalue roots of the sky130 tt equivalent on the schematic it came out between 6.9e-15 and 3.1e-10, and 1 % off each root between 0.0086 and 0.019 (a one-off script, not committed, on the equivalent that `signoff sim signoff/ota_sky130.toml pz_eigen --schematic --corner tt` wrote at commit 7960ad3). `tests/test_pz_scan.py` holds the cases: a `.pz` output holding the false pair with no warning, the doublet doubled and halved, a root 0.9e-6 and 1.1e-6 off, a pole on and right of the axis, the rebuilt response 0.099 and 0.101 dB or 0.99 and 1.01 degrees off, a missing pole pair, missing, repeated or garbled scan logs, the first good run in either order, and one RC by hand, where the step 1 % above the root is 0.01 / 1.01.
+
+## Pole and zero rows
+
+The pz bench on the extracted netlists, from `signoff sim signoff/ota_<kit>.toml pz` at commit 7960ad3 (estimate over identified root, frequencies in MHz, or the reason no root was taken). Every copy found its pair on the full linear equivalent, so `vbp` was never tied to AC ground. The second column is the equivalent's check against the full netlist.
+
+| kit | corner | check | p1 | p2 | p34 | z1 | z23 |
+|---|---|---|---|---|---|---|---|
+| sky130 | tt | 0.25 dB, 2.92 deg | 0.004926 / 0.003953 = 1.246 | two poles (377 and 219 MHz) shift as the model's does | 693.7 / 488.8 = 1.419 | 408.2 / 257.5 = 1.585 | none, the nearest 0.30 away |
+| sky130 | ss_hot | 0.20 dB, 2.77 deg | 0.003518 / 0.002836 = 1.241 | two poles (315 and 185 MHz) | 576.9 / 416.2 = 1.386 | none, the nearest 0.28 away | none, the nearest 0.32 away |
+| sky130 | ff_cold | 0.29 dB, 2.94 deg | 0.01117 / 0.008856 = 1.262 | two poles (464 and 255 MHz) | 828.2 / 573.8 = 1.443 | 558.0 / 297.4 = 1.876 | none, the nearest 0.28 away |
+| SG13G2 | tt | 0.01 dB, 0.13 deg | 0.04577 / 0.03675 = 1.246 | 420.7 / 263.5 = 1.596 | 572.9 / 387.0 = 1.480 | two zeros (892 and 922 MHz) follow one root when C_A is raised | as z1 |
+| SG13G2 | ss_hot | 0.13 dB, 0.41 deg | 0.05653 / 0.04515 = 1.252 | 321.0 / 213.9 = 1.501 | 443.1 / 318.0 = 1.393 | none, the nearest 0.46 away | none, the nearest 0.33 away |
+| SG13G2 | ff_cold | 0.01 dB, 0.12 deg | 0.04213 / 0.03418 = 1.233 | 532.2 / 314.0 = 1.695 | two pole pairs (438 and 557 MHz) | none, the nearest 0.33 away | none, the nearest 0.27 away |
+
+The scale factors of the accepted runs, pole run / zero run, with each run's place in the order tried (a copy tries the base's two first, so 1 means the base's own k):
+
+| kit | corner | base | C_A | C_C | CB | CL | 1/RB |
+|---|---|---|---|---|---|---|---|
+| sky130 | tt | 0.002818 (291) / 0.01365 (428) | base (1) / base (1) | base / base | base / base | base / base | base / base |
+| sky130 | ss_hot | 0.002427 (278) / 0.01161 (414) | 0.002455 (280) / 0.007244 (374) | 0.003020 (298) / 0.08128 (584) | 0.002239 (272) / 0.5012 (742) | 0.002344 (276) / base (1) | 0.002985 (297) / 0.01230 (420) |
+| sky130 | ff_cold | 0.002661 (286) / 0.1318 (625) | 0.003388 (308) / 0.01603 (443) | 0.003428 (309) / 0.01698 (448) | 0.003273 (305) / 0.01622 (444) | 0.002917 (295) / base (1) | base (1) / 0.07413 (576) |
+| SG13G2 | tt | 0.003090 (299) / 0.001995 (261) | 0.001972 (261) / base (1) | 0.001905 (258) / base (1) | base / base | base / base | base / base |
+| SG13G2 | ss_hot | 0.001995 (261) / 0.001413 (231) | 0.001841 (255) / 0.0003981 (122) | base (1) / 0.001429 (233) | 0.002089 (266) / 0.001622 (244) | 0.002042 (264) / base (1) | base (1) / 0.001603 (243) |
+| SG13G2 | ff_cold | 0.003055 (298) / 0.002427 (278) | 0.001820 (254) / base (1) | 0.003090 (300) / base (1) | base / base | base / base | base / base |
+
+Every accepted pair rebuilt the equivalent's ac sweep within 7.2e-10 dB and 3.0e-9 degrees, and every copy accepted the first pair it tried. The two runs took 4 min 56 s (sky130) and 6 min 43 s (SG13G2) side by side on 8 cores, 11.2 and 15.8 CPU minutes, of which the operating point and ac sweep of the full netlist take about 50 s a corner on sky130 and 210 s on SG13G2.
+
+The ratios equal those of the eigenvalue study on the same extracted netlists (the OTA layout note) wherever both identify a root: on sky130 p1 1.25, 1.24 and 1.26, p34 1.42, 1.39 and 1.44 and z1 1.59 and 1.88, and on SG13G2 p1 1.25, p2 1.50 and p34 1.39 at ss_hot and p1 1.23 and p2 1.69 at ff_cold. That study solves the same matrices by another method, so it is the second calculation for the roots. At SG13G2 tt it stopped where two zeros follow one root, which `.pz` shows too. The bench now marks those two zeros untracked and still identifies the poles.
+
+The rows pz_p1 on both kits and pz_p34 on sky130 are met at every corner and are no longer pending. The rest stay in `signoff/pending` with these figures: p2 on SG13G2 lies 1.50 to 1.70 times its root, past the 1.5 bound at every corner, z1 on sky130 1.59 and 1.88 at tt and ff_cold, and the other entries find no single root. The causes are those of the study above (a split p2 on sky130, the load-mirror pole and the signal on the cascode bias lines), and the issue on quiet cascode bias lines and the load-mirror pole takes them up. The bounds and the estimates' forms are unchanged.
 
 ## Pole model
 
