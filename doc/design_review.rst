@@ -25,7 +25,7 @@ note OTA sizing and schematic results, section Pole and zero rows). The
 integrator and the hand-over views come next, and several findings (R21 to
 R23, P3 and the va rows) wait on them or on open issues.
 
-.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit fa26cc5, 2026-12-25 at 13:41 UTC
+.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit 31ee5cb, 2026-12-25 from 21:53 to 22:27 UTC, on two cores
    :header-rows: 1
 
    * - configuration
@@ -38,29 +38,47 @@ R23, P3 and the va rows) wait on them or on open issues.
      - verdict
    * - primitives_sky130
      - pass
-     - pass, 77 cells
-     - pass, 77 cells
+     - pass, 80 cells
+     - pass, 80 cells
      - pass
      - pass
      - 3 of 3 caught
      - SIGNOFF PASS
    * - primitives_sg13g2
      - pass
-     - pass, 81 cells
-     - pass, 81 cells
+     - pass, 84 cells
+     - pass, 84 cells
      - pass
      - pass
      - 3 of 3 caught
      - SIGNOFF PASS
+   * - ota_sky130
+     - pass
+     - pass
+     - pass
+     - pass
+     - open: pz_p2, pz_z1, pz_z23, va_gain, va_ugbw
+     - 4 of 4 caught
+     - SIGNOFF OPEN
+   * - ota_sg13g2
+     - pass
+     - pass
+     - pass
+     - pass
+     - open: pz_p2, pz_p34, pz_z1, pz_z23, va_gain, va_ugbw
+     - 4 of 4 caught
+     - SIGNOFF OPEN
 
-The ``mirror_ratio`` row reads 0.288 to 0.427 % on sky130 and 0.257 to
-0.409 % on SG13G2 over the three corners, against a limit of 1 %, with the
-largest error at ff_cold on both kits. Our layout checks
-(``tiles/checks/run.py``) pass on all 158 cells in the same run, and pytest
-passes 1356 cases. The whole run took 1 minute 51 seconds on 8 cores. The
-clean clone has no ``../shared/lock`` beside it, so its lock check read N/A.
-The lock column is from ``signoff lock`` in the project's own checkout at
-the same commit, which passed.
+The ``mirror_ratio`` row reads at most 0.427 % on sky130 and 0.409 % on
+SG13G2 over the three corners, against a limit of 1 %, at ff_cold on both
+kits. Every open row of the OTAs stands in ``signoff/pending`` with its
+figure. Our layout checks (``tiles/checks/run.py``) pass on all 158 cells in
+the same run, the kit's LVS deck on 85 cells, and pytest passes 1955 cases
+with 2 expected failures. The whole run took 32 minutes 36 seconds, pinned
+to two cores (``taskset -c 0,1``) with an empty HOME. The clean clone has no
+``../shared/lock`` beside it, so its lock check read N/A. The lock column is
+from ``signoff lock`` in the project's own checkout at the same commit,
+which passed.
 
 Findings
 --------
