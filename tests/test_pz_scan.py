@@ -224,6 +224,8 @@ def test_tied_node_goes_to_vss_inside_its_cell_only():
     assert "R1 vss x 1k" in tied and "G1 x 0 vss 0 1m" in tied and "R2 vbp 0 1" in tied
     with pytest.raises(BenchError, match="no node nbias"):
         pz_scan.tied(text, "nbias", "a")
+    with pytest.raises(BenchError, match="nodes are not known"):
+        pz_scan.tied(text.replace("R1 vbp x 1k", "X1 vbp x sub"), "vbp", "a")
 
 
 # THE SCAN WITH NGSPICE

@@ -59,6 +59,8 @@ def tied(text, node, cell):
         elif words and words[0].lower() == ".ends":
             inside = False
         elif inside and words and not words[0].startswith("*"):
+            if words[0][0].lower() not in "rclg":
+                raise BenchError(f"{words[0]} is of a kind whose nodes are not known here")
             count = 3 if words[0][0].lower() in "rcl" else 5
             nodes = ["vss" if word == node else word for word in words[1:count]]
             found = found or nodes != words[1:count]
