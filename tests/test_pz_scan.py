@@ -298,3 +298,26 @@ def test_a_scan_with_a_good_run_waits_for_the_other(paper, monkeypatch, tmp_path
     accepted = pz_scan.scan(tmp_path, "wait", poles.behavioural_netlist(PAPER, CELL), CELL, None, system, sweep)
     assert (accepted.pole_runs, accepted.zero_runs, accepted.pairs) == (1, 3, 1)
     assert [kind for kind, _ in ran] == ["pol", "zer", "zer", "zer"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_failed_scan_names_the_closest_pair_in_either_order(paper, monkeypatch, tmp_path, order):
+    system, solution, sweep = paper
+    # each zero run stands on its own but lacks one root, so no pair rebuilds the sweep
+    z1 = nearest(solution.roots.zeros, poles.magnitudes(PAPER)["z1"])
+    z23 = nearest(solution.roots.zeros, poles.magnitudes(PAPER)["z23"])
+    short = [tuple(root for root in solution.roots.zeros if abs(abs(root) / abs(gone) - 1) > 1e-9)
+             for gone in (z1, z23)]
+    errors = [pz_scan.fit(sweep, solution.gain, solution.roots.poles, zeros).gain_error_db for zeros in short]
+    assert errors[0] != pytest.approx(errors[1], rel=0.1)
+    scales = pz_scan.SCALES[:2]
+
+    def fake(folder, label, deck, log_file=False):
+        if "vol pol" in deck:
+            return scan_log([(scale, solution.roots.poles, []) for scale in scales])
+        return scan_log([(scale, short[index], []) for scale, index in zip(scales, order)], kind="zero")
+
+    monkeypatch.setattr(pz_scan, "run_ngspice", fake)
+    monkeypatch.setattr(pz_scan, "SCALES", scales)
+    with pytest.raises(BenchError, match=f"the closest pair is {min(errors):.3g} dB"):
+        pz_scan.scan(tmp_path, "short", poles.behavioural_netlist(PAPER, CELL), CELL, None, system, sweep)
