@@ -168,8 +168,17 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic, its benches and 
 | `tiles/ota/wiring.py` | wiring capacitance on na, nb, nc and out in an extracted netlist |
 | `tiles/views/picture.py` | a PNG of a layout, for the design notes |
 | `signoff/ota_<kit>.toml` | the sign-off configurations |
+| `signoff/crossings/ota_<kit>.toml` | the crossings of the specification's ranges, run outside CI |
 
 `signoff sim signoff/ota_sky130.toml ac --schematic --corner ff_cold` runs one bench on the schematic while designing. `signoff run signoff/ota_<kit>.toml` runs every bench on the extracted netlist, and the four planted faults of the layout (driver cut to a quarter, C_A opened, MIM spacing cut, one NMOS ring removed). The spacing fault has a patch for each kit, because 0.6 um meets SG13G2's MIM.b and the SG13G2 patch draws the units 0.3 um apart.
+
+The corners of a configuration come from its locked limits file, and `signoff sim --corner` takes only configured corners. The crossings of the specification's ranges (ss at -40 C and ff at 125 C, both at the low supply, then ss devices with low passives and ff devices with high passives at the nominal supply and 27 C) therefore stand in a second configuration for each kit, `signoff/crossings/ota_<kit>.toml`. It includes the sign-off configuration and adds the four corners under their own names, so the locked corners and limits stay as they are. `make check` reads only the files directly in `signoff/`, so CI never runs it. The crossings are run by hand, for example:
+
+```
+signoff sim signoff/crossings/ota_sg13g2.toml ac settle op --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings/ota_sg13g2
+```
+
+`tests/test_crossings.py` checks that the four corners take the ends of the locked ranges and runs the ac and op benches on the schematic at each of them. The figures after extraction are in `doc/ota_layout.md`.
 
 Two own checks run on each drawn block of both kits. `make test` counts its rings, MOS dummies and MIM units by kind and position against the manifest (`python -m tiles.checks.counts --gds build/gds/ota_sky130.gds --manifest build/gds/ota_sky130.counts.json`), and `make check` ends with `make area`, which compares the GDS bounding box measured with klayout.db with the area in the last sign-off report (`python -m tiles.checks.area`, within 0.1 %).
 
