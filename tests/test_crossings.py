@@ -4,10 +4,11 @@ import tomllib
 
 import pytest
 
+from tiles.ota.sizing import CROSSINGS
+
 from conftest import ROOT
 
 KITS = {"sky130": ("ota_sky130", ("low", "high")), "ihp-sg13g2": ("ota_sg13g2", ("bcs", "wcs"))}
-CROSSINGS = ("ss_cold_low", "ff_hot_low", "ss_passives_low", "ff_passives_high")
 FIGURE = re.compile(r"(\w+)=(-?[0-9.eE+-]+)")
 
 

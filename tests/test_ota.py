@@ -100,6 +100,18 @@ def test_bounds_just_inside_and_just_past(monkeypatch, changes, broken):
         assert failures and all(broken in failure for failure in failures)
 
 
+def test_a_crossing_is_judged(monkeypatch):
+    typical = fake_figures()
+
+    def simulate(kit, bench, corner, load=None):
+        if bench == "op" and corner == "ff_hot_low":
+            return {"vdsat_margin_mv": 49.9}
+        return typical(kit, bench, corner, load)
+    monkeypatch.setattr(sizing, "simulate", simulate)
+    _, failures = sizing.judge("sky130")
+    assert failures == ["ff_hot_low: saturation margin 49.9 mV under 50"]
+
+
 def test_merit_is_ugbw_times_load_over_current():
     figures = {("tt", "6p"): {"ugbw_mhz": 60.0, "idd_ma": 1.2}}
     assert sizing.merit(figures) == pytest.approx(300.0)

@@ -20,6 +20,7 @@ PM_FF_COLD = 65             # deg, smallest over all unity crossings, schematic
 GAIN_MARGIN_DB = 6          # every corner, both loads
 LOADS = ("6p", "2.5p")
 CORNERS = ("tt", "ss_hot", "ff_cold")
+CROSSINGS = ("ss_cold_low", "ff_hot_low", "ss_passives_low", "ff_passives_high")
 GRID_UM = 0.005
 UNIT_FF = 250              # MIM unit of C_A and C_C, the integrator's unit
 
@@ -181,7 +182,7 @@ FIGURE = re.compile(r"(\w+)=(-?[0-9.eE+-]+)")
 
 def simulate(kit, bench, corner, load=None):
     tag = netlist.kit_tag(kit)
-    command = ["signoff", "sim", f"signoff/ota_{tag}.toml", bench, "--schematic", "--corner", corner]
+    command = ["signoff", "sim", f"signoff/crossings/ota_{tag}.toml", bench, "--schematic", "--corner", corner]
     if load:
         command += ["--at", f"cload={load}"]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -192,10 +193,10 @@ def simulate(kit, bench, corner, load=None):
 
 
 def judge(kit):
-    """Every figure the sizing bounds, at every corner, and what breaks them."""
+    """Every figure the sizing bounds, at every corner and crossing, and what breaks them."""
     figures = {}
     failures = []
-    for corner in CORNERS:
+    for corner in CORNERS + CROSSINGS:
         for load in LOADS:
             ac = simulate(kit, "ac", corner, load)
             figures[(corner, load)] = ac
