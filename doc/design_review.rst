@@ -185,9 +185,11 @@ Findings
      - noted
      - vcm near 0.25 V on sky130, the ac bench holds the output at
        vcm + 0.125 V, and the sizing code checks M4 at vcm.
-     - OTA sizing. The op bench leaves at least 110.6 mV on sky130 and
-       52.9 mV on SG13G2 on the schematic, and the slow and cold crossing is
-       not run yet (``todo:crossings_sky130:*``).
+     - OTA sizing, which judges the crossings too. After extraction at ss,
+       -40 C and 1.62 V the op bench leaves the sky130 tail M8 59.8 mV
+       (OTA layout, section Corner crossings, commit f1679e5). On SG13G2 the
+       fast, hot crossing takes M2b and M3a out of saturation
+       (``miss:ota_sg13g2:crossing_ff_hot_low``).
    * - R10
      - A doubled p2 estimate of 240 MHz is matched to an unmodelled
        load-mirror pole at 265 MHz and reads 0.90.

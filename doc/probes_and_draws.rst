@@ -101,8 +101,9 @@ vcm is 0.25 V on sky130 and 0.35 V on SG13G2, and the op bench checks every
 signal-path device with the output at vcm, vcm + 0.125 V and vcm + 0.25 V.
 On the schematic the least margin is 110.6 mV on sky130 and 52.9 mV on
 SG13G2 over the three corners (see the note OTA sizing and schematic
-results). The slow and cold crossing is not run yet
-(``todo:crossings_sky130:*``).
+results). After extraction at the slow, cold crossing (ss, -40 C, 1.62 V)
+the sky130 tail M8 keeps 59.8 mV (see the note OTA layout, section Corner
+crossings).
 
 R10
 ~~~

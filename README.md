@@ -154,6 +154,7 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic, its benches and 
 |---|---|
 | `tiles/ota/gmid.py`, `gmid_<kit>.csv` | gm/Id tables of a 5 um NMOS and PMOS at every corner, from ngspice DC sweeps (`python -m tiles.ota.gmid`, run outside CI) |
 | `tiles/ota/sizing.py`, `sizes_<kit>.toml` | the sizing: widths from the tables, then the bounds checked with `signoff sim` at every corner (`python -m tiles.ota.sizing`, run outside CI) |
+| `tiles/ota/headroom.py` | a study of the saturation margins and gain at every corner and crossing for a fixed list of design changes, on the schematic (`python -m tiles.ota.headroom`, run outside CI) |
 | `tiles/ota/netlist.py` | the schematic, written to `build/spice/ota_<kit>.spice` by `make` |
 | `tiles/ota/benches.py`, `benches/ota_{ac,settle}_<kit>.sp` | the ac and settle benches, generated from the sizes |
 | `tiles/ota/op_bench.py` | the op bench, a signoff command bench that prints the least vds - vdsat of the signal path |

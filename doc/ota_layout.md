@@ -68,7 +68,7 @@ The extraction holds capacitance only, as signoff extracts by default. An extrac
 | supply_current (mA) | at most 2 | 1.135 | 1.148 | 1.130 | 0.852 at ss_hot |
 | area (um2) | at most 20,000 | 9,816.6 | | | 10,183 |
 
-The schematic of the same commit, dummies included, gives 69.87, 72.47 and 66.81 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sky130.toml ac --schematic --corner C`), so the wiring costs 2.0 to 3.2 degrees. The run ends in SIGNOFF OPEN. DRC, LVS and extraction pass, and the open items are the pz rows (ngspice .pz does not finish on the extracted netlist within the bench's 300 s) and the va rows (no Verilog-A model yet), both in `signoff/pending`.
+The schematic of the same commit, dummies included, gives 69.87, 72.47 and 66.81 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sky130.toml ac --schematic --corner C`), so the wiring costs 2.0 to 3.2 degrees. The run ends in SIGNOFF OPEN. DRC, LVS and extraction pass. The open items of that run were the pz rows, whose bench then stopped .pz on the extracted netlist after 300 s, and the va rows (no Verilog-A model yet). The pz rows now print figures, given in the OTA sizing note, section Pole and zero rows.
 
 ### Other benches on the extracted netlist
 
@@ -78,7 +78,7 @@ The schematic of the same commit, dummies included, gives 69.87, 72.47 and 66.81
 |---|---|---|---|
 | op, least vds - vdsat (mV) | 111.9 (M6a, output at vcm) | 120.9 (M4, at vcm) | 99.3 (M6b, at vcm + 0.25 V) |
 | estimates, model PM (deg) and UGBW (MHz) | 86.1, 87.1 | 87.1, 63.0 | 84.3, 121.4 |
-| roots and pz | .pz not finished in 300 s | .pz not finished in 300 s | .pz not finished in 300 s |
+| roots and pz (benches of that time) | .pz stopped after 300 s | .pz stopped after 300 s | .pz stopped after 300 s |
 | linear_roots, equivalent against the full sweep | 0.25 dB, 2.92 deg, then .pz at its iteration limit | 0.20 dB, 2.77 deg, then .pz gives 16 zeros and 14 poles | 0.29 dB, 2.94 deg, then .pz at its iteration limit |
 | pz_eigen (study), estimate over root | p1 1.25, p34 1.42, z1 1.59 | p1 1.24, p34 1.39 | p1 1.26, p34 1.44, z1 1.88 |
 
@@ -167,7 +167,7 @@ Wiring capacitance on the probed nets in the extracted netlist (`python -m tiles
 | supply_current (mA) | at most 2 | 1.567 | 1.533 | 1.644 | 0.356 at ff_cold |
 | area (um2) | at most 20,000 | 14,070.2 | | | 5,930 |
 
-The schematic of the same commit, dummies included, gives 70.09, 71.37 and 66.92 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sg13g2.toml ac --schematic --corner C`), so the wiring costs 2.0 to 2.8 degrees. The gain at ss_hot is the row with the least margin, as it was on the schematic, and the wiring leaves it unchanged (61.81 dB on both). The run ends in SIGNOFF OPEN with DRC, LVS, extraction and the four faults passing (`signoff lock` passes in the checkout, and the clone has no lock to compare). The open items are the pz rows (ngspice .pz does not finish on the extracted netlist within the bench's 300 s) and the va rows (no Verilog-A model yet), as on sky130.
+The schematic of the same commit, dummies included, gives 70.09, 71.37 and 66.92 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sg13g2.toml ac --schematic --corner C`), so the wiring costs 2.0 to 2.8 degrees. The gain at ss_hot is the row with the least margin, as it was on the schematic, and the wiring leaves it unchanged (61.81 dB on both). The run ends in SIGNOFF OPEN with DRC, LVS, extraction and the four faults passing (`signoff lock` passes in the checkout, and the clone has no lock to compare). The open items of that run were the pz rows and the va rows, as on sky130.
 
 ### Other benches on the extracted netlist
 
@@ -211,3 +211,44 @@ All four were caught in the `.ci/run` of 97d71ae. The node-A and ring faults use
 | node-A capacitor opened (`ota_node_a_cap_open`) | LVS: the top plate of C_A is a net of its own |
 | MIM units 0.3 um apart (`ota_cap_spacing_cut_sg13g2`) | DRC: 12 markers of MIM.b (0.6 um) |
 | tap of the first b-half sink ring left out (`ota_nmos_ring_removed`) | our ring count: `p-tap ring of sink_b1 missing` |
+
+## Corner crossings
+
+The specification's ranges also allow corners that the three signed-off ones do not take: slow devices at -40 C and fast devices at 125 C, both at the low supply, and the passives against the devices at the nominal supply and 27 C. `signoff/crossings/ota_<kit>.toml` adds these four to each configuration (README, section OTA), and the ac, settle and op benches ran there once on the extracted netlist at commit f1679e5, whose layouts are those of the tables above:
+
+```
+signoff sim signoff/crossings/ota_<kit>.toml ac settle op --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings/ota_<kit>
+```
+
+| crossing | sky130 | SG13G2 |
+|---|---|---|
+| ss_cold_low | ss, 1.62 V, -40 C | ss, 1.08 V, -40 C |
+| ff_hot_low | ff, 1.62 V, 125 C | ff, 1.08 V, 125 C |
+| ss_passives_low | ss, 1.80 V, 27 C, res and cap low | ss, 1.20 V, 27 C, res, cap and hbt bcs |
+| ff_passives_high | ff, 1.80 V, 27 C, res and cap high | ff, 1.20 V, 27 C, res, cap and hbt wcs |
+
+sky130, every row met:
+
+| row | limit | ss_cold_low | ff_hot_low | ss_passives_low | ff_passives_high | least margin |
+|---|---|---|---|---|---|---|
+| dc_gain (dB) | at least 60 | 87.88 | 77.29 | 89.47 | 80.40 | 17.29 at ff_hot_low |
+| ugbw (MHz) | at least 40 | 82.68 | 62.67 | 83.38 | 66.00 | 22.67 at ff_hot_low |
+| phase_margin (deg) | at least 60 | 67.77 | 67.27 | 64.39 | 69.60 | 4.39 at ss_passives_low |
+| settling (ns) | at most 60 | 23.53 | 26.11 | 29.41 | 33.05 | 26.95 at ff_passives_high |
+| supply_current (mA) | at most 2 | 1.103 | 1.137 | 1.142 | 1.128 | 0.858 at ss_passives_low |
+| op, least vds - vdsat (mV) | sizing, 50 | 59.8 (M8, output at vcm) | 122.0 (M4, at vcm) | 112.3 (M6a, at vcm) | 111.7 (M6a, at vcm) | 9.8 at ss_cold_low |
+
+SG13G2, the gain missed at ff_hot_low:
+
+| row | limit | ss_cold_low | ff_hot_low | ss_passives_low | ff_passives_high | least margin |
+|---|---|---|---|---|---|---|
+| dc_gain (dB) | at least 60 | 67.99 | 59.76 | 66.55 | 66.82 | -0.24 at ff_hot_low, missed |
+| ugbw (MHz) | at least 40 | 79.98 | 63.92 | 81.69 | 73.69 | 23.92 at ff_hot_low |
+| phase_margin (deg) | at least 60 | 68.75 | 64.98 | 64.95 | 69.86 | 4.95 at ss_passives_low |
+| settling (ns) | at most 60 | 26.85 | 36.76 | 28.50 | 29.53 | 23.24 at ff_hot_low |
+| supply_current (mA) | at most 2 | 1.387 | 1.653 | 1.503 | 1.631 | 0.347 at ff_hot_low |
+| op, least vds - vdsat (mV) | sizing, 50 | 21.1 (M6a, output at vcm) | -38.9 (M3a, at vcm + 0.25 V) | 44.1 (M6b, at vcm + 0.25 V) | 57.0 (M6b, at vcm + 0.25 V) | -88.9 at ff_hot_low |
+
+On sky130 the slow, cold crossing is the tightest for saturation, as R9 expected: the tail M8 keeps 59.8 mV there, against 120.9 mV at ss_hot. The phase margin at ss_passives_low (64.39 degrees) stays above the 63.61 degrees of ff_cold.
+
+On SG13G2 the fast, hot crossing takes the cascodes M2b and M3a out of saturation (-20.7 and -38.9 mV), and the gain falls to 59.76 dB, under the 60 dB row. On the schematic at ff and 125 C, M3a stays out of saturation at 1.2 V and 1.32 V too, where the gain is 60.37 and 60.76 dB, so the cause is the process and the temperature and not the supply. The OTA sizing note, section Headroom at the crossings, counts the headroom and gives the single changes that were tried. None holds the 50 mV bound at ss_hot and the gain at ff_hot_low together, so the case is listed as `miss:ota_sg13g2:crossing_ff_hot_low`, and the margins under 50 mV at ss_cold_low and ss_passives_low as `miss:ota_sg13g2:crossing_margins`. It is not kept as a corner of the configuration, because the row would fail there until the bias lines are redesigned. The other rows hold at every crossing.

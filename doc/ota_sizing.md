@@ -23,7 +23,7 @@ The benches hold the output at vcm + 0.125 V, and the op bench checks every sign
 
 `sizing.py` takes the branch currents, the length and the gm/Id of each signal-path device from its design table, reads the current density at that gm/Id from the gm/Id table of the kit at tt and vds = vdd/2 (`tiles/ota/gmid_<kit>.csv`, made by `python -m tiles.ota.gmid`), and divides each device into fingers of at most 5 um, the width of the table's unit device. The mirror references take the density of the devices they feed. The cascode bias diodes take the density of their cascodes. The two triode devices under them are given directly in the table, because their drain-source voltages were set by simulation. The lengths are those of the gm/Id table (sky130 0.15 to 2 um, SG13G2 0.13 to 2 um). vcm is set in the design table and held by the op bench. The tail M8's margin at ss_hot bounds it from above, and the driver M4's margin with the output at vcm bounds it from below.
 
-It then writes each candidate C_A = C_C, rebuilds the schematic and the benches, and runs `signoff sim` for the ac bench at every corner with 6 pF and 2.5 pF and for the op bench at every corner. A candidate must hold a phase margin of 65 degrees at ff_cold, 6 dB of gain margin at every corner and load, and 50 mV of saturation margin on every signal-path device at every corner. Among those that hold, the one with the largest UGBW x CL / I at tt is written. Where none holds, the one with the fewest misses is written and the misses are printed. CI does not run the sizing. `tests/test_ota.py` checks that the committed sizes and benches are what the design table and the gm/Id table give, and holds each bound just inside and just past its limit.
+It then writes each candidate C_A = C_C, rebuilds the schematic and the benches, and runs `signoff sim` for the ac bench at every corner with 6 pF and 2.5 pF and for the op bench at every corner. A candidate must hold a phase margin of 65 degrees at ff_cold, 6 dB of gain margin at every corner and load, and 50 mV of saturation margin on every signal-path device at every corner and at the four crossings of the specification's ranges (ss at -40 C and ff at 125 C at the low supply, and the passives against the devices, from `signoff/crossings/ota_<kit>.toml`). Among those that hold, the one with the largest UGBW x CL / I at tt is written. Where none holds, the one with the fewest misses is written and the misses are printed. CI does not run the sizing. `tests/test_ota.py` checks that the committed sizes and benches are what the design table and the gm/Id table give, and holds each bound just inside and just past its limit.
 
 | | sky130 | SG13G2 |
 |---|---|---|
@@ -74,6 +74,8 @@ The same runs with the finger counts of the layout forms (this landing's sizes f
 | SG13G2 | 8 units | 260 | all held |
 | SG13G2 | 9 units | 231 | all held |
 
+The sizing has judged the crossings since commit a3498ec. Its run there (`python -m tiles.ota.sizing`) wrote back both committed sizes files unchanged. sky130 holds every bound at all seven corners. On SG13G2 every candidate misses the saturation bound at three crossings, by the same amounts for 7, 8 and 9 units: 21.1 mV at ss_cold_low, -38.9 mV at ff_hot_low and 44.1 mV at ss_passives_low. The section Headroom at the crossings gives the cause.
+
 ## Results on the schematic
 
 `signoff sim signoff/ota_<kit>.toml BENCH --schematic --corner C` (with `--at cload=2.5p` for the lighter load) at commit bd48748. The settling time is taken from the start of the transfer phase until the output last leaves a band of 0.1 % of its step around its value at the end of the 200 ns transfer phase.
@@ -96,6 +98,39 @@ On SG13G2 the saturation margins are balanced around node B, where the driver's 
 What is not met or is close:
 
 - The SG13G2 gain at ss_hot is 61.8 dB against the 60 dB limit, because the SG13G2 NMOS has an intrinsic gain gm/gds of only 18 to 40 from L = 0.13 to 2 um (gm/Id table, gm/Id = 12, vds = 0.6 V).
+
+## Headroom at the crossings
+
+At 125 C and 1.08 V the SG13G2 folded branch has little room for its two high-impedance nodes. Node nb sits at the driver's gate voltage vgs4, and its cascodes M2b and M3b need their saturation voltage plus margin below and above it. Node nm sits at vdd - vsg7 on the mirror's diode side, with M2a and M3a in the same places. The edges of both windows are set by the sink drop vds6 and the mirror drop vsd7, which the triode devices MB6 and MB9 hold nearly fixed, while vgs4 and vsg7 follow the process.
+
+A hand count with the op bench's vds and vdsat at vcm + 0.125 V (`signoff sim signoff/crossings/ota_sg13g2.toml op --schematic --corner ss_hot,ff_hot_low`, commit f1679e5) shows the shortfall. Each window is 1.08 V less the two drops and the two cascode saturation voltages, 1080 - 347 - 236 - 165 - 167 = 165 mV at ss_hot for both nodes.
+
+| | ss_hot | ff_hot_low | change |
+|---|---|---|---|
+| nb = vds2b + vds6b | 261 + 236 = 497 mV | 158 + 250 = 408 mV | -89 mV |
+| lower edge of nb, vds6b + vdsat2b | 236 + 167 = 403 mV | 250 + 171 = 421 mV | +18 mV |
+| M2b margin | 94 mV | -13 mV | -107 mV |
+| nm = vdd - vsd3a - vsd7a | 1080 - 243 - 347 = 490 mV | 1080 - 129 - 352 = 599 mV | +109 mV |
+| upper edge of nm, vdd - vsd7a - vdsat3a | 1080 - 347 - 165 = 568 mV | 1080 - 352 - 168 = 560 mV | -8 mV |
+| M3a margin | 78 mV | -39 mV | -117 mV |
+
+Moving nb by a sizing change (M4's gm/Id) moves it by about the same amount at both corners. For M2b to keep 50 mV at ff_hot_low it must have 157 mV at ss_hot, which leaves M3b 165 - 157 = 8 mV there, 42 mV short of the bound. In the same way M3a needs 167 mV at ss_hot, which would leave M2a at -2 mV, 52 mV short. No single shift of either node holds 50 mV on both of its cascodes at both hot corners.
+
+The variants of a study, each one to three changes to the committed design, agree with the count. `python -m tiles.ota.headroom` (`tiles/ota/headroom.py`) writes each variant's sizes, runs the ac and op benches on the schematic at the three corners and the four crossings, and writes the committed sizes back. Its output at commit a3498ec:
+
+| variant | least vds - vdsat, corners (mV) | least vds - vdsat, crossings (mV) | least gain (dB) | least PM (deg) |
+|---|---|---|---|---|
+| committed | 50.4 (tt, M6b) | -38.9 (ff_hot_low, M3a) | 59.76 (ff_hot_low) | 66.9 (ff_cold) |
+| M4 at gm/Id 8 | -2.8 (ss_hot, M3b) | -38.6 (ff_hot_low, M3a) | 60.90 (ss_hot) | 64.9 (ff_cold) |
+| M7 at gm/Id 6 | -4.4 (ss_hot, M2a) | -20.8 (ff_hot_low, M2b) | 59.67 (ff_hot_low) | 68.1 (ff_hot_low) |
+| M7 at L = 1 um | 50.4 (tt, M6b) | -38.4 (ff_hot_low, M3a) | 59.83 (ff_hot_low) | 58.7 (ff_cold) |
+| M4 at gm/Id 8, M7 at gm/Id 6 | -4.7 (ss_hot, M2a) | 18.4 (ss_cold_low, M6a) | 60.37 (ss_hot) | 66.5 (ff_cold) |
+| M4 at gm/Id 8, MB9 10 um wide | 12.4 (ss_hot, M7b) | 20.5 (ss_cold_low, M7b) | 60.98 (ss_hot) | 64.8 (ff_cold) |
+| M4 at gm/Id 8.7, M7 at gm/Id 7, MB9 8 um wide | 23.0 (ss_hot, M7b) | 10.9 (ff_hot_low, M2b) | 61.06 (ff_hot_low) | 66.7 (ff_cold) |
+
+Lowering M4's gm/Id raises nb and mends M2b, but takes M3b out of saturation at ss_hot. Lowering M7's gm/Id moves nm the same way for M3a and M2a. A longer M7 leaves vsg7 where it was and takes the ff_cold phase margin to 58.7 degrees, under the 60 degree row. A wider MB9 gives both windows more room by taking it from the mirror M7. The last variant keeps every device saturated at every corner and crossing, with the gain at 61.06 dB at ff_hot_low, but it leaves M7b 23.0 mV at ss_hot, so it breaks the bound at the signed-off corners and was not taken.
+
+A mend needs wider windows or edges that follow the nodes: cascode bias lines that follow vgs4 and vsg7 (a replica of the driver for vbnc and of the mirror for vbpc), or sinks and mirrors with smaller saturation voltages. Both change the bias lines, which the work on quiet cascode bias lines redesigns. Until then the case stands in `signoff/pending` as `miss:ota_sg13g2:crossing_ff_hot_low` and `miss:ota_sg13g2:crossing_margins`, and `tests/test_crossings.py` holds the ff_hot_low schematic case as an expected failure. The fast, hot process is the cause and not the low supply. At ff and 125 C, M3a keeps the least margin at 1.2 V and 1.32 V too, -52.9 and -65.3 mV with the gain at 60.37 and 60.76 dB (`signoff sim signoff/crossings/ota_sg13g2.toml ac op --schematic --corner ff_hot_low --at vdd=1.08,1.2,1.32`, commit f1679e5).
 
 ## Predicted poles and margins
 
