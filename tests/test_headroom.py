@@ -66,3 +66,11 @@ def test_missing_figures_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(headroom.subprocess, "run", lambda *args, **kwargs: Run())
     with pytest.raises(headroom.StudyError, match="no figures at ss_hot"):
         headroom.measure(KIT, tmp_path, ("tt", "ss_hot", "ff_hot_low"))
+
+
+def test_a_missing_phase_margin_fails(monkeypatch, tmp_path):
+    class Run:
+        stdout = OUTPUT.replace(", pm_deg=67.09", "")
+    monkeypatch.setattr(headroom.subprocess, "run", lambda *args, **kwargs: Run())
+    with pytest.raises(headroom.StudyError, match="no figures at ff_hot_low"):
+        headroom.measure(KIT, tmp_path, ("tt", "ff_hot_low"))

@@ -69,7 +69,7 @@ def measure(kit, folder, corners):
                          cwd=ROOT, capture_output=True, text=True)
     ac = figures_of(run.stdout, "ac")
     op = figures_of(run.stdout, "op")
-    missing = [corner for corner in corners if "gain_db" not in ac.get(corner, {})
+    missing = [corner for corner in corners if not {"gain_db", "pm_deg"} <= set(ac.get(corner, {}))
                or "vdsat_margin_mv" not in op.get(corner, {})]
     if missing:
         raise StudyError(f"signoff sim printed no figures at {', '.join(missing)}: {run.stdout[-300:]}")
@@ -99,9 +99,9 @@ def summary(name, rows):
     for group in (signed_off, crossings):
         corner, _, _, saturation, device, _ = least(group, 3)
         cells.append(f"{saturation:.1f} ({corner}, {device})")
-    for column in (1, 2):
-        row = least(rows, column)
-        cells.append(f"{row[column]:.2f} ({row[0]})" if column == 1 else f"{row[column]:.1f} ({row[0]})")
+    gain = least(rows, 1)
+    margin = least(rows, 2)
+    cells += [f"{gain[1]:.2f} ({gain[0]})", f"{margin[2]:.1f} ({margin[0]})"]
     return "| " + " | ".join(cells) + " |"
 
 
@@ -125,7 +125,7 @@ def study(kit, report=print):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The OTA's saturation margins and gain at every corner and "
-                                                 "crossing for single changes to the design, on the schematic")
+                                                 "crossing for a fixed list of design changes, on the schematic")
     parser.add_argument("--kit", default="ihp-sg13g2", choices=sorted(VARIANTS))
     args = parser.parse_args(argv)
     try:
