@@ -89,7 +89,7 @@ def limits_of(name):
 def test_rows_hold_on_the_schematic(schematic_run, crossing, request):
     kit, figures = schematic_run
     if kit == "ihp-sg13g2" and crossing == "ff_hot_low":
-        request.applymarker(pytest.mark.xfail(strict=True, reason="cascodes out of saturation at ff, 125 C "
+        request.applymarker(pytest.mark.xfail(strict=True, raises=AssertionError, reason="cascodes out of saturation at ff, 125 C "
                                                                   "(miss:ota_sg13g2:crossing_ff_hot_low)"))
     name, _ = KITS[kit]
     printed = figures[crossing]
