@@ -23,7 +23,7 @@ except the va rows and most pz rows. The pz rows now print from ``.pz`` over
 scale factors, and pz_p1 (both kits) and pz_p34 (sky130) are met (see the
 note OTA sizing and schematic results, section Pole and zero rows). The
 integrator and the hand-over views come next, and several findings (R21 to
-R23, P3 and the va rows) wait on them or on open issues.
+R23, P3 and R12) wait on them or on open issues.
 
 .. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit 31ee5cb, 2026-12-25 from 21:53 to 22:27 UTC, on two cores
    :header-rows: 1
@@ -288,11 +288,11 @@ Findings
        ``pair_nmos_w695_lmin_f6_r2_i469`` (both kits), the minimum-width
        pairs and ``tests/test_pair.py``. See the note Probes and random
        draws, section Random draw of the matched groups (R19).
-   * - va
+   * - R12
      - ``va_gain`` (at most 1.0 dB) and ``va_ugbw`` (at most 10 %) have an
        upper limit only, so signed errors (model minus netlist) would pass a
        model at -20 dB or -50 %.
-     - not rated
+     - medium
      - The va bench must print absolute errors and is tested with a model
        just past each limit on the low side and on the high side.
      - Not built yet. The rule is carried by ``todo:views_*:veriloga`` and

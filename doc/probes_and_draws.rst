@@ -268,8 +268,8 @@ dummy unit gone, while our unit count failed all eight arrays that have a
 ring. The OTA's rings and dummies are carried by ``ota_*:*``, and the dummy
 ring of the integrator's capacitor array by ``integrator_*:*``.
 
-Signed model errors
-~~~~~~~~~~~~~~~~~~~
+Signed model errors (R12)
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows ``va_gain`` (at most 1.0 dB) and ``va_ugbw`` (at most 10 %) have an
 upper limit only. If the va bench prints signed errors (model minus

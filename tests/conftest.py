@@ -1,3 +1,4 @@
+import struct
 from pathlib import Path
 
 import pytest
@@ -55,3 +56,13 @@ def printed_figures(text):
         if equals:
             found[name] = float(value)
     return found
+
+
+def write_raw(path, values, flags="real", points=1):
+    """A binary raw file of one operating point as ngspice writes it, `values` by vector name."""
+    lines = ["Title: * a test operating point", "Date: Sat Dec 26 00:00:00  2026", "Plotname: Operating Point",
+             f"Flags: {flags}", f"No. Variables: {len(values)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(values)]
+    data = struct.pack(f"<{len(values)}d", *values.values())
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data)
+    return path

@@ -2,6 +2,7 @@ import cmath
 import dataclasses
 import math
 import os
+import re
 import subprocess
 import tomllib
 
@@ -11,7 +12,7 @@ from tiles.ota import linear, netlist, operating, pz_bench
 from tiles.ota.command import BenchError
 from tiles.ota.netlist import CAPACITORS, CONNECTIONS
 
-from conftest import CASES, ROOT, printed_figures
+from conftest import CASES, ROOT, printed_figures, write_raw
 
 KIT = "sky130"
 CANNED = {kit: tomllib.loads((CASES / f"linear_{tag}.toml").read_text())["device"]["M2b"]
@@ -114,7 +115,7 @@ def test_transcapacitance_draws_c_dv_dt(tmp_path):
     (tmp_path / "transcap.sp").write_text("\n".join(deck))
     run = subprocess.run(["ngspice", "-b", "transcap.sp"], cwd=tmp_path, capture_output=True, text=True,
                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    printed = {name: float(value) for name, value in operating.printed(run.stdout).items()}
+    printed = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", run.stdout, re.M)}
     assert printed["real(v(out))"] == pytest.approx(0, abs=1e-9)
     assert printed["imag(v(out))"] == pytest.approx(-2 * math.pi * 1e8 * 1e-12 * 1e3, rel=1e-6)
 
@@ -305,15 +306,17 @@ def test_sweeps_on_other_frequencies_fail():
 
 # THE COMMAND WITH A STAND-IN FOR NGSPICE
 
-def full_log(found):
-    lines = ["v(inn) = 2.500773285500e-01", "v(out) = 3.750773285500e-01", "@cload[capacitance] = 6.000000000e-12"]
-    lines += [f"{name} = {value}" for name, value in canned_values(found).items()]
-
-    # the layout's dummies print the canned values too
+def full_raw(path, found):
+    """The canned values of every MOS, the layout's dummies included, and of every MIM unit, as the deck saves them."""
     others = operating.other_devices(schematic(), KIT, found)
-    lines += [f"{operating.vector(instance, quantity)} = {value}" for instance in others
-              for quantity, value in CANNED[KIT].items()]
-    return "\n".join(lines) + "\n"
+    wanted = operating.readings(KIT, found, linear.read_quantities(KIT), others)
+    values = {"v(inn)": 0.25007732855, "v(out)": 0.37507732855, "@cload[capacitance]": 6e-12}
+    values.update({name: float(value) for name, value in canned_values(found).items()})
+
+    # the layout's dummies read the canned values too
+    values.update({operating.vector(instance, quantity): value for instance in others
+                   for quantity, value in CANNED[KIT].items()})
+    write_raw(path, {vector: values[key] for key, vector in wanted.items()})
 
 
 @pytest.fixture
@@ -329,12 +332,14 @@ def prepare(tmp_path, monkeypatch):
             (folder / f"{name}.sp").write_text(deck)
             if name == "full":
                 write_sweep(folder / "full_ac.txt", one_pole())
-                return full_log(found_all())
+                full_raw(folder / "full.raw", found_all())
+                return ""
             if name == "linear_ac":
                 write_sweep(folder / "linear_ac.txt", linear_sweep)
                 return ""
             raise AssertionError(f"the check ran {name}")
         monkeypatch.setattr(pz_bench, "run_ngspice", fake)
+        monkeypatch.setattr(operating, "run_ngspice", fake)
         return pz_bench.prepared(KIT, tmp_path / "header.spice", path, tmp_path, 0.25), ran
     return run
 

@@ -7,7 +7,7 @@ import pytest
 from tiles.ota import netlist, operating, poles
 from tiles.ota.command import BenchError
 
-from conftest import CASES, ROOT, printed_figures
+from conftest import CASES, ROOT, printed_figures, write_raw
 
 KIT = "sky130"
 CANNED = tomllib.loads((CASES / "operating_sky130.toml").read_text())["device"]
@@ -107,10 +107,35 @@ def test_garbled_or_missing_value_fails(name, value, message):
         operating.devices(KIT, values, operating.instances(schematic(), KIT))
 
 
-def test_printed_values_are_read_whole():
-    values = operating.printed("v(inn) = 2.500773285500e-01\nxm4_gm = 6.2e-03\nNote: done\n")
-    assert operating.number(values, "v(inn)") == 0.25007732855
-    assert operating.number(values, "xm4_gm") == 6.2e-3
+def test_each_value_is_read_under_its_bench_name(tmp_path, monkeypatch):
+    found = operating.instances(schematic(), KIT)
+    wanted = operating.readings(KIT, found)
+    assert wanted["xm4_gm"] == "@m.xdut.xm4.msky130_fd_pr__nfet_01v8[gm]"
+    assert wanted[operating.vector(found["CA"][0], "c")] == f"@c.xdut.{found['CA'][0].lower()}.c1[capacitance]"
+    raw = {vector: float(index) for index, vector in enumerate(wanted.values())}
+    deck = operating.operating_deck(KIT, "header.spice", "cells.spice", 0.25, "6p", wanted, "operating.raw")
+    assert deck.count("@m.xdut.xm4.m") == len(operating.quantities(KIT)) and "write operating.raw" in deck
+
+    monkeypatch.setattr(operating, "run_ngspice",
+                        lambda folder, name, deck, log_file=False: write_raw(folder / f"{name}.raw", raw))
+    values = operating.measured(tmp_path, "operating", deck, wanted)
+    assert values["xm4_gm"] == raw[wanted["xm4_gm"]] and values["v(inn)"] == 0.0
+
+
+def test_a_vector_missing_from_the_raw_file_fails(tmp_path, monkeypatch):
+    wanted = operating.readings(KIT, operating.instances(schematic(), KIT))
+    kept = {vector: 1.0 for vector in wanted.values() if "xm4" not in vector}
+    monkeypatch.setattr(operating, "run_ngspice",
+                        lambda folder, name, deck, log_file=False: write_raw(folder / f"{name}.raw", kept))
+    with pytest.raises(BenchError, match=r"operating.raw holds no @m.xdut.xm4.*\[.*\] nor \d+ other vectors"):
+        operating.measured(tmp_path, "operating", "* deck", wanted)
+
+
+def test_a_raw_file_left_by_an_earlier_run_is_not_read(tmp_path, monkeypatch):
+    write_raw(tmp_path / "operating.raw", {"v(out)": 0.375})
+    monkeypatch.setattr(operating, "run_ngspice", lambda folder, name, deck, log_file=False: "")
+    with pytest.raises(BenchError, match="operating.raw was not written"):
+        operating.measured(tmp_path, "operating", "* deck", {"v(out)": "v(out)"})
 
 
 # POLE-ZERO OUTPUT
@@ -180,16 +205,11 @@ def test_roots_are_read_in_hz():
 
 # THE COMMAND WITH A STAND-IN FOR NGSPICE
 
-def operating_log(found):
-    lines = ["v(inn) = 2.500773285500e-01", "v(out) = 3.750773285500e-01", "@cload[capacitance] = 6.000000000e-12"]
-    values = canned_values()
-    for name in operating.NODE_DEVICES:
-        for instance in found[name]:
-            lines += [f"{key} = {value}" for key, value in values.items()
-                      if key.startswith(f"{instance.lower()}_")]
-    for name in netlist.CAPACITORS:
-        lines += [f"{operating.vector(instance, 'c')} = 2.5e-13" for instance in found[name]]
-    return "\n".join(lines) + "\n"
+def operating_raw(path, wanted):
+    """The canned values of every device and 0.25 pF for every MIM unit, under the vectors that the deck saves."""
+    values = {"v(inn)": 0.25007732855, "v(out)": 0.37507732855, "@cload[capacitance]": 6e-12}
+    values.update({key: float(value) for key, value in canned_values().items()})
+    write_raw(path, {vector: 2.5e-13 if key.endswith("_c") else values[key] for key, vector in wanted.items()})
 
 
 @pytest.fixture
@@ -206,7 +226,8 @@ def command(tmp_path, monkeypatch):
             (folder / f"{name}.sp").write_text(deck)
             if failure is not None:
                 raise failure
-            return operating_log(operating.instances(schematic(), KIT))
+            operating_raw(folder / f"{name}.raw", operating.readings(KIT, operating.instances(schematic(), KIT)))
+            return ""
         monkeypatch.setattr(operating, "run_ngspice", fake)
         return operating.main(["--kit", KIT])
     return run

@@ -3,7 +3,7 @@ import pytest
 from tiles import tech as technology
 from tiles.ota import benches, netlist, op_bench, sizing
 
-from conftest import KITS, ROOT
+from conftest import KITS, ROOT, write_raw
 
 
 # SCHEMATIC
@@ -119,45 +119,84 @@ def test_merit_is_ugbw_times_load_over_current():
 
 # OP BENCH
 
-def op_output(first, second):
-    lines = []
+def op_found():
+    return op_bench.instances(netlist.subckt("sky130", netlist.load_sizes("sky130")), "sky130", op_bench.SIGNAL_PATH)
+
+
+def op_values(found, first, second, extra=()):
+    """Each level's vectors with vdsat 0.1 V, vds `first` on M4, `second` on M3b and 0.5 V elsewhere.
+
+    `extra` adds parallel instances of M4 with the vds given.
+    """
+    vds = {"M4": first, "M3b": second}
+    values = {}
     for level in op_bench.LEVELS:
-        for name in op_bench.SIGNAL_PATH:
-            vds = {"M4": first, "M3b": second}.get(name, 0.5)
-            lines.append(f"margin {level} {name} vds {vds} vdsat 0.1")
-    return "\n".join(lines)
+        values[level] = {}
+        for name, drain, saturation in op_bench.saturation_vectors("sky130", found):
+            values[level][drain] = vds.get(name, 0.5)
+            values[level][saturation] = -0.1
+        for index, value in enumerate(extra):
+            device = f"@m.xdut.xm4_{index}.msky130_fd_pr__nfet_01v8"
+            values[level][f"{device}[vds]"], values[level][f"{device}[vdsat]"] = value, 0.1
+    return values
 
 
 @pytest.mark.parametrize("first, second, worst", [(0.15, 0.2, "M4"), (0.2, 0.15, "M3b")])
 def test_op_bench_picks_the_smallest_margin_in_either_order(first, second, worst):
-    margin, _, name = op_bench.smallest(op_bench.margins(op_output(first, second)))
+    found = op_found()
+    margin, _, name = op_bench.smallest(op_bench.margins("sky130", found, op_values(found, first, second)))
     assert name == worst and margin == pytest.approx(0.05)
 
 
 @pytest.mark.parametrize("first, second", [(0.15, 0.3), (0.3, 0.15)])
 def test_op_bench_keeps_the_least_of_parallel_instances(first, second):
-    lines = op_output(0.5, 0.5).splitlines()
-    lines += [f"margin {level} M4 vds {vds} vdsat 0.1" for level in op_bench.LEVELS for vds in (first, second)]
-    margin, _, name = op_bench.smallest(op_bench.margins("\n".join(lines)))
+    found = op_found()
+    found["M4"] = found["M4"] + ["XM4_0", "XM4_1"]
+    margin, _, name = op_bench.smallest(op_bench.margins("sky130", found, op_values(found, 0.5, 0.5,
+                                                                                    (first, second))))
     assert name == "M4" and margin == pytest.approx(0.05)
 
 
 def test_op_bench_finds_the_devices_by_their_nets():
     tech = technology.load("sky130")
-    text = netlist.subckt("sky130", netlist.load_sizes("sky130"))
-    found = op_bench.instances(text, "sky130", op_bench.SIGNAL_PATH)
+    found = op_found()
     deck = op_bench.deck("sky130", "header.spice", "cells.spice", 0.25, found)
     assert f"@m.xdut.xm4.m{tech.NMOS}[vds]" in deck
-    assert deck.count('echo "margin 0.0 ') == len(op_bench.SIGNAL_PATH)
+    assert deck.count(f"@m.xdut.xm4.m{tech.NMOS}[vdsat]") == len(op_bench.LEVELS)
+
+    # reset drops the saves, so each level saves again before its op
+    levels = deck.split("reset")[1:]
+    assert len(levels) == len(op_bench.LEVELS)
+    for index, level in enumerate(levels):
+        assert level.index("save ") < level.index("\nop\n") < level.index(f"write op_{index}.raw")
 
 
-def test_op_bench_refuses_garbled_and_missing_lines():
-    with pytest.raises(op_bench.BenchError, match="unparsed"):
-        op_bench.margins(op_output(0.2, 0.2).replace("vds 0.2", "vds nan0.2", 1))
-    with pytest.raises(op_bench.BenchError, match="M4 at"):
-        op_bench.margins("\n".join(line for line in op_output(0.2, 0.2).splitlines() if " M4 " not in line))
-    with pytest.raises(op_bench.BenchError):
-        op_bench.margins("")
+def test_op_bench_refuses_missing_values():
+    found = op_found()
+    values = op_values(found, 0.2, 0.2)
+    del values[0.125][f"@m.xdut.xm4.m{technology.load('sky130').NMOS}[vdsat]"]
+    with pytest.raises(op_bench.BenchError, match=r"M4 at \+0.125 V: no @m.xdut.xm4"):
+        op_bench.margins("sky130", found, values)
+    with pytest.raises(op_bench.BenchError, match="no operating point at"):
+        op_bench.margins("sky130", found, {})
+
+
+def test_op_bench_reads_each_level_from_its_raw_file(tmp_path, monkeypatch):
+    found = op_found()
+    values = op_values(found, 0.15, 0.2)
+
+    def fake(folder, name, deck, log_file=False):
+        for index, level in enumerate(op_bench.LEVELS):
+            write_raw(folder / op_bench.raw_name(index), values[level])
+        return ""
+    monkeypatch.setattr(op_bench, "run_ngspice", fake)
+    assert op_bench.measure("sky130", "header.spice", "cells.spice", tmp_path, 0.25, found) == values
+
+    # a level whose file ngspice did not write fails
+    monkeypatch.setattr(op_bench, "run_ngspice", lambda folder, name, deck, log_file=False:
+                        write_raw(folder / op_bench.raw_name(0), values[0.0]))
+    with pytest.raises(op_bench.BenchError, match="op_1.raw was not written"):
+        op_bench.measure("sky130", "header.spice", "cells.spice", tmp_path, 0.25, found)
 
 
 def test_op_bench_needs_signoff(monkeypatch):

@@ -5,6 +5,7 @@ import tomllib
 import pytest
 
 from tiles.ota import operating, poles
+from tiles.ota.command import model_device, read_raw
 
 from conftest import ROOT
 
@@ -55,7 +56,7 @@ def estimates_run():
 
 def test_gm4_of_the_operating_point_against_a_dc_sweep(estimates_run, tmp_path):
     folder = estimates_run
-    gm4 = printed((folder / "operating.log").read_text(), "xm4_gm")
+    gm4 = read_raw(folder / "operating.raw")[f"@{model_device('sky130', 'XM4', 'nmos')}[gm]"]
     bench = (folder / "operating.sp").read_text()
     setup = bench[:bench.index(".control")]
     levels = ngspice(tmp_path, "levels", setup + ".control\nop\nprint v(xdut.nb) v(out)\n.endc\n.end\n")

@@ -67,8 +67,11 @@ def nearest(roots, magnitude):
 
 
 def judged(run, kind, system):
+    """Why the run is refused, as its message, or None."""
     found = pz_scan.pencils(system)
-    return pz_scan.root_problem(run, "pol" if kind == "pole" else "zer", found.poles if kind == "pole" else found.zeros)
+    problem = pz_scan.root_problem(run, "pol" if kind == "pole" else "zer",
+                                   found.poles if kind == "pole" else found.zeros)
+    return None if problem is None else str(problem)
 
 
 # ROOT TEST
@@ -274,8 +277,44 @@ def test_scan_without_a_good_run_fails(paper, monkeypatch, tmp_path):
 
     monkeypatch.setattr(pz_scan, "run_ngspice", fake)
     monkeypatch.setattr(pz_scan, "SCALES", scales)
-    with pytest.raises(BenchError, match="0 pole runs and 3 zero runs of 3"):
+    with pytest.raises(BenchError, match="0 pole runs and 3 zero runs of 3") as failed:
         pz_scan.scan(tmp_path, "bad", poles.behavioural_netlist(PAPER, CELL), CELL, None, system, sweep)
+    assert "pole runs were refused most often for a pole off the matrices' roots (3 of 3, first: the pole pair" \
+        in str(failed.value)
+    assert "no zero run was refused" in str(failed.value)
+
+
+@pytest.mark.parametrize("order", ["warning_twice", "warning_once"])
+def test_failed_scan_names_the_commonest_reason_in_either_order(paper, monkeypatch, tmp_path, order):
+    system, solution, sweep = paper
+    pair = next(root for root in solution.roots.poles if root.imag > 0)
+    warned = (solution.roots.poles, ["Warning: Pole-zero iteration limit reached; giving up after 240 trials"])
+    false = (replaced(solution.roots.poles, pair, FALSE_PAIR), [])
+    runs = [warned, warned, false] if order == "warning_twice" else [false, warned, false]
+    scales = pz_scan.SCALES[:3]
+
+    def fake(folder, label, deck, log_file=False):
+        if "vol pol" in deck:
+            return scan_log([(scale, roots, extra) for scale, (roots, extra) in zip(scales, runs)])
+        return scan_log([(scale, solution.roots.zeros, []) for scale in scales], kind="zero")
+
+    monkeypatch.setattr(pz_scan, "run_ngspice", fake)
+    monkeypatch.setattr(pz_scan, "SCALES", scales)
+    with pytest.raises(BenchError) as failed:
+        pz_scan.scan(tmp_path, "refused", poles.behavioural_netlist(PAPER, CELL), CELL, None, system, sweep)
+    expected = ("a warning (2 of 3, first: warned: Warning: Pole-zero iteration limit" if order == "warning_twice"
+                else "a pole off the matrices' roots (2 of 3, first: the pole pair")
+    assert f"pole runs were refused most often for {expected}" in str(failed.value)
+
+
+def test_each_refusal_has_its_reason(paper):
+    system, solution, _ = paper
+    found = pz_scan.pencils(system)
+    cases = {"a repeated pole": pz_scan.Run(1.0, solution.roots.poles[:1] * 2, ()),
+             "no poles": pz_scan.Run(1.0, (), ()),
+             "a warning": pz_scan.Run(1.0, solution.roots.poles, ("Warning: numerical aberrations",))}
+    for reason, run in cases.items():
+        assert pz_scan.root_problem(run, "pol", found.poles).reason == reason
 
 
 def test_a_scan_with_a_good_run_waits_for_the_other(paper, monkeypatch, tmp_path):

@@ -1,10 +1,9 @@
 import argparse
-import contextlib
 import copy
-import io
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from tiles.ota import netlist, sizing
@@ -63,9 +62,11 @@ def device_of(log):
 
 
 def measure(kit, folder, corners):
+    """Figures of the ac and op benches on the schematic in folder/spice at every corner."""
     tag = netlist.kit_tag(kit)
     run = subprocess.run(["signoff", "sim", f"signoff/crossings/ota_{tag}.toml", "ac", "op", "--schematic",
-                          "--corner", ",".join(corners), "--out", str(folder)],
+                          "-D", f"spice={folder / 'spice'}", "--corner", ",".join(corners),
+                          "--out", str(folder / "sim")],
                          cwd=ROOT, capture_output=True, text=True)
     ac = figures_of(run.stdout, "ac")
     op = figures_of(run.stdout, "op")
@@ -75,16 +76,17 @@ def measure(kit, folder, corners):
         raise StudyError(f"signoff sim printed no figures at {', '.join(missing)}: {run.stdout[-300:]}")
     rows = []
     for corner in corners:
-        device, level = device_of((folder / "spec" / "op" / corner / "command.log").read_text())
+        device, level = device_of((folder / "sim" / "spec" / "op" / corner / "command.log").read_text())
         rows.append((corner, ac[corner]["gain_db"], ac[corner]["pm_deg"], op[corner]["vdsat_margin_mv"],
                      device, level))
     return rows
 
 
-def written(kit, text):
-    """The sizes file, the schematic and the benches, without their progress lines."""
-    with contextlib.redirect_stdout(io.StringIO()):
-        sizing.write(kit, text)
+def written(kit, text, folder):
+    """The sizes file and the schematic of one variant in `folder`, away from the committed ones."""
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+    (folder / f"sizes_{netlist.kit_tag(kit)}.toml").write_text(text)
+    (folder / "spice" / f"{netlist.cell_name(kit)}.spice").write_text(netlist.subckt(kit, tomllib.loads(text)))
 
 
 def least(rows, column):
@@ -105,22 +107,22 @@ def summary(name, rows):
     return "| " + " | ".join(cells) + " |"
 
 
-def study(kit, report=print):
+def study(kit, report=print, folder=ROOT / "build" / "headroom"):
+    """Every variant, each written and simulated in a folder of its own under `folder`.
+
+    The benches are the committed ones. They read only vcm from the sizes
+    file, and a variant changes device entries alone.
+    """
     corners = sizing.CORNERS + sizing.CROSSINGS
-    path = ROOT / "tiles" / "ota" / f"sizes_{netlist.kit_tag(kit)}.toml"
-    committed = path.read_text()
     units = netlist.load_sizes(kit)["capacitor"]["units"]
     report("| variant | least vds - vdsat, corners (mV) | least vds - vdsat, crossings (mV) | least gain (dB) "
            "| least PM (deg) |")
     report("|---|---|---|---|---|")
-    try:
-        for index, (name, change) in enumerate(VARIANTS[kit]):
-            design = changed(sizing.DESIGN[kit], change)
-            devices, _ = sizing.widths(kit, design)
-            written(kit, sizing.sizes_text(kit, design, devices, units))
-            report(summary(name, measure(kit, ROOT / "build" / "headroom" / str(index), corners)))
-    finally:
-        written(kit, committed)
+    for index, (name, change) in enumerate(VARIANTS[kit]):
+        design = changed(sizing.DESIGN[kit], change)
+        devices, _ = sizing.widths(kit, design)
+        written(kit, sizing.sizes_text(kit, design, devices, units), folder / str(index))
+        report(summary(name, measure(kit, folder / str(index), corners)))
 
 
 def main(argv=None):

@@ -184,10 +184,10 @@ def sweep_lines(name):
     return [SWEEP, "set wr_singlescale", "set wr_vecnames", f"wrdata {name} v(out)"]
 
 
-def full_deck(kit, header, netlist, vcm, load, found, sweep, others=None):
-    return operating.operating_deck(kit, header, netlist, vcm, load, found, read=read_quantities(kit),
+def full_deck(kit, header, netlist, vcm, load, wanted, raw, sweep):
+    return operating.operating_deck(kit, header, netlist, vcm, load, wanted, raw,
                                     title="OTA operating point and ac sweep in the ac bench set-up, for its "
-                                          "linear equivalent", analyses=sweep_lines(sweep), others=others)
+                                          "linear equivalent", analyses=sweep_lines(sweep))
 
 
 def linear_deck(kit, title, netlist, load, analyses):

@@ -1,58 +1,75 @@
 import argparse
-import re
 import sys
 
-from tiles.ota.command import BenchError, circuit, model_device, run_ngspice, signoff_paths
+from tiles.ota.command import BenchError, circuit, model_device, read_vectors, run_ngspice, save_lines, signoff_paths
 from tiles.ota.netlist import CONNECTIONS, SIGNAL_PATH, load_sizes
 from tiles.ota.operating import instances
 
 # output levels, above vcm, at which every signal-path device is checked
 LEVELS = (0.0, 0.125, 0.25)
 SATURATION = {"sky130": "vdsat", "ihp-sg13g2": "vdss"}
-LINE = re.compile(r"^margin (\S+) (\S+) vds (\S+) vdsat (\S+)$")
+
+
+def raw_name(index):
+    return f"op_{index}.raw"
+
+
+def saturation_vectors(kit, found):
+    """(name, vds vector, vdsat vector) of every instance of each signal-path device."""
+    result = []
+    for name in SIGNAL_PATH:
+        for instance in found[name]:
+            device = model_device(kit, instance, CONNECTIONS[name][0])
+            result.append((name, f"@{device}[vds]", f"@{device}[{SATURATION[kit]}]"))
+    return result
 
 
 def deck(kit, header, netlist, vcm, found):
     """Every instance of each signal-path device, found by its nets, at every output level."""
-    saturation = SATURATION[kit]
+    vectors = [vector for _, *pair in saturation_vectors(kit, found) for vector in pair]
     lines = [f"* OTA operating point at the output levels vcm + {', '.join(str(level) for level in LEVELS)} V"]
     lines += circuit(kit, header, netlist, vcm, 0)
-    lines.append(".control")
-    for level in LEVELS:
-        lines += [f"alterparam shift={level}", "reset", "op"]
-        for name in SIGNAL_PATH:
-            for instance in found[name]:
-                device = model_device(kit, instance, CONNECTIONS[name][0])
-                lines += [f"let vds = abs(@{device}[vds])", f"let vdsat = abs(@{device}[{saturation}])",
-                          f'echo "margin {level} {name} vds $&vds vdsat $&vdsat"']
+    lines += [".control", "set filetype=binary"]
+
+    # reset drops the save list, so it is given again at each level
+    for index, level in enumerate(LEVELS):
+        lines += [f"alterparam shift={level}", "reset", *save_lines(vectors), "op", f"write {raw_name(index)}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def margins(output, names=SIGNAL_PATH, levels=LEVELS):
-    """(margin V, level, device) of every device at every level, from the bench's echo lines."""
-    found = {}
-    for line in output.splitlines():
-        match = LINE.match(line.strip())
-        if not match:
-            continue
-        level, name, vds, vdsat = match.groups()
-        try:
-            margin = float(vds) - float(vdsat)
-        except ValueError:
-            raise BenchError(f"unparsed operating point line: {line.strip()}") from None
+def margins(kit, found, values):
+    """(margin V, level, device) of every device at every level; `values` holds each level's vectors by level.
 
-        # the parallel instances of one device, as an extracted netlist has them, keep their least
-        key = (float(level), name)
-        found[key] = min(found.get(key, margin), margin)
-    missing = [f"{name} at +{level} V" for level in levels for name in names if (level, name) not in found]
-    if missing:
-        raise BenchError(f"no operating point for {', '.join(missing)}")
-    return [(margin, level, name) for (level, name), margin in found.items()]
+    The parallel instances of one device, as an extracted netlist has them,
+    keep their least margin.
+    """
+    results = []
+    for level in LEVELS:
+        if level not in values:
+            raise BenchError(f"no operating point at +{level} V")
+        least = {}
+        for name, vds, vdsat in saturation_vectors(kit, found):
+            try:
+                margin = abs(values[level][vds]) - abs(values[level][vdsat])
+            except KeyError as error:
+                raise BenchError(f"{name} at +{level} V: no {error.args[0]}") from None
+            least[name] = min(least.get(name, margin), margin)
+        results += [(margin, level, name) for name, margin in least.items()]
+    return results
 
 
 def smallest(results):
     return min(results, key=lambda item: item[0])
+
+
+def measure(kit, header, netlist, folder, vcm, found):
+    """Each level's vds and vdsat of every signal-path instance, from one ngspice run."""
+    for index in range(len(LEVELS)):
+        (folder / raw_name(index)).unlink(missing_ok=True)
+    run_ngspice(folder, "op", deck(kit, header, netlist, vcm, found))
+    vectors = [vector for _, *pair in saturation_vectors(kit, found) for vector in pair]
+    return {level: read_vectors(folder / raw_name(index), vectors) for index, level in enumerate(LEVELS)}
 
 
 def main(argv=None):
@@ -70,8 +87,8 @@ def main(argv=None):
 
     try:
         found = instances(netlist.read_text(), args.kit, SIGNAL_PATH)
-        log = run_ngspice(folder, "op", deck(args.kit, header, netlist, load_sizes(args.kit)["vcm"], found))
-        margin, level, name = smallest(margins(log))
+        values = measure(args.kit, header, netlist, folder, load_sizes(args.kit)["vcm"], found)
+        margin, level, name = smallest(margins(args.kit, found, values))
     except (BenchError, OSError) as error:
         print(f"op bench: {error}", file=sys.stderr)
         return 1

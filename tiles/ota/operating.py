@@ -8,7 +8,8 @@ from dataclasses import astuple, dataclass
 from tiles import tech as technology
 from tiles.ota import poles, wiring
 from tiles.ota.benches import SHIFT
-from tiles.ota.command import BenchError, circuit, model_device, run_ngspice, signoff_paths
+from tiles.ota.command import (BenchError, circuit, model_device, read_vectors, run_ngspice, save_lines,
+                               signoff_paths)
 from tiles.ota.gmid import READ, device_figures
 from tiles.ota.netlist import CAPACITORS, CONNECTIONS, cell_name, load_sizes
 
@@ -114,42 +115,46 @@ def vector(instance, quantity):
     return f"{instance.lower()}_{quantity}"
 
 
-def operating_deck(kit, header, netlist, vcm, load, found, read=None,
-                   title="OTA operating point in the ac bench set-up, for the pole estimates", analyses=(),
-                   others=None):
-    """The operating point with `read` (default quantities(kit)) of every MOS in `found` and `others`, then `analyses`."""
-    lines = [f"* {title}"]
-    lines += circuit(kit, header, netlist, vcm, SHIFT, load)
-    lines += [".control", "set numdgt=12", "op", "print v(inn)", "print v(out)", "print @cload[capacitance]"]
-    for name in (name for name in found if name in CONNECTIONS):
-        for instance in found[name]:
-            device = model_device(kit, instance, CONNECTIONS[name][0])
-            for quantity in read or quantities(kit):
-                lines += [f"let {vector(instance, quantity)} = @{device}[{quantity}]",
-                          f"print {vector(instance, quantity)}"]
-    for instance, (kind, _) in (others or {}).items():
+def readings(kit, found, read=None, others=None):
+    """The name under which the bench keeps each value of the operating point, and the ngspice vector holding it.
+
+    `read` (default quantities(kit)) is read for every MOS in `found` and
+    `others`, and the capacitance of every MIM unit of C_A and C_C.
+    """
+    wanted = {name: name for name in ("v(inn)", "v(out)", "@cload[capacitance]")}
+    devices = [(instance, CONNECTIONS[name][0]) for name in found if name in CONNECTIONS for instance in found[name]]
+    devices += [(instance, kind) for instance, (kind, _) in (others or {}).items()]
+    for instance, kind in devices:
         device = model_device(kit, instance, kind)
         for quantity in read or quantities(kit):
-            lines += [f"let {vector(instance, quantity)} = @{device}[{quantity}]",
-                      f"print {vector(instance, quantity)}"]
+            wanted[vector(instance, quantity)] = f"@{device}[{quantity}]"
     for name in CAPACITORS:
         for instance in found[name]:
-            element = MIM_ELEMENT.format(instance=instance.lower())
-            lines += [f"let {vector(instance, 'c')} = @{element}[capacitance]", f"print {vector(instance, 'c')}"]
-    lines += [*analyses, ".endc", ".end", ""]
+            wanted[vector(instance, "c")] = f"@{MIM_ELEMENT.format(instance=instance.lower())}[capacitance]"
+    return wanted
+
+
+def operating_deck(kit, header, netlist, vcm, load, wanted, raw,
+                   title="OTA operating point in the ac bench set-up, for the pole estimates", analyses=()):
+    """The operating point with every vector of `wanted` written to the binary raw file `raw`, then `analyses`."""
+    lines = [f"* {title}"]
+    lines += circuit(kit, header, netlist, vcm, SHIFT, load)
+    lines += [".control", "set numdgt=12", *save_lines(wanted.values()), "op", "set filetype=binary", f"write {raw}"]
+
+    # the saves would hold the analyses to the device parameters alone
+    if analyses:
+        lines += ["delete all", *analyses]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-PRINTED = re.compile(r"^(\S+) = (\S+)$")
-
-
-def printed(log):
-    values = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            values[match[1].lower()] = match[2]
-    return values
+def measured(folder, name, deck, wanted):
+    """Runs an operating point deck and returns each value of `wanted` under its name."""
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    run_ngspice(folder, name, deck)
+    found = read_vectors(raw, wanted.values())
+    return {key: found[vector] for key, vector in wanted.items()}
 
 
 def number(values, name):
@@ -372,8 +377,9 @@ def main(argv=None):
         found = instances(text, args.kit)
 
         # operating point
-        log = run_ngspice(folder, "operating", operating_deck(args.kit, header, netlist, vcm, args.load, found))
-        values = printed(log)
+        wanted = readings(args.kit, found)
+        values = measured(folder, "operating", operating_deck(args.kit, header, netlist, vcm, args.load, wanted,
+                                                              "operating.raw"), wanted)
         params = parameters(devices(args.kit, values, found), number(values, "@cload[capacitance]"),
                             capacitance(values, found, "CA"), capacitance(values, found, "CC"),
                             node_wiring(text, args.kit))

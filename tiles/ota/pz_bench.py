@@ -8,8 +8,8 @@ from tiles import tech as technology
 from tiles.ota import eigen, linear, poles, pz_scan
 from tiles.ota.command import BenchError, run_ngspice, signoff_paths
 from tiles.ota.netlist import CONNECTIONS, load_sizes
-from tiles.ota.operating import (ESTIMATE_KIND, LOAD, capacitance, converged, devices, instances, number,
-                                 node_wiring, other_devices, parameters, printed)
+from tiles.ota.operating import (ESTIMATE_KIND, LOAD, capacitance, converged, devices, instances, measured,
+                                 node_wiring, number, other_devices, parameters, readings)
 
 STEP = 0.05                 # each perturbation raises its element by 5 %
 ACCEPT = 0.25               # largest sensitivity distance of an identified root
@@ -252,8 +252,9 @@ def prepared(kit, header, netlist, folder, vcm):
     others = other_devices(text, kit, found)
     for name in ("full_ac.txt", "linear_ac.txt"):
         (folder / name).unlink(missing_ok=True)
-    values = printed(run_ngspice(folder, "full", linear.full_deck(kit, header, netlist, vcm, LOAD, found,
-                                                                  "full_ac.txt", others)))
+    wanted = readings(kit, found, linear.read_quantities(kit), others)
+    values = measured(folder, "full", linear.full_deck(kit, header, netlist, vcm, LOAD, wanted, "full.raw",
+                                                       "full_ac.txt"), wanted)
     load = number(values, "@cload[capacitance]")
     params = parameters(devices(kit, values, found), load, capacitance(values, found, "CA"),
                         capacitance(values, found, "CC"), node_wiring(text, kit))

@@ -163,25 +163,36 @@ def pencils(system):
     return Pencils((system.conductance, system.capacitance), eigen.bordered(system))
 
 
+@dataclass(frozen=True)
+class Refusal:
+    reason: str             # the same words for every run refused for this reason
+    detail: str             # what this run gave
+
+    def __str__(self):
+        return self.detail
+
+
 def root_problem(run, analysis, matrices):
     """Why a run cannot stand on its own, or None."""
     kind = KINDS[analysis]
     if run.warnings:
-        return f"warned: {run.warnings[0]}"
+        return Refusal("a warning", f"warned: {run.warnings[0]}")
     if not run.roots:
-        return f"gave no {kind}s"
+        return Refusal(f"no {kind}s", f"gave no {kind}s")
     repeated = sorted({root for root in run.roots if run.roots.count(root) > 1}, key=abs)
     if repeated:
-        return f"gave the {describe(kind, repeated[0])} more than once"
+        return Refusal(f"a repeated {kind}", f"gave the {describe(kind, repeated[0])} more than once")
     unstable = sorted((root for root in run.roots if kind == "pole" and root.real >= 0), key=abs)
     if unstable:
-        return f"gave the {describe(kind, unstable[0])}, on or right of the imaginary axis"
+        return Refusal("a pole on or right of the imaginary axis",
+                       f"gave the {describe(kind, unstable[0])}, on or right of the imaginary axis")
     for root in run.roots:
         if root.imag < 0:
             continue
         step = newton_step(*matrices, root)
         if not step <= ROOT_TOLERANCE:
-            return f"the {describe(kind, root)} is {step:.3g} of itself from a root of the matrices"
+            return Refusal(f"a {kind} off the matrices' roots",
+                           f"the {describe(kind, root)} is {step:.3g} of itself from a root of the matrices")
     return None
 
 
@@ -232,7 +243,7 @@ class Scan:
         self.chunks = [SCALES[start:start + CHUNK] for start in range(0, len(SCALES), CHUNK)]
         if first is not None:
             self.chunks.insert(0, (first,))
-        self.read, self.good, self.reasons = 0, [], []
+        self.read, self.good, self.refused = 0, [], {}
 
     def more(self):
         """Runs the next chunk and keeps the runs of it that stand on their own; False when none is left."""
@@ -248,9 +259,18 @@ class Scan:
             if problem is None:
                 self.good.append((self.read + offset + 1, run))
             else:
-                self.reasons.append(problem)
+                count, example = self.refused.get(problem.reason, (0, problem))
+                self.refused[problem.reason] = (count + 1, example)
         self.read += len(scales)
         return True
+
+    def commonest(self):
+        """The reason that refused the most runs, with its count and the first run it refused; the first of equals."""
+        if not self.refused:
+            return f"no {KINDS[self.analysis]} run was refused"
+        reason, (count, example) = max(self.refused.items(), key=lambda item: item[1][0])
+        return (f"{KINDS[self.analysis]} runs were refused most often for {reason} ({count} of {self.read}, "
+                f"first: {example})")
 
 
 def scan(folder, name, netlist_text, cell, load, system, sweep, first=None):
@@ -288,7 +308,7 @@ def scan(folder, name, netlist_text, cell, load, system, sweep, first=None):
     counts = (f"{len(pole_scan.good)} pole runs and {len(zero_scan.good)} zero runs of {pole_scan.read} "
               f"stood on their own")
     raise BenchError(f"{name}: no accepted .pz pair at any of {pole_scan.read} scale factors; {counts}; "
-                     f"{closest_text(closest)}")
+                     f"{pole_scan.commonest()}; {zero_scan.commonest()}; {closest_text(closest)}")
 
 
 def closest_text(closest):

@@ -154,12 +154,12 @@ The two-stage OTA (`ota_sky130`, `ota_sg13g2`) has a schematic, its benches and 
 |---|---|
 | `tiles/ota/gmid.py`, `gmid_<kit>.csv` | gm/Id tables of a 5 um NMOS and PMOS at every corner, from ngspice DC sweeps (`python -m tiles.ota.gmid`, run outside CI) |
 | `tiles/ota/sizing.py`, `sizes_<kit>.toml` | the sizing: widths from the tables, then the bounds checked with `signoff sim` at every corner (`python -m tiles.ota.sizing`, run outside CI) |
-| `tiles/ota/headroom.py` | a study of the saturation margins and gain at every corner and crossing for a fixed list of design changes, on the schematic (`python -m tiles.ota.headroom`, run outside CI) |
+| `tiles/ota/headroom.py` | a study of the saturation margins and gain at every corner and crossing for a fixed list of design changes, on the schematic (`python -m tiles.ota.headroom`, run outside CI). Each variant's sizes and schematic go to `build/headroom/N/`, which `signoff sim -D spice=...` reads in place of `build/spice` |
 | `tiles/ota/netlist.py` | the schematic, written to `build/spice/ota_<kit>.spice` by `make` |
 | `tiles/ota/benches.py`, `benches/ota_{ac,settle}_<kit>.sp` | the ac and settle benches, generated from the sizes |
 | `tiles/ota/op_bench.py` | the op bench, a signoff command bench that prints the least vds - vdsat of the signal path |
 | `tiles/ota/poles.py` | the small-signal model of the paper on hybrid cascode compensation, its pole and zero estimates and margins |
-| `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the operating point |
+| `tiles/ota/operating.py` | the estimates bench: the model's parameters, estimates and margins from the operating point. It and the op, pz and pz_eigen benches save the device parameters that they read and take them from one binary raw file of the operating point |
 | `tiles/ota/linear.py` | the linear equivalent at the operating point and its check against the full netlist's ac sweep, printed by the pz and pz_eigen benches |
 | `tiles/ota/pz_bench.py` | the pz bench: each estimate over the .pz root whose shifts under small perturbations match the model's; with `--eigen`, the pz_eigen study on the eigenvalue roots of the same equivalent |
 | `tiles/ota/eigen.py` | poles and zeros of a linear deck by a generalized eigenvalue solve of its nodal matrices |

@@ -251,4 +251,4 @@ SG13G2, the gain missed at ff_hot_low:
 
 On sky130 the slow, cold crossing is the tightest for saturation, as R9 expected: the tail M8 keeps 59.8 mV there, against 120.9 mV at ss_hot. The phase margin at ss_passives_low (64.39 degrees) stays above the 63.61 degrees of ff_cold.
 
-On SG13G2 the fast, hot crossing takes the cascodes M2b and M3a out of saturation (-20.7 and -38.9 mV), and the gain falls to 59.76 dB, under the 60 dB row. On the schematic at ff and 125 C, M3a stays out of saturation at 1.2 V and 1.32 V too, where the gain is 60.37 and 60.76 dB, so the cause is the process and the temperature and not the supply. The OTA sizing note, section Headroom at the crossings, counts the headroom and gives the single changes that were tried. None holds the 50 mV bound at ss_hot and the gain at ff_hot_low together, so the case is listed as `miss:ota_sg13g2:crossing_ff_hot_low`, and the margins under 50 mV at ss_cold_low and ss_passives_low as `miss:ota_sg13g2:crossing_margins`. It is not kept as a corner of the configuration, because the row would fail there until the bias lines are redesigned. The other rows hold at every crossing.
+On SG13G2 the fast, hot crossing takes the cascodes M2b and M3a out of saturation (-20.7 and -38.9 mV), and the gain falls to 59.76 dB, under the 60 dB row. On the schematic at ff and 125 C, M3a stays out of saturation at 1.2 V and 1.32 V too, but the gain holds there (60.37 and 60.76 dB). The fast, hot process takes M3a out of saturation at every supply, and the low supply then takes the gain under the row, so both are the cause. The OTA sizing note, section Headroom at the crossings, counts the headroom and gives the single changes that were tried. None holds the 50 mV bound at ss_hot and the gain at ff_hot_low together, so the case is listed as `miss:ota_sg13g2:crossing_ff_hot_low`, and the margins under 50 mV at ss_cold_low and ss_passives_low as `miss:ota_sg13g2:crossing_margins`. It is not kept as a corner of the configuration, because the row would fail there until the bias lines are redesigned. The other rows hold at every crossing.

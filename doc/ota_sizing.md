@@ -116,7 +116,7 @@ A hand count with the op bench's vds and vdsat at vcm + 0.125 V (`signoff sim si
 
 Moving nb by a sizing change (M4's gm/Id) moves it by about the same amount at both corners. For M2b to keep 50 mV at ff_hot_low it must have 157 mV at ss_hot, which leaves M3b 165 - 157 = 8 mV there, 42 mV short of the bound. In the same way M3a needs 167 mV at ss_hot, which would leave M2a at -2 mV, 52 mV short. No single shift of either node holds 50 mV on both of its cascodes at both hot corners.
 
-The variants of a study, each one to three changes to the committed design, agree with the count. `python -m tiles.ota.headroom` (`tiles/ota/headroom.py`) writes each variant's sizes, runs the ac and op benches on the schematic at the three corners and the four crossings, and writes the committed sizes back. Its output at commit a3498ec:
+The variants of a study, each one to three changes to the committed design, agree with the count. `python -m tiles.ota.headroom` (`tiles/ota/headroom.py`) writes each variant's sizes and schematic into a folder of its own under `build/headroom/` and runs the ac and op benches on that schematic at the three corners and the four crossings (`signoff sim` with `-D spice=` naming the folder). The committed sizes, schematic and benches are never written. Its output at commit a3498ec, when it still wrote each variant over the committed sizes and back:
 
 | variant | least vds - vdsat, corners (mV) | least vds - vdsat, crossings (mV) | least gain (dB) | least PM (deg) |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ The variants of a study, each one to three changes to the committed design, agre
 
 Lowering M4's gm/Id raises nb and mends M2b, but takes M3b out of saturation at ss_hot. Lowering M7's gm/Id moves nm the same way for M3a and M2a. A longer M7 leaves vsg7 where it was and takes the ff_cold phase margin to 58.7 degrees, under the 60 degree row. A wider MB9 gives both windows more room by taking it from the mirror M7. The last variant keeps every device saturated at every corner and crossing, with the gain at 61.06 dB at ff_hot_low, but it leaves M7b 23.0 mV at ss_hot, so it breaks the bound at the signed-off corners and was not taken.
 
-A mend needs wider windows or edges that follow the nodes: cascode bias lines that follow vgs4 and vsg7 (a replica of the driver for vbnc and of the mirror for vbpc), or sinks and mirrors with smaller saturation voltages. Both change the bias lines, which the work on quiet cascode bias lines redesigns. Until then the case stands in `signoff/pending` as `miss:ota_sg13g2:crossing_ff_hot_low` and `miss:ota_sg13g2:crossing_margins`, and `tests/test_crossings.py` holds the ff_hot_low schematic case as an expected failure. The fast, hot process is the cause and not the low supply. At ff and 125 C, M3a keeps the least margin at 1.2 V and 1.32 V too, -52.9 and -65.3 mV with the gain at 60.37 and 60.76 dB (`signoff sim signoff/crossings/ota_sg13g2.toml ac op --schematic --corner ff_hot_low --at vdd=1.08,1.2,1.32`, commit f1679e5).
+A mend needs wider windows or edges that follow the nodes: cascode bias lines that follow vgs4 and vsg7 (a replica of the driver for vbnc and of the mirror for vbpc), or sinks and mirrors with smaller saturation voltages. Both change the bias lines, which the work on quiet cascode bias lines redesigns. Until then the case stands in `signoff/pending` as `miss:ota_sg13g2:crossing_ff_hot_low` and `miss:ota_sg13g2:crossing_margins`, and `tests/test_crossings.py` holds the ff_hot_low schematic case as an expected failure. The fast, hot process takes M3a out of saturation at every supply, and the low supply takes the gain under the row, so both are the cause. At ff and 125 C, M3a keeps the least margin at 1.2 V and 1.32 V too, -52.9 and -65.3 mV, but the gain holds at 60.37 and 60.76 dB there (`signoff sim signoff/crossings/ota_sg13g2.toml ac op --schematic --corner ff_hot_low --at vdd=1.08,1.2,1.32`, commit f1679e5).
 
 ## Predicted poles and margins
 
