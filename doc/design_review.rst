@@ -18,8 +18,11 @@ draws rows of one or two devices in a finger pattern such as ABBA, and
 given current. The mirror bench runs on the extracted 1:20 mirror, and three
 planted layout faults run in every sign-off. The OTA is sized, simulated and
 laid out on both kits (see the note OTA layout). After extraction every
-binding row is met on each kit and the four planted faults are caught,
-except the va rows and most pz rows. The pz rows now print from ``.pz`` over
+binding row is met on each kit at the three signed-off corners, except the
+va rows and most pz rows, and the four planted faults are caught. At the
+crossing of fast devices, 125 C and 1.08 V, which runs outside CI, the
+SG13G2 OTA misses dc_gain with 59.76 dB against 60 dB
+(``miss:ota_sg13g2:crossing_ff_hot_low``). The pz rows now print from ``.pz`` over
 scale factors, and pz_p1 (both kits) and pz_p34 (sky130) are met (see the
 note OTA sizing and schematic results, section Pole and zero rows). The
 integrator and the hand-over views come next, and several findings (R21 to

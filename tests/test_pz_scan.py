@@ -360,3 +360,28 @@ def test_failed_scan_names_the_closest_pair_in_either_order(paper, monkeypatch, 
     monkeypatch.setattr(pz_scan, "SCALES", scales)
     with pytest.raises(BenchError, match=f"the closest pair is {min(errors):.3g} dB"):
         pz_scan.scan(tmp_path, "short", poles.behavioural_netlist(PAPER, CELL), CELL, None, system, sweep)
+
+
+@pytest.mark.parametrize("index", [600, 3, 1199])
+def test_a_copy_scans_outward_from_the_base_factor(paper, tmp_path, index):
+    system, _, _ = paper
+    first = pz_scan.SCALES[index]
+    scan = pz_scan.Scan(tmp_path, "copy", poles.behavioural_netlist(PAPER, CELL), CELL, None, "pol",
+                        pz_scan.pencils(system).poles, first)
+    assert scan.chunks[0] == (first,)
+    tried = [scale for chunk in scan.chunks[1:] for scale in chunk]
+    assert sorted(tried + [first]) == list(pz_scan.SCALES)
+
+    # the two neighbours come first, whichever side is above
+    assert set(tried[:2]) == {pz_scan.SCALES[index - 1], pz_scan.SCALES[index + 1]}
+    distances = [abs(math.log(scale / first)) for scale in tried]
+    assert distances == sorted(distances)
+    assert set(scan.chunks[1]) == set(sorted(pz_scan.SCALES, key=lambda scale: abs(math.log(scale / first)))[1:51])
+
+
+def test_the_base_scans_in_order(paper, tmp_path):
+    system, _, _ = paper
+    scan = pz_scan.Scan(tmp_path, "base", poles.behavioural_netlist(PAPER, CELL), CELL, None, "pol",
+                        pz_scan.pencils(system).poles)
+    assert [scale for chunk in scan.chunks for scale in chunk] == list(pz_scan.SCALES)
+    assert len(scan.chunks[0]) == pz_scan.CHUNK

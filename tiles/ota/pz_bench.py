@@ -305,8 +305,8 @@ def study(kit, header, netlist, folder, vcm):
 
 
 # .PZ BY SCALING
-# The five perturbed copies are scanned like the base, each trying the base's
-# scale factors first, since a 5 % change seldom moves the roots off them.
+# The five perturbed copies try the base's scale factors first and then the
+# list outward from them, since a 5 % change seldom moves the roots far.
 # Every copy uses the same equivalent, the full one where all six scans find
 # a pair, else the one with vbp tied to AC ground where that passes the same
 # check against the full netlist.

@@ -233,14 +233,24 @@ class Accepted:
 
 
 class Scan:
-    """The .pz runs of one linear netlist, `first` and then SCALES, read a chunk at a time."""
+    """The .pz runs of one linear netlist, read a chunk at a time.
+
+    Without `first` the runs take SCALES in order. With it they take `first`
+    alone and then SCALES outward from it, nearest first, because a copy
+    that differs from the base by 5 % in one element mostly converges close
+    to the base's factor.
+    """
 
     def __init__(self, folder, name, netlist_text, cell, load, analysis, matrices, first=None):
         self.folder, self.name, self.cell, self.load = folder, name, cell, load
         self.analysis, self.matrices = analysis, matrices
         self.path = folder / f"{name}_scaled.spice"
         self.path.write_text(scaled(netlist_text))
-        self.chunks = [SCALES[start:start + CHUNK] for start in range(0, len(SCALES), CHUNK)]
+        order = list(SCALES)
+        if first is not None:
+            order = sorted((scale for scale in SCALES if scale != first),
+                           key=lambda scale: (abs(math.log(scale / first)), scale))
+        self.chunks = [tuple(order[start:start + CHUNK]) for start in range(0, len(order), CHUNK)]
         if first is not None:
             self.chunks.insert(0, (first,))
         self.read, self.good, self.refused = 0, [], {}

@@ -151,7 +151,7 @@ ngspice `.pz` on the whole schematic stops at its iteration limit on both kits a
 
 ## Pole and zero bench
 
-The pz bench (`tiles/ota/pz_bench.py`, a signoff command bench) takes the estimates from the operating point as the estimates bench does and builds the checked linear equivalent of the netlist (see below). It then finds the roots from `inp` to `out` with ngspice `.pz` on that equivalent and on five copies, each with one element added inside the subcircuit: 5 % more C_A, C_C, CB or CL, or a conductance of 5 % of 1/RB beside node B. Each simulated root is followed through the five copies, and its five shifts (d ln|root| / d ln of the element) are set against the shifts of the model's own roots. An estimate takes the root whose shifts lie within 0.25 of the model's on every perturbation, and the runner-up must be 0.15 farther, so the value of the estimate never enters the match. Two roots that follow one root of a copy cannot be told apart, and an estimate of their kind then takes none. For the paper's Table 1 the model's shifts are:
+The pz bench (`tiles/ota/pz_bench.py`, a signoff command bench) takes the estimates from the operating point as the estimates bench does and builds the checked linear equivalent of the netlist (see below). It reads the operating point in one pass (section Reading the operating point, below). It then finds the roots from `inp` to `out` with ngspice `.pz` on that equivalent and on five copies, each with one element added inside the subcircuit: 5 % more C_A, C_C, CB or CL, or a conductance of 5 % of 1/RB beside node B. Each simulated root is followed through the five copies, and its five shifts (d ln|root| / d ln of the element) are set against the shifts of the model's own roots. An estimate takes the root whose shifts lie within 0.25 of the model's on every perturbation, and the runner-up must be 0.15 farther, so the value of the estimate never enters the match. Two roots that follow one root of a copy cannot be told apart, and an estimate of their kind then takes none. For the paper's Table 1 the model's shifts are:
 
 | estimate | C_A | C_C | CB | CL | 1/RB |
 |---|---|---|---|---|---|
@@ -226,13 +226,19 @@ The pz bench (`tiles/ota/pz_scan.py`) therefore runs `.pz` on the equivalent at 
 - no warning or error line in its part of the log, at least one root, no root twice and no pole on or right of the imaginary axis
 - at every root, the Newton step to the nearest root of the equivalent's own matrices, from the smallest singular value of G + sC (poles) or of the bordered pencil (zeros) after row and column scaling, is at most 1e-6 of the root
 
-A pole run and a zero run are then taken together when the response rebuilt from their roots and the dc gain of the matrices equals the equivalent's own ngspice ac sweep within 0.1 dB and 1 degree, up to where the gain has fallen 20 dB under unity. Pairs are tried in the order the runs stand, at most 400 of them. The response alone cannot see the p2 and z1 doublet, which the design makes nearly cancel. On the paper's Table 1, doubling or halving both rebuilds within 0.12 dB and 0.41 degrees, and the Newton step at each moved root is then of the order of 1, so the run is refused (R20 in the design review). The eigenvalue roots never enter the bench. The five copies scan the same list, each trying the base's two accepted k first. Every copy must find a pair on the full equivalent, or else on the equivalent with the bias line `vbp` tied to AC ground, which is used only where it passes the same 0.5 dB and 3 degree check against the full netlist. The bench prints which it used (`pz_tied_lines`) and the base's k (`pz_pole_scale`, `pz_zero_scale`). A scan with no accepted pair fails the bench.
+A pole run and a zero run are then taken together when the response rebuilt from their roots and the dc gain of the matrices equals the equivalent's own ngspice ac sweep within 0.1 dB and 1 degree, up to where the gain has fallen 20 dB under unity. Pairs are tried in the order the runs stand, at most 400 of them. The response alone cannot see the p2 and z1 doublet, which the design makes nearly cancel. On the paper's Table 1, doubling or halving both rebuilds within 0.12 dB and 0.41 degrees, and the Newton step at each moved root is then of the order of 1, so the run is refused (R20 in the design review). The eigenvalue roots never enter the bench. The five copies try the base's two accepted k first and then the list outward from them, nearest first, because a 5 % change in one element seldom moves the roots far. Every copy must find a pair on the full equivalent, or else on the equivalent with the bias line `vbp` tied to AC ground, which is used only where it passes the same 0.5 dB and 3 degree check against the full netlist. The bench prints which it used (`pz_tied_lines`) and the base's k (`pz_pole_scale`, `pz_zero_scale`). A scan with no accepted pair fails the bench, and its message gives, for the pole runs and the zero runs apart, the reason that refused the most runs, its count and the first run it refused.
 
 The Newton step is exact to first order. At the 22 distinct eigenvalue roots of the sky130 tt equivalent on the schematic it came out between 6.9e-15 and 3.1e-10, and 1 % off each root between 0.0086 and 0.019 (a one-off script, not committed, on the equivalent that `signoff sim signoff/ota_sky130.toml pz_eigen --schematic --corner tt` wrote at commit 7960ad3). `tests/test_pz_scan.py` holds the cases: a `.pz` output holding the false pair with no warning, the doublet doubled and halved, a root 0.9e-6 and 1.1e-6 off, a pole on and right of the axis, the rebuilt response 0.099 and 0.101 dB or 0.99 and 1.01 degrees off, a missing pole pair, missing, repeated or garbled scan logs, the first good run in either order, and one RC by hand, where the step 1 % above the root is 0.01 / 1.01.
 
+### Reading the operating point
+
+Up to commit 39b3309 the benches read each device parameter with a `let` and a `print`, 18,221 of them for the pz bench on the SG13G2 extracted netlist, and the cost of those lines grew faster than their count. The deck of the operating point and the ac sweep then took 129 to 157 s a corner on SG13G2, whose operating point alone takes about 6 s, and 53 s on sky130. The pz, pz_eigen, estimates and op benches now give every vector they read in `save` lines, run the operating point and write the vectors once to a binary raw file (`write` with `filetype=binary`), which `tiles/ota/command.py` reads. A vector missing from the file, a file left by an earlier run, a file of another kind and an unparsed or non-finite value each fail the bench. ngspice drops the save list at `reset`, so the op bench gives it again at each output level, and a deck that goes on to its ac sweep deletes it first so that the sweep saves the nodes again.
+
+The same deck now takes 10 to 12 s a corner on SG13G2 and 3 s on sky130. These times come from the file times of `signoff sim signoff/ota_<kit>.toml pz -j 3` on the extracted netlists at 39b3309 and at 16fc727, both kits side by side on the 8-core machine. `tests/test_operating_read.py` runs the old reading beside the new one on the schematic of both kits at tt. It holds every value of the pz deck equal to `print`'s 13 digits and every vds and vdsat of the op bench equal to `echo`'s six digits.
+
 ## Pole and zero rows
 
-The pz bench on the extracted netlists, from `signoff sim signoff/ota_<kit>.toml pz` at commit 7960ad3 (estimate over identified root, frequencies in MHz, or the reason no root was taken). Every copy found its pair on the full linear equivalent, so `vbp` was never tied to AC ground. The second column is the equivalent's check against the full netlist.
+The pz bench on the extracted netlists, from `signoff sim signoff/ota_<kit>.toml pz` at commit 7960ad3 and again at 39b3309 and 16fc727 with the same figures (estimate over identified root, frequencies in MHz, or the reason no root was taken). Every copy found its pair on the full linear equivalent, so `vbp` was never tied to AC ground. The second column is the equivalent's check against the full netlist.
 
 | kit | corner | check | p1 | p2 | p34 | z1 | z23 |
 |---|---|---|---|---|---|---|---|
@@ -243,18 +249,18 @@ The pz bench on the extracted netlists, from `signoff sim signoff/ota_<kit>.toml
 | SG13G2 | ss_hot | 0.13 dB, 0.41 deg | 0.05653 / 0.04515 = 1.252 | 321.0 / 213.9 = 1.501 | 443.1 / 318.0 = 1.393 | none, the nearest 0.46 away | none, the nearest 0.33 away |
 | SG13G2 | ff_cold | 0.01 dB, 0.12 deg | 0.04213 / 0.03418 = 1.233 | 532.2 / 314.0 = 1.695 | two pole pairs (438 and 557 MHz) | none, the nearest 0.33 away | none, the nearest 0.27 away |
 
-The scale factors of the accepted runs, pole run / zero run, with each run's place in the order tried (a copy tries the base's two first, so 1 means the base's own k):
+The runs at 39b3309 and 16fc727 (`signoff sim signoff/ota_<kit>.toml pz -j 3` on the extracted netlists, three corners of each kit side by side) hold the operating point as it was read before and after it came from a raw file. At every corner of both kits they print the same lines, roots, shifts, estimates, ratios and the equivalent's check alike, except the lines of the scan. The device values are no longer rounded to the 13 printed digits, so up to 41 of the 3,995 lines of the sky130 equivalent, and 1 of the 8,302 on SG13G2, differ in their tenth digit. `.pz` then converged at another scale factor in 10 of the 36 copies, 9 of them on sky130, and the roots it accepted there are the same to the printed digits. The scale factors of the accepted runs at 16fc727, pole run / zero run, with each run's place in the order tried (a copy tries the base's two first, so 1 means the base's own k):
 
 | kit | corner | base | C_A | C_C | CB | CL | 1/RB |
 |---|---|---|---|---|---|---|---|
-| sky130 | tt | 0.002818 (291) / 0.01365 (428) | base (1) / base (1) | base / base | base / base | base / base | base / base |
-| sky130 | ss_hot | 0.002427 (278) / 0.01161 (414) | 0.002455 (280) / 0.007244 (374) | 0.003020 (298) / 0.08128 (584) | 0.002239 (272) / 0.5012 (742) | 0.002344 (276) / base (1) | 0.002985 (297) / 0.01230 (420) |
-| sky130 | ff_cold | 0.002661 (286) / 0.1318 (625) | 0.003388 (308) / 0.01603 (443) | 0.003428 (309) / 0.01698 (448) | 0.003273 (305) / 0.01622 (444) | 0.002917 (295) / base (1) | base (1) / 0.07413 (576) |
-| SG13G2 | tt | 0.003090 (299) / 0.001995 (261) | 0.001972 (261) / base (1) | 0.001905 (258) / base (1) | base / base | base / base | base / base |
+| sky130 | tt | 0.002818 (291) / 0.01365 (428) | base (1) / base (1) | 0.002754 (290) / base (1) | base (1) / base (1) | base (1) / base (1) | base (1) / base (1) |
+| sky130 | ss_hot | 0.002427 (278) / 0.01161 (414) | 0.002455 (280) / 0.007244 (374) | 0.003020 (298) / 0.08128 (584) | base (1) / 0.5012 (742) | 0.002344 (276) / base (1) | base (1) / 0.01230 (420) |
+| sky130 | ff_cold | 0.002661 (286) / 0.1349 (627) | 0.003428 (309) / 0.01603 (443) | 0.003350 (307) / 0.01698 (448) | 0.003273 (305) / 0.1622 (644) | 0.002917 (295) / base (1) | base (1) / 0.1334 (627) |
+| SG13G2 | tt | 0.003090 (299) / 0.001995 (261) | 0.001972 (261) / base (1) | 0.001905 (258) / base (1) | base (1) / base (1) | 0.001884 (257) / base (1) | base (1) / base (1) |
 | SG13G2 | ss_hot | 0.001995 (261) / 0.001413 (231) | 0.001841 (255) / 0.0003981 (122) | base (1) / 0.001429 (233) | 0.002089 (266) / 0.001622 (244) | 0.002042 (264) / base (1) | base (1) / 0.001603 (243) |
-| SG13G2 | ff_cold | 0.003055 (298) / 0.002427 (278) | 0.001820 (254) / base (1) | 0.003090 (300) / base (1) | base / base | base / base | base / base |
+| SG13G2 | ff_cold | 0.003055 (298) / 0.002427 (278) | 0.001820 (254) / base (1) | 0.003090 (300) / base (1) | base (1) / base (1) | base (1) / base (1) | base (1) / base (1) |
 
-Every accepted pair rebuilt the equivalent's ac sweep within 7.2e-10 dB and 3.0e-9 degrees, and every copy accepted the first pair it tried. The two runs took 4 min 56 s (sky130) and 6 min 43 s (SG13G2) side by side on 8 cores, 11.2 and 15.8 CPU minutes, of which the operating point and ac sweep of the full netlist take about 50 s a corner on sky130 and 210 s on SG13G2.
+Every accepted pair rebuilt the equivalent's ac sweep within 7.2e-10 dB and 3.0e-9 degrees, and every copy accepted the first pair it tried, in all three runs. At 7960ad3 the two runs took 4 min 56 s (sky130) and 6 min 43 s (SG13G2) side by side on 8 cores, 11.2 and 15.8 CPU minutes, of which the operating point and ac sweep of the full netlist took about 50 s a corner on sky130 and 210 s on SG13G2. At 16fc727, with other runs on the same machine, they took 4 min 0 s and 4 min 6 s, 8.2 and 9.0 CPU minutes, nearly all of it in the scan.
 
 The ratios equal those of the eigenvalue study on the same extracted netlists (the OTA layout note) wherever both identify a root: on sky130 p1 1.25, 1.24 and 1.26, p34 1.42, 1.39 and 1.44 and z1 1.59 and 1.88, and on SG13G2 p1 1.25, p2 1.50 and p34 1.39 at ss_hot and p1 1.23 and p2 1.69 at ff_cold. That study solves the same matrices by another method, so it is the second calculation for the roots. At SG13G2 tt it stopped where two zeros follow one root, which `.pz` shows too. The bench now marks those two zeros untracked and still identifies the poles.
 
