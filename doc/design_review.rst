@@ -28,7 +28,7 @@ note OTA sizing and schematic results, section Pole and zero rows). The
 integrator and the hand-over views come next, and several findings (R21 to
 R23, P3 and R12) wait on them or on open issues.
 
-.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit 31ee5cb, 2026-12-25 from 21:53 to 22:27 UTC, on two cores
+.. list-table:: Sign-off runs of ``.ci/run`` on a clean clone of commit 79cce2b, 2026-12-26 from 03:59:56 to 04:20:23 UTC, pinned to two cores, with an empty HOME and a copy of the shared folder beside the clone
    :header-rows: 1
 
    * - configuration
@@ -37,6 +37,7 @@ R23, P3 and R12) wait on them or on open issues.
      - lvs
      - pex
      - spec
+     - spec check (s)
      - faults
      - verdict
    * - primitives_sky130
@@ -45,6 +46,7 @@ R23, P3 and R12) wait on them or on open issues.
      - pass, 80 cells
      - pass
      - pass
+     - 35
      - 3 of 3 caught
      - SIGNOFF PASS
    * - primitives_sg13g2
@@ -53,6 +55,7 @@ R23, P3 and R12) wait on them or on open issues.
      - pass, 84 cells
      - pass
      - pass
+     - 39
      - 3 of 3 caught
      - SIGNOFF PASS
    * - ota_sky130
@@ -61,6 +64,7 @@ R23, P3 and R12) wait on them or on open issues.
      - pass
      - pass
      - open: pz_p2, pz_z1, pz_z23, va_gain, va_ugbw
+     - 433
      - 4 of 4 caught
      - SIGNOFF OPEN
    * - ota_sg13g2
@@ -69,6 +73,7 @@ R23, P3 and R12) wait on them or on open issues.
      - pass
      - pass
      - open: pz_p2, pz_p34, pz_z1, pz_z23, va_gain, va_ugbw
+     - 797
      - 4 of 4 caught
      - SIGNOFF OPEN
 
@@ -76,12 +81,59 @@ The ``mirror_ratio`` row reads at most 0.427 % on sky130 and 0.409 % on
 SG13G2 over the three corners, against a limit of 1 %, at ff_cold on both
 kits. Every open row of the OTAs stands in ``signoff/pending`` with its
 figure. Our layout checks (``tiles/checks/run.py``) pass on all 158 cells in
-the same run, the kit's LVS deck on 85 cells, and pytest passes 1955 cases
-with 2 expected failures. The whole run took 32 minutes 36 seconds, pinned
-to two cores (``taskset -c 0,1``) with an empty HOME. The clean clone has no
-``../shared/lock`` beside it, so its lock check read N/A. The lock column is
-from ``signoff lock`` in the project's own checkout at the same commit,
-which passed.
+the same run, the kit's LVS deck on 85 cells, and pytest passes 2006 cases
+with 3 expected failures. The lock column is the lock check of each
+``signoff run``, which compares the clone with the shared copy beside it.
+
+The whole run took 20 minutes 27 seconds, against 48 minutes 38 seconds
+for the clean clone of 39b3309, whose spec checks took 2373 s (ota_sg13g2)
+and 1603 s (ota_sky130). Its steps, from the run's file times:
+
+.. list-table:: Steps of the two-core run of 79cce2b
+   :header-rows: 1
+
+   * - step
+     - time
+   * - virtual environment, every GDS and netlist (``make``)
+     - 19 s
+   * - pytest
+     - 171 s
+   * - our layout checks and the block counts
+     - about 10 s
+   * - kit LVS deck on 85 cells, two at a time
+     - about 140 s
+   * - PCell comparison on 10 sizes and the IHP rule measurements
+     - about 33 s
+   * - the four ``signoff run`` configurations, two at a time
+     - 855 s
+   * - ``make area``
+     - about 2 s
+
+In the run of 39b3309 most of the time went to the pz bench, which read
+the operating point with a ``let`` and a ``print`` for each of 18,221
+device parameters on the SG13G2 extracted netlist. Those lines cost more than the operating point
+and grew faster than their count, 129 to 157 s a corner against 10 to 12 s
+now that the parameters are saved and written once to a raw file (the note
+OTA sizing and schematic results, section Reading the operating point). A
+clean clone of 16fc727, which read the raw file but still scanned every
+perturbed copy from the start of the scale-factor list, took 27 minutes
+35 seconds, with spec checks of 1156 s and 755 s. The copies now scan
+outward from the base's factor. At 79cce2b the scan is still the largest
+part of each OTA spec check, 24 to 52 ngspice runs of up to 50 scale
+factors a corner, at 2 to 5 s each, and its cost grows with the number of
+factors tried and no faster.
+
+The other steps were timed for growth as well:
+
+- The kit's LVS deck takes 4 to 6 s a cell on one core, 6.4 s for
+  ``ota_sg13g2`` against 4.7 s for ``pair_nmos_min``, so most of it is
+  KLayout's start and the deck's set-up. It grows with the number of cells.
+- The IHP rule measurements take 0.38 s for all 85 cells on one core.
+- The faults take 55 to 72 s a configuration. Each rebuilds a copy of the
+  project and runs one check again, so they grow with the number of faults.
+- In a pytest run with ``--durations`` at the same code on two other
+  cores, the slowest case is the pz bench on the sky130 schematic (34 s),
+  and no other takes over 17 s.
 
 Findings
 --------

@@ -57,7 +57,7 @@ The extraction holds capacitance only, as signoff extracts by default. An extrac
 
 ### Results after extraction
 
-`signoff run signoff/ota_sky130.toml` in the `.ci/run` of a clean clone of 16fc727 on two cores, with the 6 pF load in the ac bench and the 2.5 pF load in the settle bench. The first run of this layout, at 459e0b1, gave the same figures to the printed digits, and `strmxor` of ota_sky130 built at 459e0b1 against the build of 16fc727 reports no difference:
+`signoff run signoff/ota_sky130.toml` in the `.ci/run` of a clean clone of 79cce2b on two cores, with the 6 pF load in the ac bench and the 2.5 pF load in the settle bench. The first run of this layout, at 459e0b1, gave the same figures to the printed digits, and `strmxor` of ota_sky130 built at 459e0b1 against the build of 79cce2b reports no difference:
 
 | row | limit | tt | ss_hot | ff_cold | least margin |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The extraction holds capacitance only, as signoff extracts by default. An extrac
 | supply_current (mA) | at most 2 | 1.135 | 1.148 | 1.130 | 0.852 at ss_hot |
 | area (um2) | at most 20,000 | 9,816.6 | | | 10,183 |
 
-The schematic at 459e0b1, dummies included, gives 69.87, 72.47 and 66.81 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sky130.toml ac --schematic --corner C`), so the wiring costs 2.0 to 3.2 degrees. The run of 16fc727 ends in SIGNOFF OPEN. DRC, LVS, extraction and the four faults pass, and the open items are the pz rows p2, z1 and z23, given in the OTA sizing note, section Pole and zero rows, and the va rows (no Verilog-A model yet). At 459e0b1 the pz bench still stopped `.pz` on the extracted netlist after 300 s.
+The schematic at 459e0b1, dummies included, gives 69.87, 72.47 and 66.81 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sky130.toml ac --schematic --corner C`), so the wiring costs 2.0 to 3.2 degrees. The run of 79cce2b ends in SIGNOFF OPEN. DRC, LVS, extraction and the four faults pass, and the open items are the pz rows p2, z1 and z23, given in the OTA sizing note, section Pole and zero rows, and the va rows (no Verilog-A model yet). At 459e0b1 the pz bench still stopped `.pz` on the extracted netlist after 300 s.
 
 ### Other benches on the extracted netlist
 
@@ -96,7 +96,7 @@ The op and estimates benches find each device by its nets, and an extracted fing
 
 ### Planted faults
 
-All four faults of the configuration were caught in the run of 459e0b1 and again in that of 16fc727, with the same figures:
+All four faults of the configuration were caught in the run of 459e0b1 and again in that of 79cce2b, with the same figures:
 
 | fault | caught by |
 |---|---|
@@ -131,7 +131,7 @@ MB1, MB2 and MB7 have three fingers each on SG13G2. A run with other devices on 
 
 The MIM plates of SG13G2 lie on Metal5 and TopMetal1, above the metal3 trunks. Each capacitor block therefore joins its top plate riser to metal3 and its bottom plate strap to Metal4 through via stacks (`via_stack`), where on sky130 the plates' metals meet the trunks directly.
 
-The pair brings its exits out as metal2 straps stacked above its ring. On SG13G2 the tail exit is wider than 0.39 um, so the generator now sizes every exit before stacking them and keeps the wide-line space (M2.e, 0.24 um) from both neighbours. The sky130 straps are narrower than its wide-line width, so the mend leaves the sky130 blocks as they were. `strmxor` (KLayout's XOR) of each of the four sky130 blocks built at d323ee3 against the same block built at 16fc727 reports no difference, for example `strmxor d323ee3/build/gds/ota_sky130.gds 16fc727/build/gds/ota_sky130.gds`, which prints "No differences found" and exits with status 0 (each folder a clone of its commit after `make`).
+The pair brings its exits out as metal2 straps stacked above its ring. On SG13G2 the tail exit is wider than 0.39 um, so the generator now sizes every exit before stacking them and keeps the wide-line space (M2.e, 0.24 um) from both neighbours. The sky130 straps are narrower than its wide-line width, so the mend leaves the sky130 blocks as they were. `strmxor` (KLayout's XOR) of each of the four sky130 blocks built at d323ee3 against the same block built at 79cce2b reports no difference, for example `strmxor d323ee3/build/gds/ota_sky130.gds 79cce2b/build/gds/ota_sky130.gds`, which prints "No differences found" and exits with status 0 (each folder a clone of its commit after `make`).
 
 ### Area
 
@@ -156,7 +156,7 @@ Wiring capacitance on the probed nets in the extracted netlist (`python -m tiles
 
 ### Results after extraction
 
-`signoff run signoff/ota_sg13g2.toml` in the `.ci/run` of a clean clone of 16fc727 on two cores, with the 6 pF load in the ac bench and the 2.5 pF load in the settle bench. The `.ci/run` of 97d71ae gave the same figures to the printed digits, and `strmxor` of ota_sg13g2 built at 97d71ae against the build of 16fc727 reports no difference:
+`signoff run signoff/ota_sg13g2.toml` in the `.ci/run` of a clean clone of 79cce2b on two cores, with the 6 pF load in the ac bench and the 2.5 pF load in the settle bench. The `.ci/run` of 97d71ae gave the same figures to the printed digits, and `strmxor` of ota_sg13g2 built at 97d71ae against the build of 79cce2b reports no difference:
 
 | row | limit | tt | ss_hot | ff_cold | least margin |
 |---|---|---|---|---|---|
@@ -167,7 +167,7 @@ Wiring capacitance on the probed nets in the extracted netlist (`python -m tiles
 | supply_current (mA) | at most 2 | 1.567 | 1.533 | 1.644 | 0.356 at ff_cold |
 | area (um2) | at most 20,000 | 14,070.2 | | | 5,930 |
 
-The schematic at 97d71ae, dummies included, gives 70.09, 71.37 and 66.92 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sg13g2.toml ac --schematic --corner C`), so the wiring costs 2.0 to 2.8 degrees. The gain at ss_hot is the row with the least margin, as it was on the schematic, and the wiring leaves it unchanged (61.81 dB on both). The run of 16fc727 ends in SIGNOFF OPEN with DRC, LVS, extraction and the four faults passing, and its lock check passes against a copy of the shared folder beside the clone. The open items are the pz rows p2, p34, z1 and z23 and the va rows.
+The schematic at 97d71ae, dummies included, gives 70.09, 71.37 and 66.92 degrees at tt, ss_hot and ff_cold (`signoff sim signoff/ota_sg13g2.toml ac --schematic --corner C`), so the wiring costs 2.0 to 2.8 degrees. The gain at ss_hot is the row with the least margin, as it was on the schematic, and the wiring leaves it unchanged (61.81 dB on both). The run of 79cce2b ends in SIGNOFF OPEN with DRC, LVS, extraction and the four faults passing, and its lock check passes against a copy of the shared folder beside the clone. The open items are the pz rows p2, p34, z1 and z23 and the va rows.
 
 ### Other benches on the extracted netlist
 
@@ -203,7 +203,7 @@ The first DRC of `ota_smallest_sg13g2` failed twice, and both were faults of the
 
 ### Planted faults
 
-All four were caught in the `.ci/run` of 97d71ae and again in that of 16fc727, with the same figures. The node-A and ring faults use the sky130 patches. The driver and spacing faults have SG13G2 patches of their own, since the sizes differ and a 0.6 um MIM space meets SG13G2's MIM.b.
+All four were caught in the `.ci/run` of 97d71ae and again in that of 79cce2b, with the same figures. The node-A and ring faults use the sky130 patches. The driver and spacing faults have SG13G2 patches of their own, since the sizes differ and a 0.6 um MIM space meets SG13G2's MIM.b.
 
 | fault | caught by |
 |---|---|
@@ -214,7 +214,7 @@ All four were caught in the `.ci/run` of 97d71ae and again in that of 16fc727, w
 
 ## Corner crossings
 
-The specification's ranges also allow corners that the three signed-off ones do not take: slow devices at -40 C and fast devices at 125 C, both at the low supply, and the passives against the devices at the nominal supply and 27 C. `signoff/crossings/ota_<kit>.toml` adds these four to each configuration (README, section OTA), and the ac, settle and op benches ran there once on the extracted netlist at commit f1679e5. `strmxor` of each of the eight OTA cells built at f1679e5 against the build of 16fc727 reports no difference, so these are the layouts of the tables above:
+The specification's ranges also allow corners that the three signed-off ones do not take: slow devices at -40 C and fast devices at 125 C, both at the low supply, and the passives against the devices at the nominal supply and 27 C. `signoff/crossings/ota_<kit>.toml` adds these four to each configuration (README, section OTA), and the ac, settle and op benches ran there once on the extracted netlist at commit f1679e5. `strmxor` of each of the eight OTA cells built at f1679e5 against the build of 79cce2b reports no difference, so these are the layouts of the tables above:
 
 ```
 signoff sim signoff/crossings/ota_<kit>.toml ac settle op --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings/ota_<kit>

@@ -238,7 +238,7 @@ The same deck now takes 10 to 12 s a corner on SG13G2 and 3 s on sky130. These t
 
 ## Pole and zero rows
 
-The pz bench on the extracted netlists, from `signoff sim signoff/ota_<kit>.toml pz` at commit 7960ad3 and again at 39b3309 and 16fc727 with the same figures (estimate over identified root, frequencies in MHz, or the reason no root was taken). Every copy found its pair on the full linear equivalent, so `vbp` was never tied to AC ground. The second column is the equivalent's check against the full netlist.
+The pz bench on the extracted netlists, from `signoff sim signoff/ota_<kit>.toml pz` at commit 7960ad3 and again at 39b3309, 16fc727 and 79cce2b with the same figures (estimate over identified root, frequencies in MHz, or the reason no root was taken). Every copy found its pair on the full linear equivalent, so `vbp` was never tied to AC ground. The second column is the equivalent's check against the full netlist.
 
 | kit | corner | check | p1 | p2 | p34 | z1 | z23 |
 |---|---|---|---|---|---|---|---|
@@ -249,18 +249,18 @@ The pz bench on the extracted netlists, from `signoff sim signoff/ota_<kit>.toml
 | SG13G2 | ss_hot | 0.13 dB, 0.41 deg | 0.05653 / 0.04515 = 1.252 | 321.0 / 213.9 = 1.501 | 443.1 / 318.0 = 1.393 | none, the nearest 0.46 away | none, the nearest 0.33 away |
 | SG13G2 | ff_cold | 0.01 dB, 0.12 deg | 0.04213 / 0.03418 = 1.233 | 532.2 / 314.0 = 1.695 | two pole pairs (438 and 557 MHz) | none, the nearest 0.33 away | none, the nearest 0.27 away |
 
-The runs at 39b3309 and 16fc727 (`signoff sim signoff/ota_<kit>.toml pz -j 3` on the extracted netlists, three corners of each kit side by side) hold the operating point as it was read before and after it came from a raw file. At every corner of both kits they print the same lines, roots, shifts, estimates, ratios and the equivalent's check alike, except the lines of the scan. The device values are no longer rounded to the 13 printed digits, so up to 41 of the 3,995 lines of the sky130 equivalent, and 1 of the 8,302 on SG13G2, differ in their tenth digit. `.pz` then converged at another scale factor in 10 of the 36 copies, 9 of them on sky130, and the roots it accepted there are the same to the printed digits. The scale factors of the accepted runs at 16fc727, pole run / zero run, with each run's place in the order tried (a copy tries the base's two first, so 1 means the base's own k):
+The runs at 39b3309, 16fc727 and 79cce2b (`signoff sim signoff/ota_<kit>.toml pz -j 3` on the extracted netlists, three corners of each kit side by side) hold the bench as it read the operating point before and after it came from a raw file, and then with the copies scanning outward from the base's factor. At every corner of both kits the three print the same lines, roots, shifts, estimates, ratios and the equivalent's check alike, except the lines of the scan. From 16fc727 on, the device values are no longer rounded to the 13 printed digits, so up to 41 of the 3,995 lines of the sky130 equivalent, and 1 of the 8,302 on SG13G2, differ in their tenth digit. `.pz` then converged at another scale factor in 10 of the 36 copies, 9 of them on sky130, and the roots it accepted there are the same to the printed digits. The scale factors of the accepted runs at 79cce2b, pole run / zero run, with each run's place in the order tried (a copy tries the base's two first, so 1 means the base's own k, and then the list outward from them):
 
 | kit | corner | base | C_A | C_C | CB | CL | 1/RB |
 |---|---|---|---|---|---|---|---|
-| sky130 | tt | 0.002818 (291) / 0.01365 (428) | base (1) / base (1) | 0.002754 (290) / base (1) | base (1) / base (1) | base (1) / base (1) | base (1) / base (1) |
-| sky130 | ss_hot | 0.002427 (278) / 0.01161 (414) | 0.002455 (280) / 0.007244 (374) | 0.003020 (298) / 0.08128 (584) | base (1) / 0.5012 (742) | 0.002344 (276) / base (1) | base (1) / 0.01230 (420) |
-| sky130 | ff_cold | 0.002661 (286) / 0.1349 (627) | 0.003428 (309) / 0.01603 (443) | 0.003350 (307) / 0.01698 (448) | 0.003273 (305) / 0.1622 (644) | 0.002917 (295) / base (1) | base (1) / 0.1334 (627) |
-| SG13G2 | tt | 0.003090 (299) / 0.001995 (261) | 0.001972 (261) / base (1) | 0.001905 (258) / base (1) | base (1) / base (1) | 0.001884 (257) / base (1) | base (1) / base (1) |
-| SG13G2 | ss_hot | 0.001995 (261) / 0.001413 (231) | 0.001841 (255) / 0.0003981 (122) | base (1) / 0.001429 (233) | 0.002089 (266) / 0.001622 (244) | 0.002042 (264) / base (1) | base (1) / 0.001603 (243) |
-| SG13G2 | ff_cold | 0.003055 (298) / 0.002427 (278) | 0.001820 (254) / base (1) | 0.003090 (300) / base (1) | base (1) / base (1) | base (1) / base (1) | base (1) / base (1) |
+| sky130 | tt | 0.002818 (291) / 0.01365 (428) | base (1) / base (1) | 0.002851 (3) / base (1) | base (1) / base (1) | base (1) / base (1) | base (1) / base (1) |
+| sky130 | ss_hot | 0.002427 (278) / 0.01161 (414) | 0.002455 (3) / 0.007244 (82) | 0.003020 (39) / 0.08128 (339) | base (1) / 0.5012 (655) | 0.002399 (2) / base (1) | base (1) / 0.01230 (10) |
+| sky130 | ff_cold | 0.002661 (286) / 0.1349 (627) | 0.003428 (45) / 0.1641 (34) | 0.003350 (41) / 0.1202 (20) | 0.003273 (37) / 0.1622 (32) | 0.002917 (16) / base (1) | base (1) / 0.1334 (3) |
+| SG13G2 | tt | 0.003090 (299) / 0.001995 (261) | 0.003055 (2) / base (1) | 0.003162 (4) / base (1) | base (1) / base (1) | 0.003236 (8) / base (1) | base (1) / base (1) |
+| SG13G2 | ss_hot | 0.001995 (261) / 0.001413 (231) | 0.002018 (2) / 0.001603 (23) | base (1) / 0.001429 (3) | 0.002089 (9) / 0.001622 (25) | 0.002042 (5) / base (1) | base (1) / 0.001603 (23) |
+| SG13G2 | ff_cold | 0.003055 (298) / 0.002427 (278) | 0.003090 (2) / base (1) | 0.003090 (2) / base (1) | base (1) / base (1) | base (1) / base (1) | base (1) / base (1) |
 
-Every accepted pair rebuilt the equivalent's ac sweep within 7.2e-10 dB and 3.0e-9 degrees, and every copy accepted the first pair it tried, in all three runs. At 7960ad3 the two runs took 4 min 56 s (sky130) and 6 min 43 s (SG13G2) side by side on 8 cores, 11.2 and 15.8 CPU minutes, of which the operating point and ac sweep of the full netlist took about 50 s a corner on sky130 and 210 s on SG13G2. At 16fc727, with other runs on the same machine, they took 4 min 0 s and 4 min 6 s, 8.2 and 9.0 CPU minutes, nearly all of it in the scan.
+Every accepted pair rebuilt the equivalent's ac sweep within 7.2e-10 dB and 3.0e-9 degrees, and every copy accepted the first pair it tried, in all four runs. At 7960ad3 the two runs took 4 min 56 s (sky130) and 6 min 43 s (SG13G2) side by side on 8 cores, 11.2 and 15.8 CPU minutes, of which the operating point and ac sweep of the full netlist took about 50 s a corner on sky130 and 210 s on SG13G2. At 16fc727, with other runs on the same machine, they took 4 min 0 s and 4 min 6 s, 8.2 and 9.0 CPU minutes, nearly all of it in the scan, which ran 31 to 100 ngspice runs of up to 50 scale factors a corner. At 79cce2b, with the copies scanning outward, the corners need 24 to 52 such runs, and the two runs took 2 min 4 s and 2 min 7 s, 5.3 and 4.4 CPU minutes.
 
 The ratios equal those of the eigenvalue study on the same extracted netlists (the OTA layout note) wherever both identify a root: on sky130 p1 1.25, 1.24 and 1.26, p34 1.42, 1.39 and 1.44 and z1 1.59 and 1.88, and on SG13G2 p1 1.25, p2 1.50 and p34 1.39 at ss_hot and p1 1.23 and p2 1.69 at ff_cold. That study solves the same matrices by another method, so it is the second calculation for the roots. At SG13G2 tt it stopped where two zeros follow one root, which `.pz` shows too. The bench now marks those two zeros untracked and still identifies the poles.
 
