@@ -123,7 +123,9 @@ part of each OTA spec check, 24 to 52 ngspice runs of up to 50 scale
 factors a corner, at 2 to 5 s each, and its cost grows with the number of
 factors tried and no faster.
 
-The other steps were timed for growth as well:
+The other steps were timed for growth as well, the kit's LVS deck and the
+IHP rule measurements on one free core at 16fc727, outside CI, and the
+faults in the run above:
 
 - The kit's LVS deck takes 4 to 6 s a cell on one core, 6.4 s for
   ``ota_sg13g2`` against 4.7 s for ``pair_nmos_min``, so most of it is
